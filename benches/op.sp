@@ -1,0 +1,42 @@
+SISBAR operating point after power-up
+
+* supplies through their source impedance
+Vsup vsup 0 pwl(0 0 10u {vdd})
+Rsup vsup VDD 2
+Vgnd VSS 0 0
+Vlogic vlogic 0 pwl(0 0 10u {vddd})
+Rlogic vlogic VDDD 50
+
+.include benches/include/testmode_off.inc
+.include spice/sisbar_analog.spice
+
+.control
+save VREFP VREFN xana.va xana.vb xana.ibn VDD
+save @m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xana.xmirror.xma2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xana.xmirror.xmn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save @m.xana.xoutstage.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 0.2u 150u
+let vref = v(VREFP) - v(VREFN)
+let vmid = (v(VREFP) + v(VREFN)) / 2
+meas tran vref_v avg vref from=140u to=150u
+meas tran vcm_v avg vmid from=140u to=150u
+
+* core state: branch A current and the op-amp's balance
+let ia1 = @m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ia2 = @m.xana.xmirror.xma2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ia = abs(ia1 + ia2) * 1e6
+meas tran icore_ua avg ia from=140u to=150u
+meas tran va_v avg v(xana.va) from=140u to=150u
+let vab = (v(xana.va) - v(xana.vb)) * 1e3
+meas tran va_minus_vb_mv avg vab from=140u to=150u
+
+* bufn tail headroom (DR3): Vsd - Vdsat of the mirror's uncascoded source
+let tail_margin = v(VDD) - v(xana.ibn) - @m.xana.xmirror.xmn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+meas tran bufn_tail_margin_v avg tail_margin from=140u to=150u
+
+* CM amp tail current (DR4)
+let cm_tail = abs(@m.xana.xoutstage.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e6
+meas tran cm_tail_ua avg cm_tail from=140u to=150u
+.endc
+.end

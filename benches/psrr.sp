@@ -1,0 +1,30 @@
+SISBAR supply rejection
+
+Vsup VDD 0 dc {vdd} ac 1
+Vgnd VSS 0 0
+Vlogic VDDD 0 {vddd}
+
+.include benches/include/testmode_off.inc
+.include spice/sisbar_analog.spice
+
+.control
+save VREFP VREFN VDD
+op
+let vref_op = v(VREFP) - v(VREFN)
+print vref_op
+ac dec 10 0.1 1meg
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata psrr.dat v(VREFP) v(VREFN)
+
+* one DC check of the AC figure: Vref over the whole supply range
+dc Vsup 3.0 3.6 0.05
+let vref = v(VREFP) - v(VREFN)
+let last = length(vref) - 1
+let supply = v(VDD)
+let slope = abs(vref[last] - vref[0]) / (supply[last] - supply[0])
+let rejection = -20 * log10(slope)
+echo "psrr_sweep_db = $&rejection"
+.endc
+.end

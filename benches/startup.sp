@@ -1,0 +1,45 @@
+SISBAR start-up from a supply ramp
+
+.param logic_present=1
+
+* supplies through their source impedance; VDDD ramps with VDD or stays absent
+Vsup vsup 0 pwl(0 0 10u {vdd})
+Rsup vsup VDD 2
+Vgnd VSS 0 0
+Vlogic vlogic 0 pwl(0 0 10u {vddd * logic_present})
+Rlogic vlogic VDDD 50
+
+.include benches/include/testmode_off.inc
+.include spice/sisbar_analog.spice
+
+* tester holds TPIN at 1 V; any channel that closes shows as current
+Vtp tpsrc 0 1.0
+Rtp tpsrc TPIN 1k
+
+.control
+save VREFP VREFN i(Vtp)
+let worst_pct = 0
+let worst_leak = 0
+foreach present 1 0
+  alterparam logic_present = $present
+  reset
+  tran 0.1u 200u
+  let vref = v(VREFP) - v(VREFN)
+  meas tran final avg vref from=190u to=200u
+  let err = abs(vref - final) / final * 100
+  meas tran err_run max err from=50u to=200u
+  let leak = abs(i(Vtp)) * 1e9
+  meas tran leak_run max leak from=50u to=200u
+  echo "err_pct_vddd$present = $&err_run"
+  echo "tpin_leak_na_vddd$present = $&leak_run"
+  if err_run > worst_pct
+    let worst_pct = err_run
+  end
+  if leak_run > worst_leak
+    let worst_leak = leak_run
+  end
+end
+echo "err_pct = $&worst_pct"
+echo "tpin_leak_na = $&worst_leak"
+.endc
+.end

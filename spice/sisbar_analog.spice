@@ -1,0 +1,30 @@
+* SISBAR analog top
+
+.subckt sisbar_analog VDD VSS VREFP VREFN TPIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6
+
+* bandgap core
+XARRAY VA VB E2 RP RM RN VSS sisbar_array
+XOPAMP VB VA VG ITAIL VDD VSS sisbar_opamp
+XMIRROR VG VA VB ITAIL RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
+XSTARTUP VG ISU VDD VSS sisbar_startup
+
+* floating R2 output with common-mode control
+XOUTSTAGE RP RM RN ICM ICMA VDD VSS sisbar_outstage
+
+* output buffers
+XBUFP RP VREFP IBP VDD VSS sisbar_bufp
+XBUFN RN VREFN IBN VDD VSS sisbar_bufn
+
+* test multiplexer
+XTMUX VA E2 VREFP VREFN RM TPIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 VDD VSS sisbar_tmux
+
+* wire load estimate
+Cw_vg VG VDD 150f
+Cw_va VA VSS 60f
+Cw_vb VB VSS 60f
+Cw_rp RP VSS 80f
+Cw_rn RN VSS 80f
+Cw_rm RM VSS 80f
+.ends sisbar_analog

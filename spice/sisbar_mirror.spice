@@ -1,0 +1,57 @@
+* SISBAR PMOS current mirror bank
+
+.subckt sisbar_mirror VG IA IB ITAIL IOUT ICM IBP IBN ICMA ISU VDD VSS
+
+* cascode bias, self-biased replica (Figure 2b of the low-power differential bandgap paper)
+* VC sits one Ic*Rc drop below the replica's gate, so every source below keeps Vsd near Vdsat + 0.15 V
+XMC1 XC YC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41 $ replica of a matched unit
+XMC2 YC VC XC VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ replica of the cascodes
+XRC1 YC RC_1 VSS sky130_fd_pr__res_high_po w=0.69 l=127 $ Rc about 120k: 0.36 V at 3 uA
+XRC2 RC_1 VC VSS sky130_fd_pr__res_high_po w=0.69 l=127
+
+* replica sink: a copy of the core current, so VC follows VDD one for one
+* a resistor to VSS here let VC move 0.84 V per volt of VDD and cost 10 dB of supply rejection
+XMX1 XSINK VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=2.5 as=2.5 pd=11 ps=11 $ 3 uA, no cascode so it starts with VG alone
+XMX2 XSINK XSINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
+XMX3 VC XSINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
+
+* core branch A, two matched units of 3 uA
+* W L = 400 um2 a unit keeps IA/IB and IOUT/IA near 0.3 % sigma at Vov about 0.35 V
+XMA1 XA1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
+XMA2 XA2 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
+XMA3 IA VC XA1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ cascode, low Vov
+XMA4 IA VC XA2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+
+* core branch B, two matched units
+XMB1 XB1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
+XMB2 XB2 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
+XMB3 IB VC XB1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+XMB4 IB VC XB2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+
+* output current, one matched unit: k = IOUT/IA = 0.5
+XMO1 XO VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
+XMO2 IOUT VC XO VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+
+* common-mode reference current, one matched unit into Rcm
+XMM1 XM VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
+XMM2 ICM VC XM VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+
+* bias outputs: compact units of the same W/L, matching not needed
+XMT1 XT VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=2.5 as=2.5 pd=11 ps=11 $ op-amp tail, 3 uA
+XMT2 ITAIL VC XT VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XMP1 XP VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=5 as=5 pd=21 ps=21 $ bufp bias, 6 uA
+XMP2 IBP VC XP VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
+XMQ1 XQ VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=2.5 as=2.5 pd=11 ps=11 $ CM amp bias, 3 uA
+XMQ2 ICMA VC XQ VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XMS1 XS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=1.25 as=1.25 pd=6 ps=6 $ start-up sense, 1.5 uA
+XMS2 ISU VC XS VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
+
+* bufn tail, 30 uA, no cascode: the pair source sits 0.5 V below VDD at ss_cold
+XMN1 IBN VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 ad=25 as=25 pd=101 ps=101
+
+* wire load estimate
+Cw_vg VG VDD 100f
+Cw_vc VC VDD 50f
+Cw_yc YC VDD 10f
+Cw_xsink XSINK VSS 10f
+.ends sisbar_mirror
