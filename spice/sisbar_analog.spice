@@ -12,9 +12,9 @@ XSTARTUP VG ISU VDD VSS sisbar_startup
 * floating R2 output with common-mode control
 XOUTSTAGE RP RM RN ICM ICMA VDD VSS sisbar_outstage
 
-* output buffers
-XBUFP RP VREFP IBP VDD VSS sisbar_bufp
-XBUFN RN VREFN IBN VDD VSS sisbar_bufn
+* output buffers, unity gain: each output returns to its own inverting input
+XBUFP RP VREFP VREFP IBP VDD VSS sisbar_bufp
+XBUFN RN VREFN VREFN IBN VDD VSS sisbar_bufn
 
 * test multiplexer
 XTMUX VA E2 VREFP VREFN RM TPIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
