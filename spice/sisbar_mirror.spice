@@ -46,8 +46,9 @@ XMQ2 ICMA VC XQ VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=
 XMS1 XS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=1.25 as=1.25 pd=6 ps=6 $ start-up sense, 1.5 uA
 XMS2 ISU VC XS VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 
-* bufn tail, 30 uA, no cascode: the pair source sits 0.5 V below VDD at ss_cold
-XMN1 IBN VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=5 ad=25 as=25 pd=101 ps=101
+* bufn tail, 72 uA, no cascode: the pair source sits 0.7 V below VDD at ss_cold
+* 24 compact units give bufn 0.47 mS of gm at ss, 3.0 V and 85 C, where load settling is slowest
+XMN1 IBN VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=5 ad=60 as=60 pd=241 ps=241
 
 * wire load estimate
 Cw_vg VG VDD 100f

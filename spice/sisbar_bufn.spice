@@ -1,0 +1,26 @@
+* Vref- output buffer
+.subckt sisbar_bufn IN FB OUT IBN VDD VSS
+
+* compare IN with FB, which the top ties to OUT
+* Tie the n-well to the common source, because body effect would take the last 0.1 V of
+* the IBN source's headroom at 3.0 V and -40 C.
+XM1A MIRROR IN IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ weak inversion, gm stops rising at larger width
+XM1B MIRROR IN IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ second half of XM1
+XM2A OUT FB IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ matches XM1A
+XM2B OUT FB IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ matches XM1B
+
+* load with a degenerated mirror
+XM3 MIRROR MIRROR SOURCE3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ keeps MIRROR near OUT for low systematic offset
+XM4 OUT MIRROR SOURCE4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM3
+XR3 SOURCE3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35 $ 0.13 V with IBN of five units, 0.32 V with twelve
+XR4 SOURCE4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35 $ matches XR3
+
+* hold the common mode
+XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF for common-mode phase margin
+
+* add wire loads
+Cw_mirror MIRROR VSS 10f $ wire load estimate
+Cw_source3 SOURCE3 VSS 10f $ wire load estimate
+Cw_source4 SOURCE4 VSS 10f $ wire load estimate
+
+.ends sisbar_bufn

@@ -1,0 +1,21 @@
+// Controller wrapper for d_cosim
+
+// One input and one output vector, because vlnggen does not keep the order of
+// separate ports. A d_cosim instance lists each vector from its top bit down:
+// [rst_n tlatch tdi tck] and [tdo selb6 .. selb0 sel6 .. sel0].
+module ctrl_cosim (
+    input  wire [3:0]  din,
+    output wire [14:0] dout
+);
+
+    sisbar_ctrl controller (
+        .TCK    (din[0]),
+        .TDI    (din[1]),
+        .TLATCH (din[2]),
+        .RST_N  (din[3]),
+        .SEL    (dout[6:0]),
+        .SELB   (dout[13:7]),
+        .TDO    (dout[14])
+    );
+
+endmodule
