@@ -6,16 +6,19 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff array-check clean
+.PHONY: all sim test unit signoff generated-check clean
 
-all: cosim array-check
+all: cosim generated-check
 
 include mk/cosim.mk
 
-# the array netlist is typed out by its generator; fail if the two differ
-array-check:
-	$(PYTHON) tools/gen_array.py build/sisbar_array.check.spice
-	cmp spice/sisbar_array.spice build/sisbar_array.check.spice
+# generated files equal what their generators write now
+generated-check:
+	mkdir -p build/generated
+	$(PYTHON) tools/gen_array.py build/generated/sisbar_array.spice
+	cmp spice/sisbar_array.spice build/generated/sisbar_array.spice
+	$(PYTHON) tools/gen_tester.py build/generated/tester.inc
+	cmp benches/include/tester.inc build/generated/tester.inc
 
 # whole-circuit bench at typical
 sim: all

@@ -38,6 +38,9 @@ XRN2 vmid rsb CN VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=5 as=5 pd=21 ps=
 
 .control
 save VREFP VREFN
+save @m.xana.xbufp.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm]
+save @m.xana.xbufn.xm1a.msky130_fd_pr__pfet_g5v0d10v5[gm]
+save @m.xana.xbufn.xm1b.msky130_fd_pr__pfet_g5v0d10v5[gm]
 tran 10n 134u 100u
 let vref = v(VREFP) - v(VREFN)
 set wr_singlescale
@@ -45,5 +48,11 @@ set wr_vecnames
 option numdgt=10
 wrdata loadstep.dat vref
 meas tran vref_v avg vref from=119u to=120u
+
+* input-device gm of each buffer before the first edge (DR5)
+let gm_p = @m.xana.xbufp.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] * 1e3
+let gm_n = (@m.xana.xbufn.xm1a.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xana.xbufn.xm1b.msky130_fd_pr__pfet_g5v0d10v5[gm]) * 1e3
+meas tran gm_bufp_ms avg gm_p from=119u to=120u
+meas tran gm_bufn_ms avg gm_n from=119u to=120u
 .endc
 .end

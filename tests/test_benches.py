@@ -1,0 +1,49 @@
+# Consistency of the whole-circuit bench with its tester schedule
+
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def schedule():
+    text = (ROOT / "benches/include/tester.inc").read_text()
+    windows = re.findall(r"^\* (.+): ([0-9.]+) us to ([0-9.]+) us$", text, re.M)
+    assert windows, "no schedule comments in tester.inc"
+    return [(note, float(start), float(end)) for note, start, end in windows]
+
+
+def top_list(name):
+    text = (ROOT / "benches/top.sp").read_text()
+    match = re.search(rf"^set {name} = \( (.+) \)$", text, re.M)
+    assert match, f"top.sp has no list {name}"
+    return match.group(1).split()
+
+
+def microseconds(word):
+    assert word.endswith("u"), word
+    return float(word[:-1])
+
+
+def test_every_channel_window_is_measured_at_its_end():
+    channel_ends = [end for note, start, end in schedule()
+                    if not note.startswith(("none", "tester"))]
+    ends = [microseconds(word) for word in top_list("ends")]
+    print(f"schedule ends {channel_ends}, bench ends {ends}")
+    assert ends == channel_ends
+
+
+def test_each_measurement_window_lies_inside_its_channel_window():
+    windows = [(start, end) for note, start, end in schedule()
+               if not note.startswith(("none", "tester"))]
+    starts = [microseconds(word) for word in top_list("starts")]
+    assert len(starts) == len(windows)
+    for (window_start, window_end), start in zip(windows, starts):
+        assert window_start < start < window_end
+
+
+def test_reference_window_is_the_last_none_window():
+    note, start, end = schedule()[-1]
+    assert note.startswith("none")
+    text = (ROOT / "benches/top.sp").read_text()
+    assert f"meas tran vref_v avg vref from={end - 1:.1f}u to={end:.1f}u" in text
