@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff generated-check clean
+.PHONY: all sim test unit signoff generated-check plots clean
 
 all: cosim generated-check
 
@@ -38,6 +38,10 @@ signoff: all
 	done
 
 test: unit signoff
+
+# datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) tools/plot_datasheet.py
 
 clean:
 	rm -rf build

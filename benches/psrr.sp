@@ -9,6 +9,8 @@ Vlogic VDDD 0 {vddd}
 
 .control
 save VREFP VREFN VDD
+* reach the operating point through a transient ramp: Newton and its stepping fail at ss_cold
+optran 0 0 0 100n 300u 0
 op
 let vref_op = v(VREFP) - v(VREFN)
 print vref_op

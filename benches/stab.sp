@@ -76,6 +76,8 @@ set wr_vecnames
 option numdgt=10
 
 * operating point sanity: the core must be in its working state
+* reach the operating point through a transient ramp: Newton and its stepping fail at ss_cold
+optran 0 0 0 100n 300u 0
 op
 let vref_op = v(VREFP) - v(VREFN)
 echo "vref_op_v = $&vref_op"

@@ -22,19 +22,19 @@ Ctester tpin VSS 10p
 .control
 save VREFP VREFN tpin xana.va xana.e2 xana.rm
 save @m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 20n 178.7u
+tran 20n 203.7u
 let vref = v(VREFP) - v(VREFN)
 let vmid = (v(VREFP) + v(VREFN)) / 2
 
 * end of each settling window, from the schedule in benches/include/tester.inc
 set names = ( e1 e2 vrefp vrefn rm e1_from_vss vrefp_again e2_from_vrefp )
 set nodes = ( xana.va xana.e2 vrefp vrefn xana.rm xana.va vrefp xana.e2 )
-set starts = ( 36.85u 58.70u 70.55u 82.40u 99.25u 131.15u 143.00u 164.85u )
-set ends = ( 37.85u 59.70u 71.55u 83.40u 100.25u 132.15u 144.00u 165.85u )
+set starts = ( 36.85u 58.70u 70.55u 82.40u 124.25u 156.15u 168.00u 189.85u )
+set ends = ( 37.85u 59.70u 71.55u 83.40u 125.25u 157.15u 169.00u 190.85u )
 
 * test mode off after the pass through every channel, the reference for the shift
-meas tran vref_v avg vref from=176.7u to=177.7u
-meas tran vcm_v avg vmid from=176.7u to=177.7u
+meas tran vref_v avg vref from=201.7u to=202.7u
+meas tran vcm_v avg vmid from=201.7u to=202.7u
 let vref_off = vref_v
 
 * each channel, settled over the last microsecond of its window
@@ -63,8 +63,8 @@ echo "tmode_shift_mv = $&shift_worst"
 
 * core current through every channel change (DR8): branch A, two units
 let ia = abs(@m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 2e6
-meas tran icore_ua avg ia from=176.7u to=177.7u
-meas tran icore_min_ua min ia from=17u to=177.7u
+meas tran icore_ua avg ia from=201.7u to=202.7u
+meas tran icore_min_ua min ia from=17u to=202.7u
 let ratio = icore_min_ua / icore_ua
 echo "icore_min_ratio = $&ratio"
 .endc

@@ -4,10 +4,12 @@
 * compare IN with FB, which the top ties to OUT
 * Tie the n-well to the common source, because body effect would take the last 0.1 V of
 * the IBN source's headroom at 3.0 V and -40 C.
-XM1A MIRROR IN IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ weak inversion, gm stops rising at larger width
-XM1B MIRROR IN IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ second half of XM1
-XM2A OUT FB IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ matches XM1A
-XM2B OUT FB IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=1000 l=4 ad=290 as=290 pd=2000.58 ps=2000.58 $ matches XM1B
+* Keep the pair's gate area small. All of its gate capacitance couples IN to the tail,
+* which follows OUT, and IN sits on RN, a high-impedance node.
+XM1A MIRROR IN IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=3 ad=217.5 as=217.5 pd=1500.58 ps=1500.58 $ 0.51 mS at ss and 85 C; L = 3 holds the supply slope near 45 uV/V
+XM1B MIRROR IN IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=3 ad=217.5 as=217.5 pd=1500.58 ps=1500.58 $ second half of XM1
+XM2A OUT FB IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=3 ad=217.5 as=217.5 pd=1500.58 ps=1500.58 $ matches XM1A
+XM2B OUT FB IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=3 ad=217.5 as=217.5 pd=1500.58 ps=1500.58 $ matches XM1B
 
 * load with a degenerated mirror
 XM3 MIRROR MIRROR SOURCE3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ keeps MIRROR near OUT for low systematic offset

@@ -26,9 +26,9 @@ XRCM19 RCM_18 RCM_19 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
 XRCM20 RCM_19 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
 XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps the reference quiet
 
-* CM amp bias: ICMA into its own diode, mirrored 4:1 to the tail (DR4)
+* CM amp bias: ICMA into its own diode, mirrored 2:1 to the tail (DR4)
 XMD ICMA ICMA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
-XMT TAIL ICMA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.5 as=0.5 pd=3 ps=3 $ 0.75 uA: low gm keeps the CM crossover near 100 kHz
+XMT TAIL ICMA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=1 as=1 pd=5 ps=5 $ 1.5 uA: slew for the RM test disturbance, crossover near 120 kHz with RM observed
 
 * CM amp pair: RM on the diode side, so SG rises with RM
 XMA DA RM TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ weak inversion
@@ -40,9 +40,19 @@ XMDL SG DA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=4 as=4 pd=17 ps=17
 XMS RN SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9
 
 * Miller compensation of the two-stage CM loop, SG to RN (DR2)
-XRZ1 SG RZ_1 VSS sky130_fd_pr__res_high_po w=0.69 l=106 $ 100k, above the sink's 1/gm (80k): left-half-plane zero
-XRZ2 RZ_1 SZ VSS sky130_fd_pr__res_high_po w=0.69 l=106
+XRZ1 SG RZ_1 VSS sky130_fd_pr__res_high_po w=0.69 l=106 $ 200k, twice the sink's 1/gm (83k to 124k): zero near the crossover
+XRZ2 RZ_1 RZ_2 VSS sky130_fd_pr__res_high_po w=0.69 l=106
+XRZ3 RZ_2 RZ_3 VSS sky130_fd_pr__res_high_po w=0.69 l=106
+XRZ4 RZ_3 SZ VSS sky130_fd_pr__res_high_po w=0.69 l=106
 XCC SZ RN sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
+
+* hold RP and RN at high frequency
+* RN is the sink's drain and RP a cascode output, and bufn's input pair couples RN to its
+* own tail, which follows VREFN. Without these capacitors RP lags RN inside the CM loop and
+* bufn's input follows its output. Keep XCPN small, because R2 times XCPN delays Vref after
+* a test-mode disturbance.
+XCPN RP RN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 0.9 us with R2
+XCN RN VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, with XCPN holds bufn's input against its tail
 
 * wire load estimate
 Cw_sg SG VSS 10f

@@ -19,7 +19,7 @@ STEPS = [
     (2, 20e-6, "E2"),
     (3, 10e-6, "VREFP"),
     (4, 10e-6, "VREFN"),
-    (5, 15e-6, "RM"),
+    (5, 40e-6, "RM"),
     (0, 5e-6, "none"),
     ("force", 3e-6, "tester pulls TPIN to VSS"),
     (1, 20e-6, "E1 from TPIN at VSS"),

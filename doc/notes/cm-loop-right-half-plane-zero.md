@@ -15,3 +15,6 @@ The nulling resistor is 100 kOhm (above 1/gm at every corner), the Miller capaci
 the CM amplifier's tail is a quarter of ICMA (0.75 uA), which brings the crossover to about 100 kHz.
 The same probe then gave 84, 93 and 76 degrees at tt, ss_cold and ff_hot. The loop is now covered by
 the stab bench (pm_cm_deg, worst of test mode off and RM observed).
+
+The loop was changed again once bufn sat on RN; the note on bufn's input explains the values that
+are built now (200 kOhm, 1.5 uA, and the RP and RN capacitors).

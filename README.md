@@ -1,0 +1,139 @@
+# SISBAR differential voltage reference
+
+SISBAR delivers 1.000 V between VREFP and VREFN, centred at 1.65 V, to the column ADCs of a CMOS
+image sensor. It runs from a 3.0-3.6 V analog supply over -40 to 85 C and is built from the SKY130
+5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5), pnp_05v5, res_high_po and cap_mim_m3_1. A
+current-mode (Banba) bandgap core sets a current whose mirror copy flows through a floating resistor
+R2 split at its midpoint. A common-mode loop holds that midpoint at 1.65 V, and two unity-gain
+buffers drive the 200 pF reservoir across the outputs. A production tester can put either pnp
+emitter, VREFP, VREFN or the R2 midpoint on TPIN through a shifted-in word. There is no trim.
+
+## Block diagram
+
+```
+        VDD 3.3 V
+  +------------------------------------------------------------------------+
+  | sisbar_mirror: cascoded PMOS bank on VG, cascode line VC               |
+  |  IA    IB    ITAIL   IOUT    ICM    IBP    IBN    ICMA    ISU          |
+  +--|-----|-----|-------|-------|------|------|------|-------|------------+
+     VA    VB    |       RP      VCM    |      |      |       '-> sisbar_startup (kicks VG)
+  +--+-----+-+   |   +---+-------+--+   |      |      '-> CM amp tail
+  | array    |   |   | sisbar_outstage  |      '-> bufn tail
+  | Q1, Q2x8 |   |   | R2a RM R2b (array)       '-> bufp bias
+  | R1 R3a/b |   |   | NMOS sink, CM amp      RP -> sisbar_bufp -> VREFP --+
+  | R2a R2b  |   |   +------------------+     RN -> sisbar_bufn -> VREFN --+-- 200 pF
+  +----------+   |
+  VA, VB -> sisbar_opamp (two-stage Miller) -> VG
+
+  sisbar_tmux: E1 E2 VREFP VREFN RM -> TPIN, precharge PRL (VSS) and PRH (VREFN)
+  sisbar_ctrl (SystemVerilog, VDDD 1.8 V): TCK TDI TLATCH RST_N -> SEL[6:0] SELB[6:0], TDO
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD | supply | analog supply, 3.0-3.6 V |
+| VSS | supply | ground |
+| VDDD | supply | 1.8 V logic supply of the controller and the level shifters' inputs |
+| VREFP | output | 2.15 V, Vref+ |
+| VREFN | output | 1.15 V, Vref- |
+| TPIN | analog output | test pin, into a 10 pF tester load |
+| TCK | input | test clock, up to 10 MHz |
+| TDI | input | test data, shifted LSB first while TLATCH is low |
+| TLATCH | input | break on rising edge, make on falling edge |
+| RST_N | input | asynchronous reset, active low |
+| TDO | output | last bit of the shift register |
+
+## Results
+
+The figures below come from `signoff run signoff/sisbar.toml` on the sources as committed with this
+table, copied from the `spec/table.md` that the run leaves. Every figure is from the transistor-level
+schematics at the corner given (tt: 3.3 V, 27 C; ss_cold: ss, high resistors and capacitors, 3.0 V,
+-40 C; ff_hot: ff, low resistors and capacitors, 3.6 V, 85 C); no layout is extracted yet. The run
+ended in SIGNOFF OPEN: every row that is not met is a part not built yet and stands in
+`signoff/pending`. The stretch row psrr_100k is missed and gates nothing.
+
+| Row | Figure | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0021 V | tt | schematic | met |
+| func | top.vref_v | at least 0.9625, at most 1.0375 V | 1.0021 V | tt | schematic | met |
+| func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.643 V | ss_cold | schematic | met |
+| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0027 V | ss_cold temp=27 | schematic | met |
+| vref_sigma | op.vref_v | at most 0.012 V | 0.010064 V | tt, sigma of 30 samples | schematic | met |
+| tc_box | tempco.tc_ppm | at most 60 ppm/C | 26.533 ppm/C | ff_hot | schematic | met |
+| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 67.755 dB | ss_cold | schematic | met |
+| load_settle | loadstep.err_mv | at most 1 mV | 0.20234 mV | tt | schematic | met |
+| tpin_err | top.tpin_err_mv | at most 1 mV | 0.037 mV | ff_hot | schematic | met |
+| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.3301 mV | ss_cold | schematic | met |
+| idd | idd.idd_ua | at most 400 uA | 217.28 uA | tt | schematic | met |
+| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 25.616 ppm/C | tt | schematic | met (stretch) |
+| psrr_100k | psrr.psrr_100k_db | at least 45 dB | -0.058803 dB | ff_hot | schematic | missed (stretch) |
+| pm_core | stab.pm_core_deg | at least 50 deg | 73.927 deg | tt | schematic | met |
+| pm_bufp | stab.pm_bufp_deg | at least 50 deg | 76.176 deg | ff_hot | schematic | met |
+| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 79.223 deg | ff_hot | schematic | met |
+| pm_cm | stab.pm_cm_deg | at least 50 deg | 67.48 deg | ff_hot | schematic | met |
+| startup | startup.err_pct | at most 1 % | 2.2869e-05 % | tt | schematic | met |
+| model_vref | model.err_mv | at most 2 mV | not measured | - | - | not measured |
+| ctrl_bench | ctrl_tb.failures | at most 0 failures | not measured | - | - | not measured |
+| ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | not measured | - | - | not measured |
+| ctrl_violations | ctrl_flow.violations | at most 0 violations | not measured | - | - | not measured |
+| ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | not measured | - | - | not measured |
+| ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | not measured | - | - | not measured |
+| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.47978 mV | ss_cold temp=85 | schematic | met |
+
+The model and the controller's bench, reset test and flow are not built, so their rows are not
+measured. The differential supply rejection falls from its DC value above about 20 Hz and is near
+0 dB at 100 kHz (see `doc/datasheet.md`).
+
+## Test mode
+
+The tester shifts an 8-bit word into the controller, LSB first, on rising TCK edges while TLATCH is
+low. Bits [2:0] select the channel and bits [7:3] are reserved. Raising TLATCH turns every channel
+off. The first rising TCK edge while TLATCH is high loads the word and, before E1 or E2, starts a
+precharge of TPIN (to VREFN before E1, to VSS before E2), because the 10 pF tester load would
+otherwise pull the emitter node far enough to cut the core current. Lowering TLATCH ends the
+precharge and closes the new channel.
+
+| Code | Channel on TPIN | Settling window used by the bench |
+|---|---|---|
+| 0, 6, 7 | none | |
+| 1 | E1, emitter of Q1 (VA) | 20 us |
+| 2 | E2, emitter of Q2 | 20 us |
+| 3 | VREFP | 10 us |
+| 4 | VREFN | 10 us |
+| 5 | RM, midpoint of R2, behind about 100 kOhm | 40 us |
+
+| Timing | Limit |
+|---|---|
+| TCK frequency | at most 10 MHz |
+| first TCK rising edge after TLATCH rises | at least 200 ns |
+| TLATCH high | at least 1 us, and at least 500 ns after that first TCK edge |
+| RST_N | held low until VDDD has settled |
+
+## Using the repository
+
+You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model generator
+(`ngspice vlnggen`), Verilator, Python 3 with numpy and pytest, and the `signoff` command. The
+`signoff` command is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the controller library and runs the whole-circuit bench `top` at typical; it prints vref_v and vcm_v among the bench's figures |
+| `make test` | runs the unit tests of the measurement code and the benches, then `signoff run` on every configuration in `signoff/` |
+| `signoff sim signoff/sisbar.toml BENCH --corner tt --samples 0` | one bench at one corner while you design |
+
+`.ci/run` installs what it needs, builds everything and runs `make test`, then prints the open items.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one leaf subcircuit a file, and the analog top `sisbar_analog.spice` |
+| `benches/` | ngspice decks, one job each; `benches/include/` holds shared fixtures |
+| `rtl/`, `tb/` | the controller and its d_cosim wrapper |
+| `tools/` | measurement code (`measure.py`) and the generators of the resistor array and the tester stimulus |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `doc/` | the design review table and the design notes |
