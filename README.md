@@ -114,9 +114,9 @@ precharge and closes the new channel.
 ## Using the repository
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model generator
-(`ngspice vlnggen`), Verilator, Python 3 with numpy and pytest, and the `signoff` command. The
-`signoff` command is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed
-off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+(`ngspice vlnggen`), Verilator, Python 3 with numpy and pytest (matplotlib for `make plots`), and the
+`signoff` command. The `signoff` command is the project's sign-off: only a run whose last line is
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
