@@ -47,3 +47,35 @@ def test_reference_window_is_the_last_none_window():
     assert note.startswith("none")
     text = (ROOT / "benches/top.sp").read_text()
     assert f"meas tran vref_v avg vref from={end - 1:.1f}u to={end:.1f}u" in text
+
+
+# The stability bench wires the analog top from its leaves; each probe splits one net in two.
+PROBE_SPLITS = {"VGO": "VG", "RMA": "RM", "RMS": "RM", "FBP": "VREFP", "FBN": "VREFN"}
+
+
+def netlist_lines(path):
+    joined = []
+    for line in (ROOT / path).read_text().splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def leaf_wiring(path, splits=None):
+    splits = splits or {}
+    wiring = set()
+    for line in netlist_lines(path):
+        if line.split()[:1] and line[0] in "XC" and not line.startswith(("Ctester", "Cres")):
+            words = line.split()
+            wiring.add(" ".join([words[0]] + [splits.get(word, word) for word in words[1:]]))
+    return wiring
+
+
+def test_stability_bench_wires_the_analog_top():
+    top = leaf_wiring("spice/sisbar_analog.spice")
+    stab = leaf_wiring("benches/stab.sp", PROBE_SPLITS)
+    print(f"{len(top)} instances in the analog top")
+    assert top, "no instances read from the analog top"
+    assert stab == top, f"only in top: {sorted(top - stab)}; only in stab: {sorted(stab - top)}"
