@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff generated-check plots clean
+.PHONY: all sim test unit signoff generated-check plots clean recorded vddd-late-recorded
 
 all: cosim generated-check
 
@@ -38,6 +38,16 @@ signoff: all
 	done
 
 test: unit signoff
+
+# recorded runs of the design review, outside CI
+RECORDED := build/recorded
+
+recorded: vddd-late-recorded
+
+# start-up with VDDD 100 us behind VDD (DR9)
+vddd-late-recorded: all
+	$(SIGNOFF) sim signoff/sisbar.toml startup --corner tt,ss_cold,ff_hot --samples 0 \
+	  --at logic_delay=100e-6 -j 3 --out $(RECORDED)/vddd_late
 
 # datasheet plots from the last sign-off run
 plots:

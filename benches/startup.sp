@@ -1,12 +1,12 @@
 SISBAR start-up from a supply ramp
 
-.param logic_present=1
+.param logic_present=1 logic_delay=0
 
-* supplies through their source impedance; VDDD ramps with VDD or stays absent
+* supplies through their source impedance; VDDD ramps with VDD, late, or stays absent
 Vsup vsup 0 pwl(0 0 10u {vdd})
 Rsup vsup VDD 2
 Vgnd VSS 0 0
-Vlogic vlogic 0 pwl(0 0 10u {vddd * logic_present})
+Vlogic vlogic 0 pwl(0 0 {logic_delay + 1n} 0 {logic_delay + 10u} {vddd * logic_present})
 Rlogic vlogic VDDD 50
 
 .include benches/include/testmode_off.inc
@@ -23,13 +23,18 @@ let worst_leak = 0
 foreach present 1 0
   alterparam logic_present = $present
   reset
-  tran 0.1u 200u
+  tran 0.1u 300u
   let vref = v(VREFP) - v(VREFN)
-  meas tran final avg vref from=190u to=200u
-  let err = abs(vref - final) / final * 100
-  meas tran err_run max err from=50u to=200u
+  meas tran final avg vref from=290u to=300u
+
+  * error against the size of the settled value: a core that never starts stays near 0 V,
+  * so the settled value itself is printed and held to the output window
+  let err = abs(vref - final) / abs(final) * 100
+  meas tran err_run max err from=50u to=300u
   let leak = abs(i(Vtp)) * 1e9
-  meas tran leak_run max leak from=50u to=200u
+  meas tran leak_run max leak from=50u to=300u
+  echo "vref_settled_v = $&final"
+  echo "vref_settled_v_vddd$present = $&final"
   echo "err_pct_vddd$present = $&err_run"
   echo "tpin_leak_na_vddd$present = $&leak_run"
   if err_run > worst_pct
