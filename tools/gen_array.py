@@ -3,6 +3,7 @@
 
 Every resistor is a series chain of one res_high_po unit, so that the ratios R3/R1 and R2/R3 are
 ratios of unit counts. The counts below are the design; rerun this script after changing them.
+The array is drawn by layout/sisbar_array.py, so the netlist carries no wire load estimate.
 """
 import sys
 
@@ -13,7 +14,13 @@ R1_UNITS = 13
 R3_UNITS = 125
 R2A_UNITS = 102
 R2B_UNITS = 102
-DUMMY_UNITS = 4
+
+# The layout cuts the interleaved chains into RES_ROWS rows and ends every row with a dummy; a short
+# row gets a second dummy so that every row holds ROW_SLOTS units.
+RES_ROWS = 8
+ACTIVE_UNITS = R1_UNITS + 2 * R3_UNITS + R2A_UNITS + R2B_UNITS
+ROW_SLOTS = -(-ACTIVE_UNITS // RES_ROWS) + 2
+DUMMY_UNITS = RES_ROWS * ROW_SLOTS - ACTIVE_UNITS
 PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 RES = "sky130_fd_pr__res_high_po"
 
@@ -50,13 +57,8 @@ def main():
     out += chain("R2A", "RP", "RM", R2A_UNITS)
     out += chain("R2B", "RM", "RN", R2B_UNITS)
     out.append("")
-    out.append("* dummy units at both ends of the interdigitated row")
+    out.append("* dummy units at the row ends of the drawn field")
     out += [f"XRD_{i} VSS VSS VSS {RES} w={UNIT_W} l={UNIT_L}" for i in range(DUMMY_UNITS)]
-    out.append("")
-    out.append("* wire load estimate")
-    for node, cap in (("VA", "40f"), ("VB", "40f"), ("E2", "30f"), ("RP", "60f"),
-                      ("RM", "60f"), ("RN", "60f")):
-        out.append(f"Cw_{node.lower()} {node} VSS {cap}")
     out.append("")
     out.append(".ends sisbar_array")
     text = "\n".join(out) + "\n"
