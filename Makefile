@@ -6,11 +6,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff generated-check plots clean
+.PHONY: all sim test unit signoff generated-check plots layout layout-plot clean
 
-all: cosim generated-check
+all: cosim generated-check layout
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # generated files equal what their generators write now
 generated-check:
