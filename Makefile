@@ -41,7 +41,7 @@ signoff: all
 test: unit signoff
 
 # datasheet plots from the last sign-off run
-plots:
+plots: layout-plot
 	$(PYTHON) tools/plot_datasheet.py
 
 clean:
