@@ -114,8 +114,9 @@ precharge and closes the new channel.
 ## Using the repository
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model generator
-(`ngspice vlnggen`), Verilator, Python 3 with numpy and pytest (matplotlib for `make plots`), and the
-`signoff` command. The `signoff` command is the project's sign-off: only a run whose last line is
+(`ngspice vlnggen`), Verilator, Python 3 with numpy and pytest (matplotlib for `make plots`), the
+klayout Python module for `make layout`, Magic, Netgen and KLayout for the checks of the layout, and
+the `signoff` command. The `signoff` command is the project's sign-off: only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
@@ -123,8 +124,40 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model
 | `make sim` | builds the controller library and runs the whole-circuit bench `top` at typical; it prints vref_v and vcm_v among the bench's figures |
 | `make test` | runs the unit tests of the measurement code and the benches, then `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/sisbar.toml BENCH --corner tt --samples 0` | one bench at one corner while you design |
+| `make layout` | draws sisbar_array into `build/layout/sisbar_array.gds` |
+| `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
+| `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone |
 
 `.ci/run` installs what it needs, builds everything and runs `make test`, then prints the open items.
+
+## Layout
+
+The bipolar core and its resistor array, sisbar_array, is the one drawn block. `make layout` runs
+`layout/sisbar_array.py` with `$PYTHON_EXE` (python3 when it is unset), which must import the klayout
+module and reads the pnp cell from the kit under `$PDK_ROOT`. The script takes the unit counts from
+`tools/gen_array.py`, so after you change a count you must regenerate `spice/sisbar_array.spice` and
+redraw the layout. Every bench in `signoff/sisbar.toml` then simulates the netlist that Magic extracts
+from the GDS, with the wiring capacitance and no wire resistance.
+
+The cell is 178.0 x 150.5 um, or 26,785 um2 (the lvs check's figure sisbar_array.area_um2). A 5 x 5
+field of `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` holds Q1 at its centre, the eight Q2 units around it
+and a ring of 16 dummies. The resistor field beside it holds 8 rows of 61 res_high_po units
+(w = 1.41 um, l = 5.75 um) inside a substrate tap ring. R1, R3a, R3b, R2a and R2b are interleaved
+along one serpentine path through the rows, each unit is drawn in the same orientation, and every row
+ends in a dummy (21 in all). Jumpers run on met2 above and below each row, and the rows and ports meet
+on met3.
+
+| Port | Connects |
+|---|---|
+| VA | Q1 emitter, top of R3a |
+| VB | top of R1 and of R3b |
+| E2 | Q2 emitters, bottom of R1 |
+| RP | top of R2a |
+| RM | R2a to R2b, the midpoint of R2 |
+| RN | bottom of R2b |
+| VSS | bottom of R3a and R3b, pnp bases and collectors, every dummy and the tap ring |
+
+Every port is labelled on met3 in the top cell.
 
 ## Layout of the repository
 
@@ -133,6 +166,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model
 | `spice/` | one leaf subcircuit a file, and the analog top `sisbar_analog.spice` |
 | `benches/` | ngspice decks, one job each; `benches/include/` holds shared fixtures |
 | `rtl/`, `tb/` | the controller and its d_cosim wrapper |
+| `layout/` | the klayout.db script that draws sisbar_array, and the script of its picture |
 | `tools/` | measurement code (`measure.py`) and the generators of the resistor array and the tester stimulus |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
