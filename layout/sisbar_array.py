@@ -24,9 +24,14 @@ TRACK = 0.6
 TRACK_WIDTH = 0.3
 CHANNEL = 3.0
 COLUMN = 0.8
+RING_GAP = 1.55
+RING_WIDTH = 0.5
 CHAINS = [("R1", plan.R1_UNITS, "VB", "E2"), ("R3A", plan.R3_UNITS, "VA", "VSS"),
           ("R3B", plan.R3_UNITS, "VB", "VSS"), ("R2A", plan.R2A_UNITS, "RP", "RM"),
           ("R2B", plan.R2B_UNITS, "RN", "RM")]
+
+# port columns from the pnp field toward the resistors; VA and E2 come first so that their
+# met3 runs from the pnp cross no other column
 PORT_ORDER = ["VA", "E2", "VB", "RP", "RN", "RM", "VSS"]
 
 
@@ -67,18 +72,22 @@ class Drawing:
         for layer in ("m3pin", "m3label"):
             self.top.shapes(self.index[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
-    def tap_ring(self, x1, y1, x2, y2, width=0.5):
+    def tap_ring(self, x1, y1, x2, y2):
+        width = RING_WIDTH
         for (a, b, c, d) in ((x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
                              (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)):
             self.box("tap", a, b, c, d)
             self.box("li", a, b, c, d)
             self.box("psdm", a - 0.125, b - 0.125, c + 0.125, d + 0.125)
+
+        # contacts along each side, clear of the corners
+        inset = (width - 0.17) / 2
         for (a, b, c, d) in ((x1 + width, y1, x2 - width, y1 + width),
-                             (x1 + width, y2 - width, x2 - width, y2),
-                             (x1, y1 + width, x1 + width, y2 - width),
+                             (x1 + width, y2 - width, x2 - width, y2)):
+            self.cuts("licon", a + 0.1, b + inset, c - 0.1, d - inset, 0.17, 0.5)
+        for (a, b, c, d) in ((x1, y1 + width, x1 + width, y2 - width),
                              (x2 - width, y1 + width, x2, y2 - width)):
-            self.cuts("licon", a + 0.1, b + 0.165, c - 0.1, d - 0.165, 0.17, 0.5) \
-                if c - a > d - b else self.cuts("licon", a + 0.165, b + 0.1, c - 0.165, d - 0.1, 0.17, 0.5)
+            self.cuts("licon", a + inset, b + 0.1, c - inset, d - 0.1, 0.17, 0.5)
 
 
 def snap(value, grid=0.005):
@@ -106,7 +115,6 @@ def resistor(drawing, x, y):
         pad = (x + 0.05, bottom + 0.03, x + width - 0.05, upper - 0.025)
         drawing.box("m1", *pad)
         drawing.cuts("mcon", pad[0] + 0.03, pad[1] + 0.06, pad[2] - 0.03, pad[3] - 0.06, 0.17, 0.36)
-    return top
 
 
 def row_plan():
@@ -169,7 +177,7 @@ def draw_resistors(drawing, x0, y0):
                 dummies += 1
 
                 # tie both heads of a dummy to the field's tap ring
-                edge = x0 - 1.55 if s < slots / 2 else field_right + 1.05
+                edge = x0 - RING_GAP if s < slots / 2 else field_right + RING_GAP - RING_WIDTH
                 for (bottom, upper) in ((poly_y, poly_y + 2.16), (poly_y + body - 2.16, poly_y + body)):
                     drawing.box("li", min(x, edge), bottom + 0.5, max(x + width, edge + 0.5), upper - 0.5)
 
@@ -179,7 +187,8 @@ def draw_resistors(drawing, x0, y0):
         drawing.box("npc", x0 - 0.095, poly_y - 0.095, field_right - SLOT + width + 0.095,
                     poly_y + body + 0.095)
 
-        # serpentine of each chain through its units in this row
+        # Each chain enters a row on its lower track and leaves on whichever track its last unit
+        # frees, so every row end needs one met3 column a chain.
         for k in range(len(CHAINS)):
             units = [order[i] for i, chain in enumerate(row) if chain == k]
             side = 0
@@ -218,25 +227,24 @@ def draw_resistors(drawing, x0, y0):
     starts = {k: entry[(0, k)] for k in range(len(CHAINS))}
     finishes = {k: ends[(plan.RES_ROWS - 1, k)] for k in range(len(CHAINS))}
     top = y0 + (plan.RES_ROWS - 1) * row_pitch + row_height
-    return starts, finishes, field_right, top, row_pitch
+    return starts, finishes, field_right, top
 
 
 def draw_pnp(drawing, kit, x0, y0):
     """5 x 5 pnp field: Q1 centre, Q2 around it, a ring of dummies."""
-    pnp = drawing.layout.cell(drawing.layout.cell_by_name(PNP_CELL)) if drawing.layout.has_cell(PNP_CELL) \
-        else None
-    if pnp is None:
-        source = db.Layout()
-        source.read(kit)
-        pnp = drawing.layout.create_cell(PNP_CELL)
-        pnp.copy_tree(source.cell(PNP_CELL))
+    source = db.Layout()
+    source.read(kit)
+    if source.cell(PNP_CELL) is None:
+        sys.exit(f"{kit} holds no cell {PNP_CELL}")
+    pnp = drawing.layout.create_cell(PNP_CELL)
+    pnp.copy_tree(source.cell(PNP_CELL))
     for i in range(5):
         for j in range(5):
             x, y = x0 + i * PNP_PITCH, y0 + j * PNP_PITCH
             drawing.top.insert(db.DCellInstArray(pnp.cell_index(), db.DTrans(db.DVector(x, y))))
             ring = max(abs(i - 2), abs(j - 2))
 
-            # base to collector on li1; a dummy's emitter joins them
+            # base to collector on li1; for a dummy the strap reaches on to the emitter
             reach = 1.8 if ring == 2 else 1.2
             drawing.box("li", x + 0.4, y + 3.0, x + reach, y + 3.7)
             if ring < 2:
@@ -277,8 +285,8 @@ def main():
     field_x = 5 * PNP_PITCH + columns_width + 6.0
     print(f"sisbar_array: {plan.RES_ROWS} rows of {plan.ROW_SLOTS} resistor slots, "
           f"{plan.DUMMY_UNITS} dummies")
-    starts, finishes, field_right, field_top, row_pitch = draw_resistors(drawing, field_x, 0.0)
-    drawing.tap_ring(field_x - 1.55, -1.2, field_right + 1.55, field_top + 1.2)
+    starts, finishes, field_right, field_top = draw_resistors(drawing, field_x, 0.0)
+    drawing.tap_ring(field_x - RING_GAP, -1.2, field_right + RING_GAP, field_top + 1.2)
 
     # pnp field, centred on the resistor field's height
     pnp_y = snap((field_top - 5 * PNP_PITCH) / 2)
@@ -305,12 +313,12 @@ def main():
 
     # VSS column onto the ring, and the pnp collectors tied to the ring on li1
     x = port_x["VSS"]
-    ring_top = field_top + 1.2 - 0.25
+    ring_top = field_top + 1.2 - RING_WIDTH / 2
     drawing.box("m2", x - 0.2, ring_top - 0.15, field_x + 2.0, ring_top + 0.15)
     drawing.via2(x, ring_top)
     drawing.via1(field_x + 1.5, ring_top)
     drawing.box("mcon", field_x + 1.415, ring_top - 0.085, field_x + 1.585, ring_top + 0.085)
-    drawing.box("li", pnp_right - 0.6, pnp_y + 16.0, field_x - 1.3, pnp_y + 17.5)
+    drawing.box("li", pnp_right - 0.6, pnp_y + 16.0, field_x - RING_GAP + RING_WIDTH / 2, pnp_y + 17.5)
 
     drawing.box("boundary", -0.5, -6.0, field_right + 2.4 + len(CHAINS) * COLUMN, field_top + 5.0)
     os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
