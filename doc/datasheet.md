@@ -46,4 +46,7 @@ RM, whose make draws charge out of the R2 midpoint.
 
 ## Area
 
-Not reported yet: no block is drawn.
+The bipolar core and its resistor array (sisbar_array) is the one drawn block. Its layout is
+178.0 x 150.5 um, or 26,785 um2, the figure sisbar_array.area_um2 of the lvs check in
+`signoff run signoff/array.toml`. The other blocks are not drawn, so the area of the whole IP is not
+reported yet.
