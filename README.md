@@ -145,7 +145,9 @@ and a ring of 16 dummies. The resistor field beside it holds 8 rows of 61 res_hi
 (w = 1.41 um, l = 5.75 um) inside a substrate tap ring. R1, R3a, R3b, R2a and R2b are interleaved
 along one serpentine path through the rows, each unit is drawn in the same orientation, and every row
 ends in a dummy (21 in all). Jumpers run on met2 above and below each row, and the rows and ports meet
-on met3.
+on met3. Magic extracts each unit as `sky130_fd_pr__res_high_po_1p41` with l = 5.75 um, which the
+kit's models pass on to the schematic's `sky130_fd_pr__res_high_po` with w = 1.41 um. In ngspice at tt
+and 27 C, one unit of either gives 1602.2 Ohm.
 
 | Port | Connects |
 |---|---|
