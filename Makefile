@@ -6,12 +6,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff generated-check plots clean recorded vddd-late-recorded \
-	crossings-recorded
+.PHONY: all sim test unit signoff generated-check plots layout layout-plot clean \
+	recorded vddd-late-recorded crossings-recorded
 
-all: cosim generated-check
+all: cosim generated-check layout
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # generated files equal what their generators write now
 generated-check:
@@ -64,7 +65,7 @@ crossings-recorded: all
 	  --out $(RECORDED)/crossing_passives
 
 # datasheet plots from the last sign-off run
-plots:
+plots: layout-plot
 	$(PYTHON) tools/plot_datasheet.py
 
 clean:
