@@ -43,6 +43,7 @@ test: unit signoff
 
 # recorded runs of the design review, outside CI
 RECORDED := build/recorded
+RECORDED_JOBS ?= 4
 
 CROSSING_BENCHES := op startup tempco psrr loadstep stab top
 
@@ -51,17 +52,17 @@ recorded: vddd-late-recorded crossings-recorded
 # start-up with VDDD 100 us behind VDD (DR9)
 vddd-late-recorded: all
 	$(SIGNOFF) sim signoff/sisbar.toml startup --corner tt,ss_cold,ff_hot --samples 0 \
-	  --at logic_delay=100e-6 -j 3 --out $(RECORDED)/vddd_late
+	  --at logic_delay=100e-6 -j $(RECORDED_JOBS) --out $(RECORDED)/vddd_late
 
 # each block's benches at the crossings of the specification's ranges
 crossings-recorded: all
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold --samples 0 -j 4 \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold --samples 0 -j $(RECORDED_JOBS) \
 	  --out $(RECORDED)/crossing_slow_cold
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=3.0 --samples 0 -j 4 \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=3.0 --samples 0 -j $(RECORDED_JOBS) \
 	  --out $(RECORDED)/crossing_fast_hot_low_supply
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=3.6 --at temp=85 \
-	  --samples 0 -j 4 --out $(RECORDED)/crossing_slow_hot_high_supply
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_low_rc,ff_high_rc --samples 0 -j 4 \
+	  --samples 0 -j $(RECORDED_JOBS) --out $(RECORDED)/crossing_slow_hot_high_supply
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_low_rc,ff_high_rc --samples 0 -j $(RECORDED_JOBS) \
 	  --out $(RECORDED)/crossing_passives
 
 # datasheet plots from the last sign-off run
