@@ -14,8 +14,10 @@ XM2B OUT FB IBN IBN sky130_fd_pr__pfet_g5v0d10v5 w=750 l=3 ad=217.5 as=217.5 pd=
 * load with a degenerated mirror
 XM3 MIRROR MIRROR SOURCE3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ keeps MIRROR near OUT for low systematic offset
 XM4 OUT MIRROR SOURCE4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches XM3
-XR3 SOURCE3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35 $ 0.13 V with IBN of five units, 0.32 V with twelve
-XR4 SOURCE4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=35 $ matches XR3
+* Keep the degeneration near 0.15 V. IBN has no cascode and moves about 2 % per volt of
+* VDD, and each volt of drop at MIRROR turns that into more offset.
+XR3 SOURCE3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.5 $ about 4 kOhm, 0.15 V at 36 uA
+XR4 SOURCE4 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.5 $ matches XR3
 
 * hold the common mode
 XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF for common-mode phase margin
