@@ -8,7 +8,7 @@ Vlogic VDDD 0 {vddd}
 .include spice/sisbar_analog.spice
 
 .control
-save VREFP VREFN VDD
+save VREFP VREFN VDD xana.rp xana.rn
 * reach the operating point through a transient ramp: Newton and its stepping fail at ss_cold
 optran 0 0 0 100n 300u 0
 op
@@ -19,6 +19,14 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 wrdata psrr.dat v(VREFP) v(VREFN)
+
+* each block's share at the lowest frequency, in mV per volt of VDD
+let bufp_share = real(v(VREFP)[0] - v(xana.rp)[0]) * 1e3
+let bufn_share = real(v(VREFN)[0] - v(xana.rn)[0]) * 1e3
+let r2_share = real(v(xana.rp)[0] - v(xana.rn)[0]) * 1e3
+echo "bufp_mv_per_v = $&bufp_share"
+echo "bufn_mv_per_v = $&bufn_share"
+echo "r2_mv_per_v = $&r2_share"
 
 * one DC check of the AC figure: Vref over the whole supply range
 dc Vsup 3.0 3.6 0.05
