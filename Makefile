@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff generated-check plots clean
+.PHONY: all sim test unit signoff generated-check plots clean channel-pairs-recorded
 
 all: cosim generated-check
 
@@ -19,6 +19,8 @@ generated-check:
 	cmp spice/sisbar_array.spice build/generated/sisbar_array.spice
 	$(PYTHON) tools/gen_tester.py build/generated/tester.inc
 	cmp benches/include/tester.inc build/generated/tester.inc
+	$(PYTHON) tools/gen_tester.py --pairs build/generated/channel_pairs.sp
+	cmp benches/channel_pairs.sp build/generated/channel_pairs.sp
 
 # whole-circuit bench at typical
 sim: all
@@ -38,6 +40,18 @@ signoff: all
 	done
 
 test: unit signoff
+
+# every ordered pair of test channels at three corners, a recorded run outside CI
+PAIR_CORNERS := tt ss_cold ff_hot
+channel-pairs-recorded: all
+	mkdir -p build/recorded
+	@for corner in $(PAIR_CORNERS); do \
+	  echo "== channel pairs at $$corner"; \
+	  $(SIGNOFF) sim benches/recorded.toml channel_pairs --corner $$corner --samples 0 \
+	    --out build/recorded/channel_pairs_$$corner > build/recorded/channel_pairs_$$corner.log 2>&1; \
+	  status=$$?; cat build/recorded/channel_pairs_$$corner.log; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
 # datasheet plots from the last sign-off run
 plots:

@@ -42,6 +42,16 @@ def test_each_measurement_window_lies_inside_its_channel_window():
         assert window_start < start < window_end
 
 
+def test_each_peak_window_opens_at_the_break_of_its_channel():
+    windows = [(start, end) for note, start, end in schedule()
+               if not note.startswith(("none", "tester"))]
+    makes = [microseconds(word) for word in top_list("makes")]
+    breaks = [microseconds(word) for word in top_list("breaks")]
+    print(f"schedule makes {[start for start, end in windows]}, bench makes {makes}")
+    assert makes == [start for start, end in windows]
+    assert breaks == [round(make - 1.0, 2) for make in makes]
+
+
 def test_reference_window_is_the_last_none_window():
     note, start, end = schedule()[-1]
     assert note.startswith("none")
@@ -79,3 +89,23 @@ def test_stability_bench_wires_the_analog_top():
     print(f"{len(top)} instances in the analog top")
     assert top, "no instances read from the analog top"
     assert stab == top, f"only in top: {sorted(top - stab)}; only in stab: {sorted(stab - top)}"
+
+
+# The recorded run of channel pairs steps through every ordered pair once.
+CHANNELS = ["none", "E1", "E2", "VREFP", "VREFN", "RM"]
+
+
+def test_channel_pairs_cover_every_ordered_pair_once():
+    text = (ROOT / "benches/channel_pairs.sp").read_text()
+    pairs = re.findall(r"^\* (\w+) to (\w+): [0-9.]+ us to [0-9.]+ us$", text, re.M)
+    print(f"{len(pairs)} pairs in the recorded schedule")
+    expected = {(a, b) for a in CHANNELS for b in CHANNELS if a != b}
+    assert len(pairs) == len(expected)
+    assert set(pairs) == expected
+
+
+def test_channel_pairs_measure_each_pair_at_its_window_end():
+    text = (ROOT / "benches/channel_pairs.sp").read_text()
+    ends = [float(end) for end in re.findall(r"^\* \w+ to \w+: [0-9.]+ us to ([0-9.]+) us$", text, re.M)]
+    measured = [float(value) for value in re.findall(r"^meas tran vref_tmp avg vref from=\S+ to=([0-9.]+)u$", text, re.M)]
+    assert measured == [round(end, 2) for end in ends]

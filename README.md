@@ -99,7 +99,7 @@ precharge and closes the new channel.
 |---|---|---|
 | 0, 6, 7 | none | |
 | 1 | E1, emitter of Q1 (VA) | 20 us |
-| 2 | E2, emitter of Q2 | 20 us |
+| 2 | E2, emitter of Q2 | 30 us |
 | 3 | VREFP | 10 us |
 | 4 | VREFN | 10 us |
 | 5 | RM, midpoint of R2, behind about 100 kOhm | 40 us |

@@ -10,7 +10,7 @@ connects them.
 | sisbar_opamp | INP INN OUT ITAIL VDD VSS | PMOS pair of 100/8 with its n-well on the tail, NMOS mirror load, NMOS second stage into a 104 kOhm load, 8 pF Miller capacitor behind 20 kOhm |
 | sisbar_mirror | VG IA IB ITAIL IOUT ICM IBP IBN ICMA ISU VDD VSS | matched 20/20 units with 20/4 cascodes on VC, compact 5/5 units for bias outputs, the cascode bias replica and its sink |
 | sisbar_outstage | RP RM RN VCM ICMA VDD VSS | Rcm of about 540 kOhm, NMOS sink, CM amplifier with its own bias diode, Miller compensation from the sink gate to RN, RP-RN and RN capacitors |
-| sisbar_bufp | IN FB OUT IBP VDD VSS | NMOS-input OTA with a degenerated PMOS load and a supply-slope cancelling chain, 20 pF MIM on OUT |
+| sisbar_bufp | IN FB OUT IBP VDD VSS | NMOS-input OTA, its pair cascoded from the tail and its PMOS load a degenerated low-voltage cascode mirror, 20 pF MIM on OUT |
 | sisbar_bufn | IN FB OUT IBN VDD VSS | PMOS-input OTA with its tail from IBN and its n-well on the common source, 20 pF MIM on OUT |
 | sisbar_startup | VG ISU VDD VSS | ISU sense diode against a 2.4 MOhm pull-up, kick device on VG |
 | sisbar_tmux | E1 E2 VREFP VREFN RM TPIN SEL0-SEL6 SELB0-SELB6 VDD VSS | five transmission gates, RM behind 100 kOhm, PRL and PRH precharge switches, one level shifter each |

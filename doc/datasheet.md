@@ -41,8 +41,9 @@ open.
 ## Test interface
 
 The protocol and its timing limits are in the README. You must leave each channel selected for its
-settling window before you read TPIN: 20 us for E1 and E2, 10 us for VREFP and VREFN, and 40 us for
-RM, whose make draws charge out of the R2 midpoint.
+settling window before you read TPIN: 20 us for E1, 30 us for E2, 10 us for VREFP and VREFN, and 40 us
+for RM. E2 and RM need the longest windows because the make of E2 throws Vref up and the make of RM
+draws charge out of the R2 midpoint.
 
 ## Area
 
