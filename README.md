@@ -123,6 +123,7 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model
 | `make sim` | builds the controller library and runs the whole-circuit bench `top` at typical; it prints vref_v and vcm_v among the bench's figures |
 | `make test` | runs the unit tests of the measurement code and the benches, then `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/sisbar.toml BENCH --corner tt --samples 0` | one bench at one corner while you design |
+| `make channel-pairs-recorded` | runs every ordered pair of test channels at tt, ss_cold and ff_hot, outside CI; the design note on channel pairs holds its results |
 
 `.ci/run` installs what it needs, builds everything and runs `make test`, then prints the open items.
 
