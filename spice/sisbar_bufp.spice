@@ -40,7 +40,7 @@ XR4 VDD SOURCE4 VSS sky130_fd_pr__res_high_po w=2.85 l=47 $ matches XR3
 * XRBP carries a copy of IBP, so VBP sits 0.45 V of resistor drop plus one VSG below VDD
 * and leaves XM3 and XM4 about 0.25 V above XR3's drop.
 XMSB VBP IBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit of IBP
-XMBP VBP VBP SBP SBP sky130_fd_pr__pfet_g5v0d10v5 w=167 l=3 ad=48.43 as=48.43 pd=334.58 ps=334.58 $ current density of XM8
+XMBP VBP VBP SBP SBP sky130_fd_pr__pfet_g5v0d10v5 w=167 l=3 ad=48.43 as=48.43 pd=334.58 ps=334.58 $ denser than XM8, which adds about 50 mV to the VSD of XM4
 XRBP VDD SBP VSS sky130_fd_pr__res_high_po w=0.69 l=160 $ about 75 kOhm
 
 * bias the NMOS cascodes from the tail
@@ -53,12 +53,12 @@ XMX VX VX TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 ad=18.56 as=18.56 pd=12
 
 * start VBN
 * XMI takes its gate from MIRROR, so with no current in the load VBN would have none
-* either, and the 6 pF on VBN then holds the buffer off for tens of microseconds after
+* either, and the 6 pF or so on VBN then holds the buffer off for tens of microseconds after
 * power-up. XMK feeds VBN from the VBP branch, which IBP always biases.
 XMK VBN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 uA, out of saturation at ss and 3.0 V
 
 * hold the common mode
-XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF holds common-mode phase margin near 70 deg
+XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF holds common-mode phase margin near 66 deg
 
 * add wire loads
 Cw_tail TAIL VSS 10f $ wire load estimate
