@@ -7,7 +7,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
 .PHONY: all sim test unit signoff generated-check plots layout layout-plot clean \
-	recorded vddd-late-recorded crossings-recorded
+	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded
 
 all: cosim generated-check layout
 
@@ -21,6 +21,8 @@ generated-check:
 	cmp spice/sisbar_array.spice build/generated/sisbar_array.spice
 	$(PYTHON) tools/gen_tester.py build/generated/tester.inc
 	cmp benches/include/tester.inc build/generated/tester.inc
+	$(PYTHON) tools/gen_tester.py --pairs build/generated/channel_pairs.sp
+	cmp benches/channel_pairs.sp build/generated/channel_pairs.sp
 
 # whole-circuit bench at typical
 sim: all
@@ -47,7 +49,7 @@ RECORDED_JOBS ?= 4
 
 CROSSING_BENCHES := op startup tempco psrr loadstep stab top
 
-recorded: vddd-late-recorded crossings-recorded
+recorded: vddd-late-recorded crossings-recorded channel-pairs-recorded
 
 # start-up with VDDD 100 us behind VDD (DR9)
 vddd-late-recorded: all
@@ -56,14 +58,26 @@ vddd-late-recorded: all
 
 # each block's benches at the crossings of the specification's ranges
 crossings-recorded: all
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold --samples 0 -j $(RECORDED_JOBS) \
+	$(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner ss_cold --samples 0 -j $(RECORDED_JOBS) \
 	  --out $(RECORDED)/crossing_slow_cold
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=3.0 --samples 0 -j $(RECORDED_JOBS) \
+	$(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=3.0 --samples 0 -j $(RECORDED_JOBS) \
 	  --out $(RECORDED)/crossing_fast_hot_low_supply
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=3.6 --at temp=85 \
+	$(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=3.6 --at temp=85 \
 	  --samples 0 -j $(RECORDED_JOBS) --out $(RECORDED)/crossing_slow_hot_high_supply
-	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner ss_low_rc,ff_high_rc --samples 0 -j $(RECORDED_JOBS) \
+	$(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner ss_low_rc,ff_high_rc --samples 0 -j $(RECORDED_JOBS) \
 	  --out $(RECORDED)/crossing_passives
+
+# every ordered pair of test channels at three corners (DR8)
+PAIR_CORNERS := tt ss_cold ff_hot
+channel-pairs-recorded: all
+	mkdir -p $(RECORDED)
+	@for corner in $(PAIR_CORNERS); do \
+	  echo "== channel pairs at $$corner"; \
+	  $(SIGNOFF) sim benches/recorded.toml channel_pairs --corner $$corner --samples 0 \
+	    --out $(RECORDED)/channel_pairs_$$corner > $(RECORDED)/channel_pairs_$$corner.log 2>&1; \
+	  status=$$?; cat $(RECORDED)/channel_pairs_$$corner.log; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
 # datasheet plots from the last sign-off run
 plots: layout-plot

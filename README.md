@@ -99,7 +99,7 @@ precharge and closes the new channel.
 |---|---|---|
 | 0, 6, 7 | none | |
 | 1 | E1, emitter of Q1 (VA) | 20 us |
-| 2 | E2, emitter of Q2 | 20 us |
+| 2 | E2, emitter of Q2 | 30 us |
 | 3 | VREFP | 10 us |
 | 4 | VREFN | 10 us |
 | 5 | RM, midpoint of R2, behind about 100 kOhm | 40 us |
@@ -127,6 +127,7 @@ the `signoff` command. The `signoff` command is the project's sign-off: only a r
 | `make layout` | draws sisbar_array into `build/layout/sisbar_array.gds` |
 | `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone |
+| `make channel-pairs-recorded` | runs every ordered pair of test channels at tt, ss_cold and ff_hot, outside CI; the design note on channel pairs holds its results |
 
 `.ci/run` installs what it needs, builds everything and runs `make test`, then prints the open items.
 
