@@ -6,10 +6,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff generated-check plots layout layout-plot clean \
+.PHONY: all sim test unit signoff generated-check plots layout layout-plot extract clean \
 	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded
 
-all: cosim generated-check layout
+all: cosim generated-check layout extract
 
 include mk/cosim.mk
 include mk/layout.mk
@@ -57,15 +57,21 @@ vddd-late-recorded: all
 	  --at logic_delay=100e-6 -j $(RECORDED_JOBS) --out $(RECORDED)/vddd_late
 
 # each block's benches at the crossings of the specification's ranges
+# A missed row does not stop the later crossings; the target fails at the end.
+CROSSINGS := slow_cold:ss_cold: fast_hot_low_supply:ff_hot:vdd=3.0 \
+  slow_hot_high_supply:ss_cold:vdd=3.6,temp=85 passives:ss_low_rc,ff_high_rc:
 crossings-recorded: all
-	$(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner ss_cold --samples 0 -j $(RECORDED_JOBS) \
-	  --out $(RECORDED)/crossing_slow_cold
-	$(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=3.0 --samples 0 -j $(RECORDED_JOBS) \
-	  --out $(RECORDED)/crossing_fast_hot_low_supply
-	$(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=3.6 --at temp=85 \
-	  --samples 0 -j $(RECORDED_JOBS) --out $(RECORDED)/crossing_slow_hot_high_supply
-	$(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner ss_low_rc,ff_high_rc --samples 0 -j $(RECORDED_JOBS) \
-	  --out $(RECORDED)/crossing_passives
+	mkdir -p $(RECORDED)
+	@failed=""; for crossing in $(CROSSINGS); do \
+	  name=$${crossing%%:*}; rest=$${crossing#*:}; corners=$${rest%%:*}; points=$${rest#*:}; \
+	  at=""; for point in $$(echo $$points | tr ',' ' '); do at="$$at --at $$point"; done; \
+	  echo "== crossing $$name: $$corners$$at"; \
+	  $(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner $$corners $$at --samples 0 \
+	    -j $(RECORDED_JOBS) --out $(RECORDED)/crossing_$$name > $(RECORDED)/crossing_$$name.log 2>&1 \
+	    || failed="$$failed $$name"; \
+	  grep -E '^row ' $(RECORDED)/crossing_$$name.log; \
+	done; \
+	[ -z "$$failed" ] || { echo "crossings with a missed or unmeasured row:$$failed"; exit 1; }
 
 # every ordered pair of test channels at three corners (DR8)
 PAIR_CORNERS := tt ss_cold ff_hot

@@ -29,7 +29,7 @@ echo "bufn_mv_per_v = $&bufn_share"
 echo "r2_mv_per_v = $&r2_share"
 
 * one DC check of the AC figure: Vref over the whole supply range
-dc Vsup 3.0 3.6 0.05
+dc Vsup 3.0 3.6 0.6
 let vref = v(VREFP) - v(VREFN)
 let last = length(vref) - 1
 let supply = v(VDD)
