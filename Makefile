@@ -7,7 +7,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
 .PHONY: all sim test unit signoff generated-check plots layout layout-plot extract clean \
-	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded
+	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded
 
 all: cosim generated-check layout extract
 
@@ -49,7 +49,7 @@ RECORDED_JOBS ?= 4
 
 CROSSING_BENCHES := op startup tempco psrr loadstep stab top
 
-recorded: vddd-late-recorded crossings-recorded channel-pairs-recorded
+recorded: vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded
 
 # start-up with VDDD 100 us behind VDD (DR9)
 vddd-late-recorded: all
@@ -72,6 +72,19 @@ crossings-recorded: all
 	  grep -E '^row ' $(RECORDED)/crossing_$$name.log; \
 	done; \
 	[ -z "$$failed" ] || { echo "crossings with a missed or unmeasured row:$$failed"; exit 1; }
+
+# the array's coupling as Magic extracts it, against the lumped netlist that CI simulates
+COUPLING_BENCHES := op psrr loadstep stab top
+coupling-recorded: all
+	mkdir -p $(RECORDED)
+	@failed=""; for netlist in sisbar_array_lumped sisbar_array; do \
+	  echo "== array netlist $$netlist"; \
+	  $(SIGNOFF) sim signoff/sisbar.toml $(COUPLING_BENCHES) --corner tt --samples 0 -j $(RECORDED_JOBS) \
+	    -D array_netlist=$$netlist --out $(RECORDED)/coupling_$$netlist > $(RECORDED)/coupling_$$netlist.log 2>&1 \
+	    || failed="$$failed $$netlist"; \
+	  grep -E '^row ' $(RECORDED)/coupling_$$netlist.log; \
+	done; \
+	[ -z "$$failed" ] || { echo "array netlists with a missed or unmeasured row:$$failed"; exit 1; }
 
 # every ordered pair of test channels at three corners (DR8)
 PAIR_CORNERS := tt ss_cold ff_hot
