@@ -5,9 +5,9 @@
 * cascode bias, self-biased replica (Figure 2b of the low-power differential bandgap paper)
 * VC sits one Ic*Rc drop below the replica's gate, so every source below keeps Vsd near Vdsat + 0.15 V
 XMC1 XC YC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41 $ replica of a matched unit
-XMC2 YC VC XC VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ replica of the cascodes
-XRC1 YC RC_1 VSS sky130_fd_pr__res_high_po w=0.69 l=127 $ Rc about 120k: 0.36 V at 3 uA
-XRC2 RC_1 VC VSS sky130_fd_pr__res_high_po w=0.69 l=127
+XMC2 YC VC XC VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81 $ replica of the cascodes
+XRC1 YC RC_1 VSS sky130_fd_pr__res_high_po w=0.69 l=102 $ Rc about 96k: 0.29 V at 3 uA
+XRC2 RC_1 VC VSS sky130_fd_pr__res_high_po w=0.69 l=102
 
 * replica sink: a copy of the core current, so VC follows VDD one for one
 * a resistor to VSS here let VC move 0.84 V per volt of VDD and cost 10 dB of supply rejection
@@ -19,22 +19,24 @@ XMX3 VC XSINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=2 as=2 pd=9 ps=9
 * W L = 400 um2 a unit keeps IA/IB and IOUT/IA near 0.3 % sigma at Vov about 0.35 V
 XMA1 XA1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
 XMA2 XA2 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
-XMA3 IA VC XA1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41 $ cascode, low Vov
-XMA4 IA VC XA2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+XMA3 IA VC XA1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81 $ cascode at W/L = 10
+XMA4 IA VC XA2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 
 * core branch B, two matched units
 XMB1 XB1 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
 XMB2 XB2 VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
-XMB3 IB VC XB1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
-XMB4 IB VC XB2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+XMB3 IB VC XB1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+XMB4 IB VC XB2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 
 * output current, one matched unit: k = IOUT/IA = 0.5
+* IOUT works into RP at 2.15 V, so at 3.0 V and 85 C its cascode has the least headroom. The wide
+* cascodes and the shorter Rc leave it 0.15 V above Vdsat there, where the 20/4 cascodes left 0.08 V.
 XMO1 XO VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
-XMO2 IOUT VC XO VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+XMO2 IOUT VC XO VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 
 * common-mode reference current, one matched unit into Rcm
 XMM1 XM VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
-XMM2 ICM VC XM VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=10 as=10 pd=41 ps=41
+XMM2 ICM VC XM VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 
 * bias outputs: compact units of the same W/L, matching not needed
 XMT1 XT VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=2.5 as=2.5 pd=11 ps=11 $ op-amp tail, 3 uA
