@@ -3,9 +3,10 @@
 .subckt sisbar_opamp INP INN OUT ITAIL VDD VSS
 
 * input pair on the ITAIL node, n-well tied to the common source
-* W L = 800 um2 each holds Vos near 0.6 mV sigma; W/L = 12.5 keeps VSG low for the tail cascode
-XM1 N1 INN ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=100 l=8 ad=50 as=50 pd=201 ps=201
-XM2 N2 INP ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=100 l=8 ad=50 as=50 pd=201 ps=201
+* W L = 3200 um2 each holds the pair near 0.3 mV sigma, and W/L = 50 puts it in weak inversion,
+* where its gm is high enough that the load's mismatch adds little
+XM1 N1 INN ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=8 ad=200 as=200 pd=801 ps=801
+XM2 N2 INP ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=8 ad=200 as=200 pd=801 ps=801
 
 * NMOS mirror load, strong inversion so its mismatch counts little at the input
 XM3 N1 N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9
