@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff generated-check plots clean
+.PHONY: all sim test unit signoff generated-check plots clean mismatch-recorded
 
 all: cosim generated-check
 
@@ -38,6 +38,19 @@ signoff: all
 	done
 
 test: unit signoff
+
+# recorded mismatch runs of the op bench, outside CI: 30 samples at ss_cold and ff_hot, 200 at tt
+mismatch-recorded:
+	rm -rf build/recorded && mkdir -p build/recorded
+	@for run in ss_cold:30 ff_hot:30 tt:200; do \
+	  corner=$${run%%:*}; samples=$${run##*:}; \
+	  echo "== op at $$corner, $$samples samples"; \
+	  $(SIGNOFF) sim signoff/sisbar.toml op --corner $$corner --samples $$samples -j 2 \
+	    --out build/recorded/op_$$corner > build/recorded/op_$$corner.log 2>&1; \
+	  status=$$?; cat build/recorded/op_$$corner.log; \
+	  [ $$status -eq 0 ] || echo "op_$$corner exit $$status" >> build/recorded/failures.txt; \
+	done
+	@[ ! -s build/recorded/failures.txt ] || { cat build/recorded/failures.txt; exit 1; }
 
 # datasheet plots from the last sign-off run
 plots:
