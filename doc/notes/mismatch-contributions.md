@@ -1,0 +1,65 @@
+# Mismatch contributions to Vref and VCM
+
+Vref is k IOUT/IA times R2/R3 times the bandgap voltage, and an op-amp offset Vos adds about
+k (R2/R1) Vos, a gain near 9. VCM is ICM x Rcm, and ICM is a copy of the same core current, so the
+op-amp offset moves VCM through the PTAT part of the current (Vos / Vt ln8 of about 43 % of it).
+The op-amp dominated both sigmas. Its input pair is now W/L = 400/8 on each side (3200 um2) and sits
+in weak inversion, where the NMOS load's share through gm3/gm1 is smaller too.
+
+## Figures from the sign-off command
+
+Schematic, `signoff sim signoff/sisbar.toml op --corner tt --samples 30 -j 2` (the CI seeds).
+
+| Figure | Before (9bb7072) | Now |
+|---|---|---|
+| sigma of vref_v | 10.06 mV | 7.10 mV |
+| sigma of vcm_v | 16.2 mV | 11.4 mV |
+| mean of vcm_v over the samples | not kept | 1.6510 V |
+| three sigma of vcm_v plus its offset from 1.65 V | about 49 mV (three sigma alone) | 35.1 mV |
+| sigma of va_minus_vb_mv | 0.95 mV | 0.59 mV |
+
+## Share of each block, from runs
+
+These come from a copy of the op bench deck on the schematics with the kit's mismatch switch on,
+seeds 1 to 60, that also prints IA, IB, IOUT, ICM and both buffer offsets. Each share is the
+least-squares slope of Vref (or of the VCM reference node) on that quantity times the quantity's
+sigma. With 60 samples each share is good to about 10 %, and the shares do not add exactly because
+the regressors are not independent.
+
+| Contribution to sigma of Vref | Before | Now |
+|---|---|---|
+| Op-amp offset (sigma of VA - VB 0.79 mV before, 0.44 mV now) | 7.2 mV | 3.9 mV |
+| IOUT/IA (0.36 %) | 3.2 mV | 3.2 mV |
+| IA/IB (0.27 %) | 3.5 mV | 3.5 mV |
+| bufp offset (0.29 mV, 0.27 mV) | 0.3 mV | 0.3 mV |
+| bufn offset (0.40 mV, 0.34 mV) | 0.4 mV | 0.3 mV |
+| Rest: R1, R2/R3 units, pnp | 1.7 mV | 1.7 mV |
+| Total over these 60 samples | 7.8 mV | 5.2 mV |
+
+| Contribution to sigma of the VCM reference (ICM x Rcm) | Before | Now |
+|---|---|---|
+| Op-amp offset | 10.8 mV | 5.0 mV |
+| ICM/IA (0.33 %) | 4.1 mV | 4.3 mV |
+| Rest: R1, R3, Rcm, pnp | 6.5 mV | 6.3 mV |
+| Total over these 60 samples | 13.3 mV | 9.2 mV |
+
+## Op-amp share, by hand
+
+With the kit's coefficients (5 V PMOS 12 mV um, 5 V NMOS 8.2 mV um) and the tt operating point of
+the psrr bench (gm1 and gm3 of XM1 and XM3):
+
+| Part | Before | Now |
+|---|---|---|
+| Pair, sigma of the difference | 0.60 mV (100/8) | 0.30 mV (400/8) |
+| NMOS load 4/20, 1.30 mV times gm3/gm1 | 0.37 mV (7.5 / 26 uS) | 0.32 mV (7.5 / 30 uS) |
+| Op-amp, total | 0.70 mV | 0.44 mV |
+
+The runs agree within their estimation error.
+
+## What is left
+
+The mirror shares (IOUT/IA and IA/IB) do not shrink with wider units. In strong inversion the
+current mismatch of a unit at a given current goes as 1/L, and the 20/20 units already use the
+longest length the 5 V PMOS model bins (20.2 um). Stacking units or degenerating them would cost
+headroom that IOUT does not have at 3.0 V. The NMOS load's share also goes as 1/L, and its length
+is at the same limit.

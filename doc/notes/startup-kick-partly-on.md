@@ -1,0 +1,79 @@
+# Start-up kick stays partly on at 3.6 V and 85 C
+
+The start-up cell compares ISU, a copy of the core current, with the current of a 2.4 MOhm pull-up.
+ISU enters the diode XMD and XMN mirrors it 1:1 onto node K, which drives the kick device XMK on VG.
+The cell must hold the kick fully on in the state with both pnp off and fully off once the core
+runs. The second condition fails at 3.6 V and 85 C, and this note is still open: the cell that is
+built is the one described in the note on the core staying with both pnp off.
+
+## Symptom
+
+All figures are from the schematics. The sensitivities come from a copy of the run.sp that
+`signoff sim signoff/sisbar.toml psrr --corner CORNER --at vdd=VDD --at temp=TEMP` leaves, with its
+.control block changed to an AC run at 0.1 Hz after the bench's optran (per volt of VDD).
+
+| Process | VDD | Temperature | VA - VB | Across R2 | K | psrr_dc_db |
+|---|---|---|---|---|---|---|
+| tt | 3.0 V | -40 C | -2.7 uV/V | 0.093 mV/V | 0.22 V | 68.3 dB |
+| tt | 3.0 V | 85 C | -4.2 uV/V | 0.289 mV/V | 0.29 V | 64.4 dB |
+| tt | 3.6 V | -40 C | -2.1 uV/V | 0.032 mV/V | 0.59 V | 74.7 dB |
+| tt | 3.6 V | 85 C | -197.3 uV/V | 1.932 mV/V | 0.71 V | 56.1 dB |
+| ss, high resistors | 3.0 V | -40 C | -2.7 uV/V | 0.087 mV/V | 0.24 V | 68.3 dB |
+| ss, high resistors | 3.0 V | 85 C | -4.0 uV/V | 0.246 mV/V | 0.32 V | 65.1 dB |
+| ss, high resistors | 3.6 V | -40 C | -2.5 uV/V | 0.035 mV/V | 0.67 V | 74.1 dB |
+| ss, high resistors | 3.6 V | 85 C | -394.7 uV/V | 3.806 mV/V | 0.79 V | 49.3 dB |
+| ff, low resistors | 3.0 V | -40 C | -2.9 uV/V | 0.103 mV/V | 0.21 V | 68.2 dB |
+| ff, low resistors | 3.0 V | 85 C | -4.9 uV/V | 0.377 mV/V | 0.27 V | 63.1 dB |
+| ff, low resistors | 3.6 V | -40 C | -2.0 uV/V | 0.033 mV/V | 0.53 V | 75.4 dB |
+| ff, low resistors | 3.6 V | 85 C | -99.4 uV/V | 1.025 mV/V | 0.64 V | 63.6 dB |
+
+The psrr_dc_db column is from `signoff sim signoff/sisbar.toml psrr --corner tt,ss_cold,ff_hot
+--at vdd=3.0,3.6 --at temp=-40,85 -j 2` on the circuit as committed, and includes both buffers.
+The three corners of the specification pass (63.6 dB at ff_hot is the worst), but the crossings at
+3.6 V and 85 C with tt and ss process do not.
+
+## Cause
+
+The kick is released when XMN can sink the pull-up current, (VDD - K)/Rpu. That threshold rises
+with VDD and falls with the resistor corner, so it spans about 0.9 to 1.2 uA of ISU. Running, ISU
+is 1.3 to 1.8 uA, so at 3.6 V and 85 C XMN only just exceeds the pull-up and K rests near the
+kick's threshold. XMK then sinks a few hundred nA from VG that grows with VDD, and the op-amp
+absorbs it with an input error of 0.1 to 0.4 mV per volt.
+
+The threshold cannot simply be lowered. At ss_cold the state with both pnp off holds up to VA of
+about 0.7 V (ISU near 0.75 uA), so a threshold that follows VDD has no room between the two
+limits at every corner.
+
+## Attempts
+
+Each attempt was checked with a 10 ns and a 10 us supply ramp at tt, ss_cold, ff_hot and the ss
+3.6 V 85 C and ff 3.0 V -40 C crossings (copies of the startup deck, tester holding TPIN at 1 V),
+and with the AC operating point of the stability bench at ss_cold.
+
+| Attempt | Running K, worst | Result |
+|---|---|---|
+| Pull-up of 3.0 MOhm | 0.3 V | stayed with both pnp off from the 10 us ramp at ss_cold and at ff, 3.0 V, -40 C (Vref 0.43 V and 0.42 V) |
+| Pull-up of 2.7 MOhm | 0.3 V | stayed with both pnp off from the 10 us ramp at ff, 3.0 V, -40 C (Vref 0.49 V) |
+| ISU into about 1 MOhm of res_high_po, XMN gated by that voltage, unlimited kick | 0.02 V | 0.055 mV/V across R2 at ss, 3.6 V, 85 C, but a relaxation oscillation after a supply step at tt |
+| The same with a kick resistor of 30 to 125 kOhm | 0.01 V | below 0.16 mV/V across R2 at every crossing, but a relaxation oscillation of about 4 us period at ss_cold with TPIN held at 1 V; `signoff sim signoff/sisbar.toml startup --corner ss_cold` gave err_pct 2.67 % (final Vref 0.57 V), and the stability bench's AC operating point fell into the same cycle |
+| The same with 265 to 360 kOhm in XMN's source | 0.25-0.5 V | relaxation at -40 C from the 10 us ramp (Vref 0.67-0.73 V) |
+| The same with 2 to 4 pF on K, or 1 MOhm ahead of K | 0.55-1.1 V | worse in both respects |
+| A degenerated diode (XMD over 150 to 200 kOhm) against a 450 to 600 kOhm pull-up | 1.13 V | starts at every case, but the kick is on at 3.6 V and 85 C (Vref 1.06-1.08 V) |
+
+Except where a signoff command is named, these come from copies of the startup deck on the
+schematics. The first resistor-sensed version was run with the op-amp and mirror of the previous
+commit, every other one with the circuit as committed.
+
+The resistor-sensed versions have a threshold that does not depend on VDD and release the kick
+cleanly once running. Their release is abrupt, though. A kick edge pulls N2 down through the Miller
+capacitor, and while both pnp are off the op-amp sees no error that would restore it. RL then lifts
+VG before N2 recovers, the op-amp's tail current (a copy of the core current) collapses and the
+kick fires again. The cell that is built releases the kick in proportion to ISU and never enters
+that cycle.
+
+## What a fix needs
+
+The sense must have a threshold that does not follow VDD and must hand over to the op-amp
+smoothly. A kick that injects current into the op-amp's first-stage output (N2) instead of VG
+would be integrated by the Miller capacitor and cannot fight RL. That needs an N2 port on
+sisbar_opamp and sisbar_startup, which changes the analog top and the stability bench.
