@@ -71,9 +71,26 @@ VG before N2 recovers, the op-amp's tail current (a copy of the core current) co
 kick fires again. The cell that is built releases the kick in proportion to ISU and never enters
 that cycle.
 
-## What a fix needs
+## Fix that needs a port change
 
-The sense must have a threshold that does not follow VDD and must hand over to the op-amp
-smoothly. A kick that injects current into the op-amp's first-stage output (N2) instead of VG
-would be integrated by the Miller capacitor and cannot fight RL. That needs an N2 port on
-sisbar_opamp and sisbar_startup, which changes the analog top and the stability bench.
+The resistor sense works once the kick no longer acts on VG. In the version below, K drives XMK,
+which draws about 2 uA through a 1 MOhm resistor from a PMOS diode, and a matching PMOS sources
+that current into N2, the op-amp's first-stage output. The Miller capacitor integrates it, so VG
+falls smoothly, nothing fights RL, and the op-amp takes over without a step. Running, K rests at
+6 to 12 mV and XMK carries no current.
+
+| Check (schematic, copies of the benches with the ports changed) | Result |
+|---|---|
+| 10 ns and 10 us supply ramps, tester holding TPIN at 1 V, at the five cases above | Vref settles at 0.9984 to 1.0023 V in every case |
+| startup deck at tt, ss_cold, ff_hot, VDDD present and absent | err_pct at most 0.010 % (ss_cold) |
+| stability deck, core loop, worst of test mode off, E1 and E2 | 61.9, 62.8 and 60.9 deg at tt, ss_cold and ff_hot |
+| across R2 at 3.6 V and 85 C (ss, tt, ff) | 0.054, 0.061 and 0.070 mV/V |
+| Vref at ss, 3.6 V and 85 C | 0.34 mV/V, of which bufp is 0.35 mV/V |
+| across R2 at ff, 3.0 V, 85 C | 0.38 mV/V, unchanged |
+
+The cell is ISU into two 363 um segments of 0.35 um res_high_po, XMN (8/2) gated by that node
+against the 2.4 MOhm pull-up on K, XMK (4/4) from K into a 720 um segment of 0.35 um res_high_po
+from a diode-connected PMOS (2/4), and a second 2/4 PMOS from VDD into N2. It needs an N2 port on
+sisbar_opamp, N2 in place of VG on sisbar_startup, and the same wiring in the analog top and in the
+stability bench, which wires the leaf cells itself. It is not built because those two files belong
+to other blocks.
