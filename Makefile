@@ -7,7 +7,8 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
 .PHONY: all sim test unit signoff generated-check plots layout layout-plot extract clean \
-	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded
+	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded \
+	mismatch-recorded
 
 all: cosim generated-check layout extract
 
@@ -49,7 +50,8 @@ RECORDED_JOBS ?= 4
 
 CROSSING_BENCHES := op startup tempco psrr loadstep stab top
 
-recorded: vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded
+recorded: vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded \
+  mismatch-recorded
 
 # start-up with VDDD 100 us behind VDD (DR9)
 vddd-late-recorded: all
@@ -97,6 +99,18 @@ channel-pairs-recorded: all
 	  status=$$?; cat $(RECORDED)/channel_pairs_$$corner.log; \
 	  [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# mismatch of the op bench: 30 samples at ss_cold and ff_hot, 200 at tt (DR7)
+mismatch-recorded: all
+	mkdir -p $(RECORDED)
+	@failed=""; for run in ss_cold:30 ff_hot:30 tt:200; do \
+	  corner=$${run%%:*}; samples=$${run##*:}; \
+	  echo "== op at $$corner, $$samples samples"; \
+	  $(SIGNOFF) sim signoff/sisbar.toml op --corner $$corner --samples $$samples -j $(RECORDED_JOBS) \
+	    --out $(RECORDED)/op_$$corner > $(RECORDED)/op_$$corner.log 2>&1 || failed="$$failed $$corner"; \
+	  grep -E '^row |^op ' $(RECORDED)/op_$$corner.log; \
+	done; \
+	[ -z "$$failed" ] || { echo "mismatch runs with a missed or unmeasured row:$$failed"; exit 1; }
 
 # datasheet plots from the last sign-off run
 plots: layout-plot
