@@ -11,11 +11,11 @@ Vlogic VDDD 0 {vddd}
 
 * bandgap core, broken between the op-amp output and the mirror gates
 XARRAY VA VB E2 RP RMA RN VSS sisbar_array
-XOPAMP VB VA VGO ITAIL VDD VSS sisbar_opamp
+XOPAMP VB VA VGO ITAIL VDD VSS N2 sisbar_opamp
 Vpcore VGO VG dc 0 ac {v_core}
 Ipcore 0 VGO dc 0 ac {i_core}
 XMIRROR VG VA VB ITAIL RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP VGO ISU VDD VSS sisbar_startup
+XSTARTUP N2 ISU VDD VSS sisbar_startup
 
 * CM loop, broken between the R2 midpoint and the CM amp's input
 XOUTSTAGE RP RMS RN ICM ICMA VDD VSS sisbar_outstage

@@ -5,9 +5,9 @@
 
 * bandgap core
 XARRAY VA VB E2 RP RM RN VSS sisbar_array
-XOPAMP VB VA VG ITAIL VDD VSS sisbar_opamp
+XOPAMP VB VA VG ITAIL VDD VSS N2 sisbar_opamp
 XMIRROR VG VA VB ITAIL RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP VG ISU VDD VSS sisbar_startup
+XSTARTUP N2 ISU VDD VSS sisbar_startup
 
 * floating R2 output with common-mode control
 XOUTSTAGE RP RM RN ICM ICMA VDD VSS sisbar_outstage

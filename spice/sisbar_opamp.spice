@@ -1,6 +1,6 @@
 * SISBAR core op-amp
 
-.subckt sisbar_opamp INP INN OUT ITAIL VDD VSS
+.subckt sisbar_opamp INP INN OUT ITAIL VDD VSS N2
 
 * input pair on the ITAIL node, n-well tied to the common source
 * W L = 3200 um2 each holds the pair near 0.3 mV sigma, and W/L = 50 puts it in weak inversion,
