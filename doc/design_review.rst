@@ -3,10 +3,10 @@ SISBAR design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below is a failing case they worked through by hand, the fix that the circuit now
-carries, and the run that covers it. A second review of the plan added the cases R1 to R3. Figures
-are from the schematic runs of ``signoff run signoff/sisbar.toml`` at tt, ss_cold and ff_hot
-(transistors, no extracted layout yet); "waits" means the run that covers the row is not built yet
-or misses its limit.
+carries, and the run that covers it. A second review of the plan added the cases R1 to R3, and R4
+came from the first whole-circuit run. The review of that first circuit added L1 to L6, each
+measured on it before the fix. Figures are from ``signoff run signoff/sisbar.toml`` at tt, ss_cold
+and ff_hot, on the schematics with the drawn array extracted, unless a recorded run is named.
 
 .. list-table::
    :header-rows: 1
@@ -113,11 +113,59 @@ or misses its limit.
      - The CM loop is damped (DR2) and the RM channel's settling window is 40 us in the tester
        protocol. A precharge near 1.65 V would shorten it and is not built.
      - top, tpin_err_mv and tmode_shift_mv: 0.037 mV and 0.33 mV at worst. Covered now.
-   * - R5
-     - Found in top at ss, 3.6 V and 85 C: the make of E2 after its precharge to VSS throws Vref up
-       by 170 mV, and R2 with the capacitance on RP and RN still held it 0.68 mV high at the end of
-       the 20 us window.
+   * - L1
+     - The startup bench measured Vref against its own final value and divided by a signed final,
+       so a core that never starts passed. With the kick device's drain left open, Vref stayed at
+       -0.067 V at ss_cold and -0.097 V at tt, and the startup row read 0 %.
+     - serious
+     - The error is divided by the magnitude of the final value. The bench prints the settled Vref
+       of both runs (VDDD present and absent) as vref_settled_v, and the project row startup_vref
+       holds it inside func's window at every corner. The same slip is planted as fault_circuit
+       (the kick's drain open, ``tests/faults/startup_kick_open.patch``).
+     - startup_vref: 1.0006 to 1.0029 V. The faults check: with the fault planted, the settled Vref
+       is -0.048 to -0.009 V and both startup_vref and startup fail. Covered now.
+   * - L2
+     - At ss, 3.6 V and 85 C the DC supply rejection was 52.4 dB. The start-up kick stayed partly
+       on there (its gate at 0.78 V) and sank a supply-dependent current from VG, which moved the
+       op-amp's input by 284 uV/V. bufp's tuned cancellation chain changed the sign of its own
+       slope across the supply range (+0.37 to -0.35 mV/V).
+     - serious
+     - The start-up senses ISU on about 1 MOhm, so its threshold does not follow VDD, and kicks
+       the op-amp's first-stage output with about 2 uA (new port N2). bufp's pair is cascoded and
+       its load is a degenerated cascode mirror, with no cancellation. The mirror's matched
+       cascodes are 40/4 so that IOUT keeps its headroom at 3.0 V and 85 C.
+     - project row psrr_dc_crossing (3.0 and 3.6 V, -40 and 85 C, every corner): 68.5 dB at worst
+       (ff, 3.0 V, 85 C). psrr_dc: 83.3 dB at worst. Covered now.
+   * - L3
+     - Differential rejection at 100 kHz is about 0 dB at every corner, because the Miller
+       capacitor holds VG to a node referenced to VSS above the core loop's crossover.
+     - stretch
+     - Not reached. Four attempts (capacitors from VG to VDD, a PMOS diode load, the Miller
+       capacitor returned to VDD) gave -1.3 to 2.9 dB at tt. The note on the 100 kHz attempts
+       records them. A core op-amp with a VDD-referenced internal node is needed.
+     - psrr_100k (stretch, gates nothing): 0.61 dB at worst (ff_hot). Missed.
+   * - L4
+     - Vref sigma was 10.06 mV over 30 samples (84 % of the limit), and three sigma of VCM nearly
+       filled func_cm's window, both mostly from the core op-amp's offset.
+     - margin
+     - The op-amp pair is 400/8 a side (3200 um2). The note on mismatch contributions gives each
+       block's share from runs and hand analysis.
+     - vref_sigma: 5.6 mV over 30 samples at tt. The recorded mismatch runs (DR7) give VCM.
+       Covered now, with the VCM margin at ss_cold recorded in that note.
+   * - L5
+     - Changing channel disturbs Vref for up to about 20 us (E2 up by about 240 mV, RM down by
+       about 180 mV at ss_cold). The settled rows allow it.
+     - observation
+     - No change. top prints each channel's peak disturbance (tmode_peak_mv_CHANNEL) and recovery
+       time to within 0.5 mV (tmode_recovery_us_CHANNEL) for the datasheet.
+     - top at every corner. Reported.
+   * - L6
+     - At ss, 3.6 V and 85 C test mode moved Vref by 0.68 mV, from E2. The make of E2 after its
+       precharge to VSS throws Vref up by 170 mV, and R2 with the capacitance on RP and RN still
+       held it 0.5 mV high at the end of the 20 us window. The start-up node does not rise during
+       E2, so the cause is time.
      - serious
      - E2's settling window is 30 us in the tester protocol, and the first word is shifted in once
        Vref has settled from power-up.
-     - project row tmode_shift_hot_high (top at 3.6 V and 85 C on every corner). Covered now.
+     - project row tmode_shift_hot_high (top at 3.6 V and 85 C on every corner): 0.068 mV at worst.
+       tmode_shift: 0.055 mV. Covered now.

@@ -2,28 +2,28 @@
 
 .subckt sisbar_outstage RP RM RN VCM ICMA VDD VSS
 
-* common-mode reference: the mirror's ICM (3 uA) enters at VCM and flows through Rcm, about 550k, gives 1.65 V
+* common-mode reference: the mirror's ICM (3 uA) enters at VCM and flows through Rcm, about 550k, gives 1.65 V at the middle of the corners
 * same res_high_po as R2 so that VCM follows the same process spread
-XRCM1 VCM RCM_1 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5 $ 20 segments of 27k
-XRCM2 RCM_1 RCM_2 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM3 RCM_2 RCM_3 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM4 RCM_3 RCM_4 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM5 RCM_4 RCM_5 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM6 RCM_5 RCM_6 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM7 RCM_6 RCM_7 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM8 RCM_7 RCM_8 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM9 RCM_8 RCM_9 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM10 RCM_9 RCM_10 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM11 RCM_10 RCM_11 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM12 RCM_11 RCM_12 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM13 RCM_12 RCM_13 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM14 RCM_13 RCM_14 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM15 RCM_14 RCM_15 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM16 RCM_15 RCM_16 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM17 RCM_16 RCM_17 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM18 RCM_17 RCM_18 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM19 RCM_18 RCM_19 VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
-XRCM20 RCM_19 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=115.5
+XRCM1 VCM RCM_1 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65 $ 20 segments of 27k
+XRCM2 RCM_1 RCM_2 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM3 RCM_2 RCM_3 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM4 RCM_3 RCM_4 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM5 RCM_4 RCM_5 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM6 RCM_5 RCM_6 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM7 RCM_6 RCM_7 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM8 RCM_7 RCM_8 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM9 RCM_8 RCM_9 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM10 RCM_9 RCM_10 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM11 RCM_10 RCM_11 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM12 RCM_11 RCM_12 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM13 RCM_12 RCM_13 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM14 RCM_13 RCM_14 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM15 RCM_14 RCM_15 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM16 RCM_15 RCM_16 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM17 RCM_16 RCM_17 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM18 RCM_17 RCM_18 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM19 RCM_18 RCM_19 VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
+XRCM20 RCM_19 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=115.65
 XCCM VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF keeps the reference quiet
 
 * CM amp bias: ICMA into its own diode, mirrored 2:1 to the tail (DR4)

@@ -49,42 +49,47 @@ emitter, VREFP, VREFN or the R2 midpoint on TPIN through a shifted-in word. Ther
 
 The figures below come from `signoff run signoff/sisbar.toml` on the sources as committed with this
 table, copied from the `spec/table.md` that the run leaves. Every figure is from the transistor-level
-schematics at the corner given (tt: 3.3 V, 27 C; ss_cold: ss, high resistors and capacitors, 3.0 V,
--40 C; ff_hot: ff, low resistors and capacitors, 3.6 V, 85 C); no layout is extracted yet. The run
-ended in SIGNOFF OPEN: every row that is not met is a part not built yet and stands in
-`signoff/pending`. The stretch row psrr_100k is missed and gates nothing.
+schematics with the drawn array extracted (Magic's netlist with its coupling capacitance lumped to
+VSS, see Layout), at the corner given (tt: 3.3 V, 27 C; ss_cold: ss, high resistors and capacitors,
+3.0 V, -40 C; ff_hot: ff, low resistors and capacitors, 3.6 V, 85 C). The run ended in SIGNOFF OPEN:
+every row that is not measured belongs to a part not built yet (the model and the controller's
+bench, reset test and flow) and stands in `signoff/pending`. The stretch row psrr_100k is missed and
+gates nothing. `signoff run signoff/array.toml` ends in SIGNOFF PASS.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0021 V | tt | schematic | met |
-| func | top.vref_v | at least 0.9625, at most 1.0375 V | 1.0021 V | tt | schematic | met |
-| func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.643 V | ss_cold | schematic | met |
-| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0027 V | ss_cold temp=27 | schematic | met |
-| vref_sigma | op.vref_v | at most 0.012 V | 0.010064 V | tt, sigma of 30 samples | schematic | met |
-| tc_box | tempco.tc_ppm | at most 60 ppm/C | 26.533 ppm/C | ff_hot | schematic | met |
-| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 67.755 dB | ss_cold | schematic | met |
-| load_settle | loadstep.err_mv | at most 1 mV | 0.20234 mV | tt | schematic | met |
-| tpin_err | top.tpin_err_mv | at most 1 mV | 0.037 mV | ff_hot | schematic | met |
-| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.3301 mV | ss_cold | schematic | met |
-| idd | idd.idd_ua | at most 400 uA | 217.28 uA | tt | schematic | met |
-| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 25.616 ppm/C | tt | schematic | met (stretch) |
-| psrr_100k | psrr.psrr_100k_db | at least 45 dB | -0.058803 dB | ff_hot | schematic | missed (stretch) |
-| pm_core | stab.pm_core_deg | at least 50 deg | 73.927 deg | tt | schematic | met |
-| pm_bufp | stab.pm_bufp_deg | at least 50 deg | 76.176 deg | ff_hot | schematic | met |
-| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 79.223 deg | ff_hot | schematic | met |
-| pm_cm | stab.pm_cm_deg | at least 50 deg | 67.48 deg | ff_hot | schematic | met |
-| startup | startup.err_pct | at most 1 % | 2.2869e-05 % | tt | schematic | met |
+| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0029 V | tt | schematic, array extracted | met |
+| func | top.vref_v | at least 0.9625, at most 1.0375 V | 1.0029 V | tt | schematic, array extracted | met |
+| func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.6429 V | ss_cold | schematic, array extracted | met |
+| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0037 V | ss_cold temp=27 | schematic, array extracted | met |
+| vref_sigma | op.vref_v | at most 0.012 V | 0.0056155 V | tt, sigma of 30 samples | schematic, array extracted | met |
+| tc_box | tempco.tc_ppm | at most 60 ppm/C | 26.734 ppm/C | ff_hot | schematic, array extracted | met |
+| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 83.342 dB | ss_cold | schematic, array extracted | met |
+| load_settle | loadstep.err_mv | at most 1 mV | 0.16958 mV | tt | schematic, array extracted | met |
+| tpin_err | top.tpin_err_mv | at most 1 mV | 0.036978 mV | ff_hot | schematic, array extracted | met |
+| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.055 mV | ff_hot | schematic, array extracted | met |
+| idd | idd.idd_ua | at most 400 uA | 218.83 uA | tt | schematic, array extracted | met |
+| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 25.841 ppm/C | tt | schematic, array extracted | met (stretch) |
+| psrr_100k | psrr.psrr_100k_db | at least 45 dB | 0.61042 dB | ff_hot | schematic, array extracted | missed (stretch) |
+| pm_core | stab.pm_core_deg | at least 50 deg | 60.364 deg | ff_hot | schematic, array extracted | met |
+| pm_bufp | stab.pm_bufp_deg | at least 50 deg | 64.948 deg | ff_hot | schematic, array extracted | met |
+| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.599 deg | ff_hot | schematic, array extracted | met |
+| pm_cm | stab.pm_cm_deg | at least 50 deg | 64.913 deg | ff_hot | schematic, array extracted | met |
+| startup | startup.err_pct | at most 1 % | 0.017517 % | ss_cold | schematic, array extracted | met |
 | model_vref | model.err_mv | at most 2 mV | not measured | - | - | not measured |
 | ctrl_bench | ctrl_tb.failures | at most 0 failures | not measured | - | - | not measured |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | not measured | - | - | not measured |
 | ctrl_violations | ctrl_flow.violations | at most 0 violations | not measured | - | - | not measured |
 | ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | not measured | - | - | not measured |
 | ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | not measured | - | - | not measured |
-| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.47978 mV | ss_cold temp=85 | schematic | met |
+| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.47047 mV | ss_cold temp=85 | schematic, array extracted | met |
+| startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 1.0029 V | tt | schematic, array extracted | met |
+| psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 68.548 dB | ff_hot temp=85 vdd=3.0 | schematic, array extracted | met |
+| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.068 mV | ss_cold temp=85 vdd=3.6 | schematic, array extracted | met |
 
-The model and the controller's bench, reset test and flow are not built, so their rows are not
-measured. The differential supply rejection falls from its DC value above about 20 Hz and is near
-0 dB at 100 kHz (see `doc/datasheet.md`).
+The differential supply rejection falls from its DC value above about 20 Hz and is near 0 dB at
+100 kHz, because the mirror gates do not follow VDD above the core loop's crossover. The attempts
+to reach the stretch row are in `doc/notes/psrr-100k-attempts.md`.
 
 ## Test mode
 
@@ -127,7 +132,13 @@ the `signoff` command. The `signoff` command is the project's sign-off: only a r
 | `make layout` | draws sisbar_array into `build/layout/sisbar_array.gds` |
 | `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone |
-| `make channel-pairs-recorded` | runs every ordered pair of test channels at tt, ss_cold and ff_hot, outside CI; the design note on channel pairs holds its results |
+| `make extract` | extracts the drawn array and writes the netlist that the benches simulate, `build/extracted/sisbar_array_lumped.spice` |
+| `make recorded` | every recorded run below, outside CI (`RECORDED_JOBS=N` sets the cores each uses) |
+| `make crossings-recorded` | each block's benches at the crossings of the supply, temperature and passive ranges; the note on crossing runs holds its results |
+| `make mismatch-recorded` | the op bench with 30 mismatch samples at ss_cold and ff_hot and 200 at tt; the note on recorded mismatch runs holds its results |
+| `make channel-pairs-recorded` | every ordered pair of test channels at tt, ss_cold and ff_hot; the note on channel pairs holds its results |
+| `make vddd-late-recorded` | the startup bench with VDDD 100 us behind VDD at tt, ss_cold and ff_hot |
+| `make coupling-recorded` | the main benches at tt on the lumped array netlist and on Magic's whole netlist |
 
 `.ci/run` installs what it needs, builds everything and runs `make test`, then prints the open items.
 
@@ -137,8 +148,14 @@ The bipolar core and its resistor array, sisbar_array, is the one drawn block. `
 `layout/sisbar_array.py` with `$PYTHON_EXE` (python3 when it is unset), which must import the klayout
 module and reads the pnp cell from the kit under `$PDK_ROOT`. The script takes the unit counts from
 `tools/gen_array.py`, so after you change a count you must regenerate `spice/sisbar_array.spice` and
-redraw the layout. Every bench in `signoff/sisbar.toml` then simulates the netlist that Magic extracts
-from the GDS, with the wiring capacitance and no wire resistance.
+redraw the layout. `make extract` has Magic extract the GDS (through `signoff extract`, capacitance
+only, no wire resistance) and `tools/ground_coupling.py` lumps each coupling capacitor to VSS at both
+of its nets. Every bench in `signoff/sisbar.toml` simulates that netlist. The interleaved chains
+couple almost every resistor node to every other one, and Magic's netlist as it stands runs four to
+eight times slower in ngspice (the stability bench took 21 minutes at ss_cold), so CI could not run
+it at every corner. `make coupling-recorded` runs both netlists at tt outside CI, and
+`signoff sim signoff/sisbar.toml BENCH -D array_netlist=sisbar_array` simulates Magic's netlist
+whole.
 
 The cell is 178.0 x 150.5 um, or 26,785 um2 (the lvs check's figure sisbar_array.area_um2). A 5 x 5
 field of `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` holds Q1 at its centre, the eight Q2 units around it

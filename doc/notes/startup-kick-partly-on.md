@@ -1,10 +1,10 @@
 # Start-up kick stays partly on at 3.6 V and 85 C
 
-The start-up cell compares ISU, a copy of the core current, with the current of a 2.4 MOhm pull-up.
-ISU enters the diode XMD and XMN mirrors it 1:1 onto node K, which drives the kick device XMK on VG.
-The cell must hold the kick fully on in the state with both pnp off and fully off once the core
-runs. The second condition fails at 3.6 V and 85 C, and this note is still open: the cell that is
-built is the one described in the note on the core staying with both pnp off.
+The first start-up cell compared ISU, a copy of the core current, with the current of a 2.4 MOhm
+pull-up. ISU entered the diode XMD and XMN mirrored it 1:1 onto node K, which drove the kick device
+XMK on VG. The cell must hold the kick fully on in the state with both pnp off and fully off once
+the core runs. The second condition failed at 3.6 V and 85 C. The cell now built senses ISU on a
+resistor and kicks the op-amp's first-stage output instead (see the last section).
 
 ## Symptom
 
@@ -71,7 +71,7 @@ VG before N2 recovers, the op-amp's tail current (a copy of the core current) co
 kick fires again. The cell that is built releases the kick in proportion to ISU and never enters
 that cycle.
 
-## Fix that needs a port change
+## Fix as built
 
 The resistor sense works once the kick no longer acts on VG. In the version below, K drives XMK,
 which draws about 2 uA through a 1 MOhm resistor from a PMOS diode, and a matching PMOS sources
@@ -92,5 +92,18 @@ The cell is ISU into two 363 um segments of 0.35 um res_high_po, XMN (8/2) gated
 against the 2.4 MOhm pull-up on K, XMK (4/4) from K into a 720 um segment of 0.35 um res_high_po
 from a diode-connected PMOS (2/4), and a second 2/4 PMOS from VDD into N2. It needs an N2 port on
 sisbar_opamp, N2 in place of VG on sisbar_startup, and the same wiring in the analog top and in the
-stability bench, which wires the leaf cells itself. It is not built because those two files belong
-to other blocks.
+stability bench, which wires the leaf cells itself. All of this is built.
+
+The whole sign-off run (`signoff run signoff/sisbar.toml`, schematics with the drawn array
+extracted) then gave, at tt, ss_cold and ff_hot:
+
+| Row | Worst | Where |
+|---|---|---|
+| psrr_dc_crossing (vdd 3.0 and 3.6 V, -40 and 85 C) | 68.5 dB | ff, 3.0 V, 85 C |
+| psrr_dc | 83.3 dB | ss_cold |
+| startup | 0.018 % | ss_cold |
+| startup_vref | 1.0006 to 1.0029 V | |
+| pm_core | 60.4 deg | ff_hot |
+
+The planted fault fault_circuit leaves XMK's drain open. Its start-up runs settle at -0.048 to
+-0.009 V, so startup_vref and startup both fail, which is what the fault check requires.
