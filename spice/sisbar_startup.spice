@@ -20,7 +20,8 @@ XRK4 RK_3 K VSS sky130_fd_pr__res_high_po w=0.35 l=430
 XMK KD K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=2 as=2 pd=9 ps=9
 XRKICK PD KD VSS sky130_fd_pr__res_high_po w=0.35 l=720 $ about 1 MOhm limits the kick near 2 uA
 XMP1 PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5
-XMP2 N2 PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 $ matches XMP1
+XMP2A N2 PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 $ two copies of XMP1: the kick must lift
+XMP2B N2 PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=1 as=1 pd=5 ps=5 $ VG past the mirror's threshold at ss, low R, -40 C
 
 * wire load estimate
 Cw_k K VSS 10f
