@@ -3,10 +3,11 @@ SISBAR design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below is a failing case they worked through by hand, the fix that the circuit now
-carries, and the run that covers it. A second review of the plan added the cases R1 to R3, and R4
-came from the first whole-circuit run. The review of that first circuit added L1 to L6, each
-measured on it before the fix. Figures are from ``signoff run signoff/sisbar.toml`` at tt, ss_cold
-and ff_hot, on the schematics with the drawn array extracted, unless a recorded run is named.
+carries, and the run that covers it. A second review of the plan added the cases R1 to R3, R4 came
+from the first whole-circuit run and R5 from the crossing runs. The review of that first circuit
+added L1 to L6, each measured on it before the fix. Figures are from ``signoff run
+signoff/sisbar.toml`` over its five corners, on the schematics with the drawn array extracted,
+unless a recorded run is named.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ and ff_hot, on the schematics with the drawn array extracted, unless a recorded 
      - serious
      - 10 pF Miller capacitor with a 200 kOhm nulling resistor from the sink gate to RN, 5 pF from
        RP to RN and 2.9 pF from RN to VSS; the CM amplifier tail is half of ICMA (1.5 uA).
-     - stab, pm_cm_deg, worst of test mode off and RM observed: 67.5 deg at worst (ff_hot).
+     - stab, pm_cm_deg, worst of test mode off and RM observed: 64.9 deg at worst (ff_hot).
        Covered now.
    * - DR3
      - At ss_cold and 3.0 V a cascoded bufn tail has no headroom.
@@ -54,7 +55,7 @@ and ff_hot, on the schematics with the drawn array extracted, unless a recorded 
      - bufp's input pair runs in weak inversion behind NMOS cascodes biased from its tail, and its
        load is a degenerated low-voltage cascode mirror, so no device of the buffer sees VDD.
      - psrr at every corner and, as the project row psrr_dc_crossing, at 3.0 and 3.6 V and -40 and
-       85 C; the bench prints bufp_mv_per_v (at most 0.035 mV/V). Covered now.
+       85 C; the bench prints bufp_mv_per_v (at most 0.039 mV/V over the five corners). Covered now.
    * - DR7
      - The plan took the pair mismatch per device as per pair and used a resistor width that the
        kit does not have, leaving the sigma budget 1.3 estimator sigmas from the limit.
@@ -85,9 +86,10 @@ and ff_hot, on the schematics with the drawn array extracted, unless a recorded 
    * - DR11
      - About 185 transient runs fit 30 minutes only if each takes under a minute.
      - minor
-     - Benches save only what they measure; tempco powers up at 26 temperatures in 12 s; top
-       takes about 40 s a corner.
-     - CI prints each sign-off run's time. Covered now.
+     - Benches save only what they measure. The whole-circuit benches simulate the array's
+       extracted netlist with its coupling lumped to VSS, which runs four to eight times faster
+       than Magic's netlist as it stands.
+     - CI prints each sign-off run's time: 240 s for signoff/sisbar.toml on 8 cores. Covered now.
    * - R1
      - Weak-inversion gm falls as I/T, so ss with high resistors at 3.0 V and 85 C settles slowest.
      - serious
@@ -112,7 +114,7 @@ and ff_hot, on the schematics with the drawn array extracted, unless a recorded 
      - serious
      - The CM loop is damped (DR2) and the RM channel's settling window is 40 us in the tester
        protocol. A precharge near 1.65 V would shorten it and is not built.
-     - top, tpin_err_mv and tmode_shift_mv: 0.037 mV and 0.33 mV at worst. Covered now.
+     - top, tpin_err_mv and tmode_shift_mv: 0.042 mV and 0.083 mV at worst. Covered now.
    * - L1
      - The startup bench measured Vref against its own final value and divided by a signed final,
        so a core that never starts passed. With the kick device's drain left open, Vref stayed at
@@ -122,8 +124,8 @@ and ff_hot, on the schematics with the drawn array extracted, unless a recorded 
        of both runs (VDDD present and absent) as vref_settled_v, and the project row startup_vref
        holds it inside func's window at every corner. The same slip is planted as fault_circuit
        (the kick's drain open, ``tests/faults/startup_kick_open.patch``).
-     - startup_vref: 1.0006 to 1.0029 V. The faults check: with the fault planted, the settled Vref
-       is -0.048 to -0.009 V and both startup_vref and startup fail. Covered now.
+     - startup_vref: 0.9994 to 1.0029 V. The faults check: with the fault planted, the settled Vref
+       stays near 0 V and both startup_vref and startup fail. Covered now.
    * - L2
      - At ss, 3.6 V and 85 C the DC supply rejection was 52.4 dB. The start-up kick stayed partly
        on there (its gate at 0.78 V) and sank a supply-dependent current from VG, which moved the
@@ -134,8 +136,8 @@ and ff_hot, on the schematics with the drawn array extracted, unless a recorded 
        the op-amp's first-stage output with about 2 uA (new port N2). bufp's pair is cascoded and
        its load is a degenerated cascode mirror, with no cancellation. The mirror's matched
        cascodes are 40/4 so that IOUT keeps its headroom at 3.0 V and 85 C.
-     - project row psrr_dc_crossing (3.0 and 3.6 V, -40 and 85 C, every corner): 68.5 dB at worst
-       (ff, 3.0 V, 85 C). psrr_dc: 83.3 dB at worst. Covered now.
+     - project row psrr_dc_crossing (3.0 and 3.6 V, -40 and 85 C, every corner): 66.9 dB at worst
+       (ss_low_rc, 3.0 V, 85 C). psrr_dc: 80.0 dB at worst. Covered now.
    * - L3
      - Differential rejection at 100 kHz is about 0 dB at every corner, because the Miller
        capacitor holds VG to a node referenced to VSS above the core loop's crossover.
@@ -143,14 +145,14 @@ and ff_hot, on the schematics with the drawn array extracted, unless a recorded 
      - Not reached. Four attempts (capacitors from VG to VDD, a PMOS diode load, the Miller
        capacitor returned to VDD) gave -1.3 to 2.9 dB at tt. The note on the 100 kHz attempts
        records them. A core op-amp with a VDD-referenced internal node is needed.
-     - psrr_100k (stretch, gates nothing): 0.61 dB at worst (ff_hot). Missed.
+     - psrr_100k (stretch, gates nothing): 0.44 dB at worst (ff_hot). Missed.
    * - L4
      - Vref sigma was 10.06 mV over 30 samples (84 % of the limit), and three sigma of VCM nearly
        filled func_cm's window, both mostly from the core op-amp's offset.
      - margin
      - The op-amp pair is 400/8 a side (3200 um2). The note on mismatch contributions gives each
        block's share from runs and hand analysis.
-     - vref_sigma: 5.6 mV over 30 samples at tt. The recorded mismatch runs (DR7) give VCM.
+     - vref_sigma: 5.8 mV over 30 samples at tt. The recorded mismatch runs (DR7) give VCM.
        Covered now, with the VCM margin at ss_cold recorded in that note.
    * - L5
      - Changing channel disturbs Vref for up to about 20 us (E2 up by about 240 mV, RM down by
@@ -167,5 +169,14 @@ and ff_hot, on the schematics with the drawn array extracted, unless a recorded 
      - serious
      - E2's settling window is 30 us in the tester protocol, and the first word is shifted in once
        Vref has settled from power-up.
-     - project row tmode_shift_hot_high (top at 3.6 V and 85 C on every corner): 0.068 mV at worst.
-       tmode_shift: 0.055 mV. Covered now.
+     - project row tmode_shift_hot_high (top at 3.6 V and 85 C on every corner): 0.097 mV at worst.
+       tmode_shift: 0.083 mV. Covered now.
+   * - R5
+     - Found in the crossing runs: at ss with low resistors, 3.0 V and -40 C the core started only
+       after 62 us. The start-up kick entered N2, but the op-amp pair, with both inputs at 0 V,
+       passed it on into the NMOS load, and the second stage could not pull VG past the mirror's
+       threshold through its lower load resistor.
+     - serious
+     - The kick's output PMOS is two copies of its diode, which doubles the kick. Every row is also
+       held at the two crossings of passives against transistors (ss_low_rc and ff_high_rc).
+     - startup and startup_vref at ss_low_rc and ff_high_rc: 0.0090 % at worst. Covered now.

@@ -18,7 +18,7 @@ from measure import read_wrdata  # noqa: E402
 
 RUNS = Path("build/signoff/sisbar/spec")
 OUT = Path("doc/plots")
-CORNERS = ("ss_cold", "tt", "ff_hot")
+CORNERS = ("ss_cold", "ss_low_rc", "tt", "ff_hot", "ff_high_rc")
 
 
 def run_file(bench, corner, name):

@@ -94,16 +94,28 @@ from a diode-connected PMOS (2/4), and a second 2/4 PMOS from VDD into N2. It ne
 sisbar_opamp, N2 in place of VG on sisbar_startup, and the same wiring in the analog top and in the
 stability bench, which wires the leaf cells itself. All of this is built.
 
+The crossing runs then found one more case. At ss with low resistors, 3.0 V and -40 C the core
+started only after 62 us. The kick current of about 1.6 uA entered N2, but with both op-amp inputs
+at 0 V the pair conducted it from N2 into its tail and on into the NMOS load, so N2 sat one load
+VGS above ground. The second stage then carried only about 4.6 times the load current, and with low
+resistors its 88 kOhm load resistor pulled VG just 1.2 V below VDD, at the mirror's threshold. The
+kick's output PMOS is now two copies of its diode (XMP2A, XMP2B), which doubles the kick. The
+startup bench then met its rows at tt, ss_cold, ff_hot, ss_low_rc and ff_high_rc, each at 3.0 and
+3.6 V and -40 and 85 C (`signoff sim signoff/sisbar.toml startup --corner
+tt,ss_cold,ff_hot,ss_low_rc,ff_high_rc --at vdd=3.0,3.6 --at temp=-40,85`, 0.0094 % at worst).
+Every row is now also held at ss_low_rc and ff_high_rc.
+
 The whole sign-off run (`signoff run signoff/sisbar.toml`, schematics with the drawn array
-extracted) then gave, at tt, ss_cold and ff_hot:
+extracted) then gave, over the five corners:
 
 | Row | Worst | Where |
 |---|---|---|
-| psrr_dc_crossing (vdd 3.0 and 3.6 V, -40 and 85 C) | 68.5 dB | ff, 3.0 V, 85 C |
-| psrr_dc | 83.3 dB | ss_cold |
-| startup | 0.018 % | ss_cold |
-| startup_vref | 1.0006 to 1.0029 V | |
-| pm_core | 60.4 deg | ff_hot |
+| psrr_dc_crossing (vdd 3.0 and 3.6 V, -40 and 85 C) | 66.9 dB | ss_low_rc, 3.0 V, 85 C |
+| psrr_dc | 80.0 dB | ss_low_rc |
+| startup | 0.0090 % | ff_high_rc |
+| startup_vref | 0.9994 to 1.0029 V | |
+| pm_core | 54.8 deg | ss_low_rc |
 
-The planted fault fault_circuit leaves XMK's drain open. Its start-up runs settle at -0.048 to
--0.009 V, so startup_vref and startup both fail, which is what the fault check requires.
+The planted fault fault_circuit leaves XMK's drain open. Its start-up runs settle near 0 V (-0.048
+to -0.009 V on the cell with the single kick copy), so startup_vref and startup both fail, which is
+what the fault check requires.
