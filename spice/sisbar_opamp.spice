@@ -3,10 +3,13 @@
 .subckt sisbar_opamp INP INN OUT ITAIL VDD VSS N2
 
 * input pair on the ITAIL node, n-well tied to the common source
-* W L = 3200 um2 each holds the pair near 0.3 mV sigma, and W/L = 50 puts it in weak inversion,
+* W L = 1600 um2 each holds the pair near 0.42 mV sigma, and W/L = 25 puts it in weak inversion,
 * where its gm is high enough that the load's mismatch adds little
-XM1 N1 INN ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=8 ad=200 as=200 pd=801 ps=801
-XM2 N2 INP ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=8 ad=200 as=200 pd=801 ps=801
+* Keep the pair's gate area at this size. At 400/8 its capacitance on VA and VB let the make of E2
+* pull the core current down to 0.52 of its settled value at ss with low resistors, and cost 8 deg
+* of core margin.
+XM1 N1 INN ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=8 ad=100 as=100 pd=401 ps=401
+XM2 N2 INP ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=8 ad=100 as=100 pd=401 ps=401
 
 * NMOS mirror load, strong inversion so its mismatch counts little at the input
 XM3 N1 N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9

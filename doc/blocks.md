@@ -7,7 +7,7 @@ connects them.
 | Leaf | Ports | Contents |
 |---|---|---|
 | sisbar_array | VA VB E2 RP RM RN VSS | Q1 and eight Q2 units of pnp_05v5_W3p40L3p40 with a dummy ring; R1 13, R3a and R3b 125 each, R2a and R2b 102 each, of one res_high_po unit (w 1.41 um, l 5.75 um), and 21 dummy units. This is the drawn block (`layout/sisbar_array.py`). |
-| sisbar_opamp | INP INN OUT ITAIL VDD VSS N2 | PMOS pair of 400/8 with its n-well on the tail, NMOS mirror load, NMOS second stage into a 104 kOhm load, 8 pF Miller capacitor behind 20 kOhm |
+| sisbar_opamp | INP INN OUT ITAIL VDD VSS N2 | PMOS pair of 200/8 with its n-well on the tail, NMOS mirror load, NMOS second stage into a 104 kOhm load, 8 pF Miller capacitor behind 20 kOhm |
 | sisbar_mirror | VG IA IB ITAIL IOUT ICM IBP IBN ICMA ISU VDD VSS | matched 20/20 units with 40/4 cascodes on VC, compact 5/5 units for bias outputs, the cascode bias replica and its sink |
 | sisbar_outstage | RP RM RN VCM ICMA VDD VSS | Rcm of about 540 kOhm, NMOS sink, CM amplifier with its own bias diode, Miller compensation from the sink gate to RN, RP-RN and RN capacitors |
 | sisbar_bufp | IN FB OUT IBP VDD VSS | NMOS-input OTA, its pair cascoded from the tail and its PMOS load a degenerated low-voltage cascode mirror, 20 pF MIM on OUT |
