@@ -89,7 +89,7 @@ unless a recorded run is named.
      - Benches save only what they measure. The whole-circuit benches simulate the array's
        extracted netlist with its coupling lumped to VSS, which runs four to eight times faster
        than Magic's netlist as it stands.
-     - CI prints each sign-off run's time: 240 s for signoff/sisbar.toml on 8 cores. Covered now.
+     - CI prints each sign-off run's time: about 220 s for signoff/sisbar.toml on 8 cores. Covered now.
    * - R1
      - Weak-inversion gm falls as I/T, so ss with high resistors at 3.0 V and 85 C settles slowest.
      - serious
@@ -114,7 +114,7 @@ unless a recorded run is named.
      - serious
      - The CM loop is damped (DR2) and the RM channel's settling window is 40 us in the tester
        protocol. A precharge near 1.65 V would shorten it and is not built.
-     - top, tpin_err_mv and tmode_shift_mv: 0.042 mV and 0.083 mV at worst. Covered now.
+     - top, tpin_err_mv and tmode_shift_mv: 0.042 mV and 0.085 mV at worst. Covered now.
    * - L1
      - The startup bench measured Vref against its own final value and divided by a signed final,
        so a core that never starts passed. With the kick device's drain left open, Vref stayed at
@@ -124,7 +124,7 @@ unless a recorded run is named.
        of both runs (VDDD present and absent) as vref_settled_v, and the project row startup_vref
        holds it inside func's window at every corner. The same slip is planted as fault_circuit
        (the kick's drain open, ``tests/faults/startup_kick_open.patch``).
-     - startup_vref: 0.9994 to 1.0029 V. The faults check: with the fault planted, the settled Vref
+     - startup_vref: 0.9994 to 1.0028 V. The faults check: with the fault planted, the settled Vref
        stays near 0 V and both startup_vref and startup fail. Covered now.
    * - L2
      - At ss, 3.6 V and 85 C the DC supply rejection was 52.4 dB. The start-up kick stayed partly
@@ -136,8 +136,8 @@ unless a recorded run is named.
        the op-amp's first-stage output with about 2 uA (new port N2). bufp's pair is cascoded and
        its load is a degenerated cascode mirror, with no cancellation. The mirror's matched
        cascodes are 40/4 so that IOUT keeps its headroom at 3.0 V and 85 C.
-     - project row psrr_dc_crossing (3.0 and 3.6 V, -40 and 85 C, every corner): 66.9 dB at worst
-       (ss_low_rc, 3.0 V, 85 C). psrr_dc: 80.0 dB at worst. Covered now.
+     - project row psrr_dc_crossing (3.0 and 3.6 V, -40 and 85 C, every corner): 67.0 dB at worst
+       (ss_low_rc, 3.0 V, 85 C). psrr_dc: 80.3 dB at worst. Covered now.
    * - L3
      - Differential rejection at 100 kHz is about 0 dB at every corner, because the Miller
        capacitor holds VG to a node referenced to VSS above the core loop's crossover.
@@ -145,14 +145,16 @@ unless a recorded run is named.
      - Not reached. Four attempts (capacitors from VG to VDD, a PMOS diode load, the Miller
        capacitor returned to VDD) gave -1.3 to 2.9 dB at tt. The note on the 100 kHz attempts
        records them. A core op-amp with a VDD-referenced internal node is needed.
-     - psrr_100k (stretch, gates nothing): 0.44 dB at worst (ff_hot). Missed.
+     - psrr_100k (stretch, gates nothing): 0.15 dB at worst (ff_hot). Missed.
    * - L4
      - Vref sigma was 10.06 mV over 30 samples (84 % of the limit), and three sigma of VCM nearly
        filled func_cm's window, both mostly from the core op-amp's offset.
      - margin
-     - The op-amp pair is 400/8 a side (3200 um2). The note on mismatch contributions gives each
-       block's share from runs and hand analysis.
-     - vref_sigma: 5.8 mV over 30 samples at tt. The recorded mismatch runs (DR7) give VCM.
+     - The op-amp pair is 200/8 a side (1600 um2). A 400/8 pair gave 5.8 mV, but its capacitance on
+       VA and VB let the make of E2 pull the core current down to 0.52 of its settled value at
+       ss_low_rc. The note on mismatch contributions gives each block's share from runs and hand
+       analysis.
+     - vref_sigma: 6.6 mV over 30 samples at tt. The recorded mismatch runs (DR7) give VCM.
        Covered now, with the VCM margin at ss_cold recorded in that note.
    * - L5
      - Changing channel disturbs Vref for up to about 20 us (E2 up by about 240 mV, RM down by
@@ -169,8 +171,8 @@ unless a recorded run is named.
      - serious
      - E2's settling window is 30 us in the tester protocol, and the first word is shifted in once
        Vref has settled from power-up.
-     - project row tmode_shift_hot_high (top at 3.6 V and 85 C on every corner): 0.097 mV at worst.
-       tmode_shift: 0.083 mV. Covered now.
+     - project row tmode_shift_hot_high (top at 3.6 V and 85 C on every corner): 0.10 mV at worst.
+       tmode_shift: 0.085 mV. Covered now.
    * - R5
      - Found in the crossing runs: at ss with low resistors, 3.0 V and -40 C the core started only
        after 62 us. The start-up kick entered N2, but the op-amp pair, with both inputs at 0 V,
@@ -179,4 +181,4 @@ unless a recorded run is named.
      - serious
      - The kick's output PMOS is two copies of its diode, which doubles the kick. Every row is also
        held at the two crossings of passives against transistors (ss_low_rc and ff_high_rc).
-     - startup and startup_vref at ss_low_rc and ff_high_rc: 0.0090 % at worst. Covered now.
+     - startup and startup_vref at ss_low_rc and ff_high_rc: 0.0094 % at worst. Covered now.

@@ -61,34 +61,34 @@ built yet (the model and the controller's bench, reset test and flow) and stands
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0029 V | tt | schematic, array extracted | met |
-| func | top.vref_v | at least 0.9625, at most 1.0375 V | 1.0029 V | tt | schematic, array extracted | met |
+| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0028 V | tt | schematic, array extracted | met |
+| func | top.vref_v | at least 0.9625, at most 1.0375 V | 1.0028 V | tt | schematic, array extracted | met |
 | func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.6352 V | ss_low_rc | schematic, array extracted | met |
-| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0037 V | ss_cold temp=27 | schematic, array extracted | met |
-| vref_sigma | op.vref_v | at most 0.012 V | 0.005824 V | tt, sigma of 30 samples | schematic, array extracted | met |
-| tc_box | tempco.tc_ppm | at most 60 ppm/C | 27.204 ppm/C | ff_high_rc | schematic, array extracted | met |
-| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 79.984 dB | ss_low_rc | schematic, array extracted | met |
-| load_settle | loadstep.err_mv | at most 1 mV | 0.46494 mV | ff_high_rc | schematic, array extracted | met |
-| tpin_err | top.tpin_err_mv | at most 1 mV | 0.042042 mV | ff_high_rc | schematic, array extracted | met |
-| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.083 mV | ff_high_rc | schematic, array extracted | met |
-| idd | idd.idd_ua | at most 400 uA | 218.84 uA | tt | schematic, array extracted | met |
-| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 25.903 ppm/C | tt | schematic, array extracted | met (stretch) |
-| psrr_100k | psrr.psrr_100k_db | at least 45 dB | 0.44454 dB | ff_hot | schematic, array extracted | missed (stretch) |
-| pm_core | stab.pm_core_deg | at least 50 deg | 54.838 deg | ss_low_rc | schematic, array extracted | met |
+| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0036 V | ss_cold temp=27 | schematic, array extracted | met |
+| vref_sigma | op.vref_v | at most 0.012 V | 0.0065842 V | tt, sigma of 30 samples | schematic, array extracted | met |
+| tc_box | tempco.tc_ppm | at most 60 ppm/C | 26.568 ppm/C | ff_high_rc | schematic, array extracted | met |
+| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 80.311 dB | ss_low_rc | schematic, array extracted | met |
+| load_settle | loadstep.err_mv | at most 1 mV | 0.46535 mV | ff_high_rc | schematic, array extracted | met |
+| tpin_err | top.tpin_err_mv | at most 1 mV | 0.042006 mV | ff_high_rc | schematic, array extracted | met |
+| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.085 mV | ff_high_rc | schematic, array extracted | met |
+| idd | idd.idd_ua | at most 400 uA | 218.81 uA | tt | schematic, array extracted | met |
+| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 25.405 ppm/C | tt | schematic, array extracted | met (stretch) |
+| psrr_100k | psrr.psrr_100k_db | at least 45 dB | 0.15249 dB | ff_hot | schematic, array extracted | missed (stretch) |
+| pm_core | stab.pm_core_deg | at least 50 deg | 62.968 deg | ss_low_rc | schematic, array extracted | met |
 | pm_bufp | stab.pm_bufp_deg | at least 50 deg | 64.169 deg | ss_low_rc | schematic, array extracted | met |
-| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.601 deg | ff_hot | schematic, array extracted | met |
-| pm_cm | stab.pm_cm_deg | at least 50 deg | 64.916 deg | ff_hot | schematic, array extracted | met |
-| startup | startup.err_pct | at most 1 % | 0.0090215 % | ff_high_rc | schematic, array extracted | met |
+| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.6 deg | ff_hot | schematic, array extracted | met |
+| pm_cm | stab.pm_cm_deg | at least 50 deg | 64.908 deg | ff_hot | schematic, array extracted | met |
+| startup | startup.err_pct | at most 1 % | 0.0093926 % | ff_high_rc | schematic, array extracted | met |
 | model_vref | model.err_mv | at most 2 mV | not measured | - | - | not measured |
 | ctrl_bench | ctrl_tb.failures | at most 0 failures | not measured | - | - | not measured |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | not measured | - | - | not measured |
 | ctrl_violations | ctrl_flow.violations | at most 0 violations | not measured | - | - | not measured |
 | ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | not measured | - | - | not measured |
 | ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | not measured | - | - | not measured |
-| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.47227 mV | ss_cold temp=85 | schematic, array extracted | met |
-| startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 1.0029 V | tt | schematic, array extracted | met |
-| psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 66.853 dB | ss_low_rc temp=85 vdd=3.0 | schematic, array extracted | met |
-| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.097 mV | ss_cold temp=85 vdd=3.6 | schematic, array extracted | met |
+| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.47216 mV | ss_cold temp=85 | schematic, array extracted | met |
+| startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 1.0028 V | tt | schematic, array extracted | met |
+| psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 67.005 dB | ss_low_rc temp=85 vdd=3.0 | schematic, array extracted | met |
+| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.1 mV | ss_cold temp=85 vdd=3.6 | schematic, array extracted | met |
 
 The differential supply rejection falls from its DC value above about 20 Hz and is near 0 dB at
 100 kHz, because the mirror gates do not follow VDD above the core loop's crossover. The attempts

@@ -15,23 +15,23 @@ drawn from the same run by `tools/plot_datasheet.py`.
 
 | Parameter | Condition | Value | Limit |
 |---|---|---|---|
-| Vref (VREFP - VREFN) | tt, 27 C, whole circuit after a pass through every test channel | 1.0029 V | 0.970-1.030 V |
-| Vref | every corner at its own temperature, whole circuit | 0.9994-1.0029 V | 0.9625-1.0375 V |
-| Vref at 27 C | each corner's process and supply | 1.0022-1.0037 V | 0.970-1.030 V |
-| Vref mismatch sigma | tt, 27 C, 30 fixed-seed samples | 5.8 mV | 12 mV |
-| Common mode (VREFP + VREFN)/2 | every corner | 1.635-1.659 V | 1.600-1.700 V |
-| Temperature coefficient, box method | -40 to 85 C, worst corner (ff_high_rc) | 27.2 ppm/C | 60 ppm/C |
-| Differential supply rejection, DC | worst corner (ss_low_rc) | 80.0 dB | 60 dB |
-| Differential supply rejection, DC | 3.0 and 3.6 V, -40 and 85 C, every corner | 66.9 dB at worst | 60 dB |
-| Differential supply rejection, 100 kHz | 200 pF across the outputs | 0.4 to 3.0 dB | 45 dB (stretch, missed) |
-| Load-step error 1.5 us after each edge | 0.5 pF at 500 kHz, worst corner (ff_high_rc) | 0.46 mV | 1 mV |
+| Vref (VREFP - VREFN) | tt, 27 C, whole circuit after a pass through every test channel | 1.0028 V | 0.970-1.030 V |
+| Vref | every corner at its own temperature, whole circuit | 0.9994-1.0028 V | 0.9625-1.0375 V |
+| Vref at 27 C | each corner's process and supply | 1.0021-1.0036 V | 0.970-1.030 V |
+| Vref mismatch sigma | tt, 27 C, 30 fixed-seed samples | 6.6 mV | 12 mV |
+| Common mode (VREFP + VREFN)/2 | every corner | 1.635-1.658 V | 1.600-1.700 V |
+| Temperature coefficient, box method | -40 to 85 C, worst corner (ff_high_rc) | 26.6 ppm/C | 60 ppm/C |
+| Differential supply rejection, DC | worst corner (ss_low_rc) | 80.3 dB | 60 dB |
+| Differential supply rejection, DC | 3.0 and 3.6 V, -40 and 85 C, every corner | 67.0 dB at worst | 60 dB |
+| Differential supply rejection, 100 kHz | 200 pF across the outputs | 0.2 to 2.5 dB | 45 dB (stretch, missed) |
+| Load-step error 1.5 us after each edge | 0.5 pF at 500 kHz, worst corner (ff_high_rc) | 0.47 mV | 1 mV |
 | Load-step error, 85 C | ss, high resistors, 3.0 V | 0.47 mV | 1 mV |
 | Supply current | tt, 3.3 V, 27 C | 219 uA | 400 uA |
 | Start-up error from 50 us on | 10 us supply ramp, VDDD present or absent | below 0.01 % | 1 % |
 | Test pin error | 10 pF tester load, worst channel and corner | 0.042 mV | 1 mV |
-| Vref shift in test mode | settled, worst channel and corner | 0.083 mV | 0.5 mV |
-| Vref shift in test mode | 3.6 V and 85 C, every corner | 0.097 mV | 0.5 mV |
-| Phase margin, core, bufp, bufn, CM loop | worst corner of each | 54.8, 64.2, 80.6, 64.9 deg | 50 deg |
+| Vref shift in test mode | settled, worst channel and corner | 0.085 mV | 0.5 mV |
+| Vref shift in test mode | 3.6 V and 85 C, every corner | 0.10 mV | 0.5 mV |
+| Phase margin, core, bufp, bufn, CM loop | worst corner of each | 63.0, 64.2, 80.6, 64.9 deg | 50 deg |
 
 ## Typical curves
 
@@ -57,8 +57,8 @@ in the same run.
 
 | Channel | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| E1 | +24 mV, 11.7 us | +24 mV, 12.6 us | +24 mV, 10.1 us | +25 mV, 8.5 us | +23 mV, 15.1 us |
-| E2 | +195 mV, 15.3 us | +241 mV, 19.2 us | +212 mV, 13.2 us | +255 mV, 12.6 us | +165 mV, 19.3 us |
+| E1 | +24 mV, 11.7 us | +24 mV, 12.6 us | +24 mV, 10.2 us | +25 mV, 8.5 us | +23 mV, 15.1 us |
+| E2 | +195 mV, 15.8 us | +234 mV, 19.0 us | +195 mV, 13.1 us | +263 mV, 12.8 us | +160 mV, 19.8 us |
 | VREFP | -30 mV, 2.3 us | -27 mV, 2.1 us | -33 mV, 2.2 us | -26 mV, 1.5 us | -33 mV, 3.2 us |
 | VREFN | -20 mV, 2.9 us | -20 mV, 2.4 us | -20 mV, 3.3 us | -20 mV, 1.9 us | -19 mV, 3.8 us |
 | RM | -187 mV, 18.5 us | -181 mV, 21.5 us | -193 mV, 20.6 us | -206 mV, 14.0 us | -169 mV, 23.9 us |

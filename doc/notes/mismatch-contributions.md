@@ -3,8 +3,9 @@
 Vref is k IOUT/IA times R2/R3 times the bandgap voltage, and an op-amp offset Vos adds about
 k (R2/R1) Vos, a gain near 9. VCM is ICM x Rcm, and ICM is a copy of the same core current, so the
 op-amp offset moves VCM through the PTAT part of the current (Vos / Vt ln8 of about 43 % of it).
-The op-amp dominated both sigmas. Its input pair is now W/L = 400/8 on each side (3200 um2) and sits
-in weak inversion, where the NMOS load's share through gm3/gm1 is smaller too.
+The op-amp dominated both sigmas. Its input pair went from 100/8 to 400/8 on each side (3200 um2),
+in weak inversion, where the NMOS load's share through gm3/gm1 is smaller too. It was then halved
+to 200/8 (1600 um2), as the last section explains, and that is the pair that is built.
 
 ## Figures from the sign-off command
 
@@ -63,3 +64,26 @@ current mismatch of a unit at a given current goes as 1/L, and the 20/20 units a
 longest length the 5 V PMOS model bins (20.2 um). Stacking units or degenerating them would cost
 headroom that IOUT does not have at 3.0 V. The NMOS load's share also goes as 1/L, and its length
 is at the same limit.
+
+## Pair halved to 200/8
+
+The 400/8 pair put about 4 pF of gate capacitance on each of VA and VB. When the tester made E2,
+the core current then fell to 0.52 of its settled value at ss with low resistors (0.70 at tt), where
+the 100/8 pair had held 0.84 and 0.97, and the core loop's margin at that corner was 54.8 deg. A
+200/8 pair gave 0.67 and 0.87 and 63.0 deg, so it is the one built.
+
+By hand, the 200/8 pair's difference is 0.42 mV, and with the load's 0.32 mV through gm3/gm1 the
+op-amp comes to 0.53 mV. That gives about 4.7 mV of Vref sigma, and with the other shares above,
+about 6.9 mV in all. The whole sign-off run (`signoff run signoff/sisbar.toml`, 30 samples at tt on
+the schematics with the drawn array extracted, the CI seeds) gave:
+
+| Figure | 200/8, as built |
+|---|---|
+| sigma of vref_v | 6.58 mV |
+| sigma of va_minus_vb_mv | 0.62 mV |
+| mean of vcm_v | 1.6494 V |
+| sigma of vcm_v | 9.35 mV |
+| three sigma of vcm_v plus its offset from 1.65 V | 28.7 mV |
+
+These samples differ from the ones in the first table, because the drawn array replaced the
+schematic's and the draws follow the netlist.

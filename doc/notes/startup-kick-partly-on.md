@@ -106,15 +106,15 @@ tt,ss_cold,ff_hot,ss_low_rc,ff_high_rc --at vdd=3.0,3.6 --at temp=-40,85`, 0.009
 Every row is now also held at ss_low_rc and ff_high_rc.
 
 The whole sign-off run (`signoff run signoff/sisbar.toml`, schematics with the drawn array
-extracted) then gave, over the five corners:
+extracted, with the op-amp pair at 200/8) then gave, over the five corners:
 
 | Row | Worst | Where |
 |---|---|---|
-| psrr_dc_crossing (vdd 3.0 and 3.6 V, -40 and 85 C) | 66.9 dB | ss_low_rc, 3.0 V, 85 C |
-| psrr_dc | 80.0 dB | ss_low_rc |
-| startup | 0.0090 % | ff_high_rc |
-| startup_vref | 0.9994 to 1.0029 V | |
-| pm_core | 54.8 deg | ss_low_rc |
+| psrr_dc_crossing (vdd 3.0 and 3.6 V, -40 and 85 C) | 67.0 dB | ss_low_rc, 3.0 V, 85 C |
+| psrr_dc | 80.3 dB | ss_low_rc |
+| startup | 0.0094 % | ff_high_rc |
+| startup_vref | 0.9994 to 1.0028 V | |
+| pm_core | 63.0 deg | ss_low_rc |
 
 The planted fault fault_circuit leaves XMK's drain open. Its start-up runs settle near 0 V (-0.048
 to -0.009 V on the cell with the single kick copy), so startup_vref and startup both fail, which is
