@@ -69,15 +69,17 @@ unless a recorded run is named.
      - serious
      - The controller precharges TPIN to VREFN before E1 and to VSS before E2 (PRH and PRL).
      - top at every corner runs E1 from TPIN at VSS and E2 from TPIN at VREFP and prints
-       icore_min_ratio. ``make channel-pairs-recorded`` runs every ordered pair of channels at tt,
-       ss_cold and ff_hot, outside CI; its results are in the note on channel pairs.
+       icore_min_ratio: 0.67 at worst (ss_low_rc). ``make channel-pairs-recorded`` runs every
+       ordered pair of channels at tt, ss_cold and ff_hot, outside CI: every pair met its rows, and
+       the lowest core current ratio was 0.869. Covered now.
    * - DR9
      - With VDDD absent every level shifter keeps a random state and channels can close together.
      - serious
      - Each level shifter has a weak pull-down on its on side and gate capacitors that set its
        power-up direction; the benches hold RST_N low until VDDD settles.
-     - startup, err_pct worst of VDDD present and absent, and tpin_leak_na. The recorded case with
-       VDDD 100 us late waits for the corners work.
+     - startup, err_pct worst of VDDD present and absent, and tpin_leak_na. ``make
+       vddd-late-recorded`` runs the startup bench with VDDD 100 us late at tt, ss_cold and ff_hot:
+       no channel closed and every row was met (the note on VDDD arriving late). Covered now.
    * - DR10
      - Observing RM puts 10 pF through R2b on the CM loop's sense node.
      - serious

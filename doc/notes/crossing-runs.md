@@ -29,22 +29,25 @@ the start-up kick gives the cause and the fix. Both passive corners are now corn
 
 ## Results after the fix
 
-Every row was met at every crossing. psrr_100k, a stretch row, was missed at all of them (0.57 to
-3.2 dB).
+Every row was met at every crossing, on the circuit with the doubled kick and the 200/8 op-amp
+pair. psrr_100k, a stretch row, was missed at all of them.
 
 | Figure | ss_cold | ff_hot, 3.0 V | ss_cold, 3.6 V, 85 C | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| Vref, whole circuit (top) | 1.0006 V | 1.0017 V | 1.0029 V | 0.9994 V | 1.0028 V |
-| VCM, whole circuit (top) | 1.6450 V | 1.6512 V | 1.6594 V | 1.6352 V | 1.6588 V |
-| tc_box | 25.2 ppm/C | 26.5 ppm/C | 25.4 ppm/C | 24.5 ppm/C | 27.2 ppm/C |
-| psrr_dc | 83.1 dB | 68.4 dB | 87.6 dB | 80.0 dB | 89.9 dB |
-| load_settle | 0.14 mV | 0.17 mV | 0.46 mV | 0.03 mV | 0.46 mV |
-| tmode_shift | 0.029 mV | 0.053 mV | 0.097 mV | 0.018 mV | 0.083 mV |
-| pm_core | 61.9 deg | 60.3 deg | 66.2 deg | 54.8 deg | 65.2 deg |
+| Vref, whole circuit (top) | 1.0005 V | 1.0014 V | 1.0027 V | 0.9994 V | 1.0025 V |
+| VCM, whole circuit (top) | 1.6449 V | 1.6507 V | 1.6591 V | 1.6352 V | 1.6583 V |
+| tc_box | 24.8 ppm/C | 26.0 ppm/C | 25.0 ppm/C | 24.4 ppm/C | 26.6 ppm/C |
+| psrr_dc | 83.3 dB | 68.6 dB | 88.0 dB | 80.3 dB | 90.6 dB |
+| psrr_100k (stretch) | 1.94 dB | 0.42 dB | 1.53 dB | 2.55 dB | 1.37 dB |
+| load_settle | 0.14 mV | 0.17 mV | 0.46 mV | 0.03 mV | 0.47 mV |
+| tmode_shift | 0.040 mV | 0.052 mV | 0.100 mV | 0.020 mV | 0.085 mV |
+| lowest core current ratio (top) | 0.88 | 0.93 | 0.99 | 0.67 | 0.96 |
+| pm_core | 69.0 deg | 66.1 deg | 71.0 deg | 63.0 deg | 70.1 deg |
 | pm_bufp | 67.8 deg | 65.0 deg | 68.4 deg | 64.2 deg | 68.7 deg |
 | pm_bufn | 82.3 deg | 80.6 deg | 81.7 deg | 80.9 deg | 81.8 deg |
-| pm_cm | 79.5 deg | 64.9 deg | 72.6 deg | 78.8 deg | 76.3 deg |
-| startup | 0.0040 % | 0.0056 % | 0.0094 % | 0.0025 % | 0.0090 % |
+| pm_cm | 79.4 deg | 64.9 deg | 72.6 deg | 78.8 deg | 76.3 deg |
+| startup | 0.0045 % | 0.0057 % | 0.0097 % | 0.0029 % | 0.0094 % |
 
-The core loop has its least margin at ss_low_rc (54.8 deg), 4.8 deg above the specification's
-50 deg and below the plan's 60 deg target.
+The lowest core current ratio is the top bench's icore_min_ratio, the lowest current of core
+branch A through every channel change against its settled value. It is lowest at ss_low_rc, where
+the make of E2 takes it to 0.67. The plan's bound is one half.

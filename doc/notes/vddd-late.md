@@ -10,13 +10,14 @@ arrives after the core has settled and the shifters see their inputs rise from a
 
 `make vddd-late-recorded`, which is `signoff sim signoff/sisbar.toml startup --corner
 tt,ss_cold,ff_hot --samples 0 --at logic_delay=100e-6`, on the schematics with the drawn array
-extracted. The tester holds TPIN at 1 V through 1 kOhm, so a channel that closes shows as current.
+extracted, with the 200/8 op-amp pair and the doubled start-up kick. The tester holds TPIN at 1 V
+through 1 kOhm, so a channel that closes shows as current.
 
 | Corner | Settled Vref | err_pct from 50 us on | Largest TPIN current |
 |---|---|---|---|
-| tt | 1.0029 V | 0.0026 % | 5.6 pA |
-| ss_cold | 1.0006 V | 0.017 % | 5.7 pA |
-| ff_hot | 1.0017 V | 0.0024 % | 131 pA |
+| tt | 1.0028 V | 0.0051 % | 5.6 pA |
+| ss_cold | 1.0005 V | 0.0048 % | 6.1 pA |
+| ff_hot | 1.0014 V | 0.0059 % | 131 pA |
 
 The figures equal those of the case with VDDD absent within 1 pA, so no channel closes when VDDD
 arrives late, and Vref is not disturbed by its arrival. Every row of the bench is met.
