@@ -60,10 +60,10 @@ unless a recorded run is named.
      - The plan took the pair mismatch per device as per pair and used a resistor width that the
        kit does not have, leaving the sigma budget 1.3 estimator sigmas from the limit.
      - serious
-     - Op-amp pair W L = 800 um2 each; matched mirror units of W L = 400 um2; kit-width unit
-       resistors.
-     - vref_sigma in CI (30 samples at tt). The recorded runs at ss_cold and ff_hot and the 200
-       sample run wait for the corners work.
+     - Op-amp pair W L = 1600 um2 each (200/8); matched mirror units of W L = 400 um2; kit-width
+       unit resistors.
+     - vref_sigma in CI (30 samples at tt): 6.6 mV. ``make mismatch-recorded`` (30 samples at
+       ss_cold and ff_hot, 200 at tt): 7.0, 6.4 and 7.7 mV. Covered now.
    * - DR8
      - Selecting E1 with TPIN at 0 V pulls VA low enough to cut the core current.
      - serious
@@ -156,8 +156,9 @@ unless a recorded run is named.
        VA and VB let the make of E2 pull the core current down to 0.52 of its settled value at
        ss_low_rc. The note on mismatch contributions gives each block's share from runs and hand
        analysis.
-     - vref_sigma: 6.6 mV over 30 samples at tt. The recorded mismatch runs (DR7) give VCM.
-       Covered now, with the VCM margin at ss_cold recorded in that note.
+     - vref_sigma: 6.6 mV over 30 samples at tt. The recorded mismatch runs (DR7): Vref sigma
+       7.7 mV at most, and three sigma of VCM plus its offset 38.1 mV at most (tt, 200 samples),
+       inside the 40 mV that leaves 20 % of func_cm's window. Covered now.
    * - L5
      - Changing channel disturbs Vref for up to about 20 us (E2 up by about 240 mV, RM down by
        about 180 mV at ss_cold). The settled rows allow it.

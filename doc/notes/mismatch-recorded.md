@@ -2,17 +2,23 @@
 
 `make mismatch-recorded` runs the op bench outside CI with fixed seeds: 30 samples at ss_cold and
 at ff_hot and 200 at tt, each into its own folder under build/recorded/. Each run is
-`signoff sim signoff/sisbar.toml op --corner CORNER --samples N -j 2 --out build/recorded/op_CORNER`.
-The target fails if any of the three runs does. Every figure below is from the schematics, on the
-circuit as committed with this note, and was taken from the per-sample values that the runs leave.
+`signoff sim signoff/sisbar.toml op --corner CORNER --samples N --out build/recorded/op_CORNER`.
+The target fails if any of the three runs does. Every figure below is from the schematics with the
+drawn array extracted, on the circuit with the 200/8 op-amp pair, and was taken from the
+per-sample values that the runs leave. The op bench runs at 27 C, so each corner contributes its
+process, passives and supply.
 
 | Corner | Samples | Mean of vref_v | Sigma of vref_v | Mean of vcm_v | Sigma of vcm_v | Three sigma of vcm_v plus offset from 1.65 V | Sigma of va_minus_vb_mv |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 30 | 0.99986 V | 7.44 mV | 1.6444 V | 11.9 mV | 41.2 mV | 0.60 mV |
-| ff_hot | 30 | 1.00187 V | 7.08 mV | 1.6501 V | 11.4 mV | 34.3 mV | 0.59 mV |
-| tt | 200 | 1.00265 V | 6.49 mV | 1.6503 V | 10.7 mV | 32.5 mV | 0.48 mV |
+| ss_cold | 30 | 1.00022 V | 6.96 mV | 1.6428 V | 9.71 mV | 36.3 mV | 0.63 mV |
+| ff_hot | 30 | 1.00122 V | 6.40 mV | 1.6479 V | 9.30 mV | 30.0 mV | 0.61 mV |
+| tt | 200 | 1.00254 V | 7.65 mV | 1.6510 V | 12.35 mV | 38.1 mV | 0.58 mV |
 
-Each run met the specification's 12 mV on vref_v. The sigma of vref_v is at most 8 mV at every
-corner. The VCM figure misses 40 mV at ss_cold by 1.2 mV, because the mean there sits 5.6 mV below
-1.65 V. That shift is systematic (ICM into Rcm at the slow corner), so it does not scale with the
-sample count.
+Each run met the specification's 12 mV on vref_v, and the sigma of vref_v is within the plan's
+8 mV at every corner. Three sigma of VCM plus its offset stays inside 40 mV, which leaves 20 % of
+func_cm's 50 mV half-window, at every corner. The margin is least at tt over 200 samples (1.9 mV).
+The 200 samples give a larger VCM sigma than CI's 30 at tt (9.35 mV). Thirty samples estimate a
+sigma to about 13 %, so CI's figure sits about two of those below. At ss_cold the samples' mean of
+vcm_v lies 13 mV below the value without mismatch (1.6555 V), and at ff_hot 3.8 mV above it
+(1.6441 V). Neither shift is explained yet, and the one at ss_cold is seven times the standard
+error of a 30-sample mean.
