@@ -1,8 +1,8 @@
 # Array coupling lumped to VSS
 
-Once the whole-circuit benches simulated Magic's netlist of the drawn array, a sign-off run slowed
-from about 2 minutes to well past CI's budget. At ss_cold the stability bench took 21 minutes and
-the psrr bench 8 (one bench at a time on a loaded machine).
+Once the whole-circuit benches simulated Magic's netlist of the drawn array, the benches slowed by
+four to ten times. At ss_cold the stability bench took 21 minutes and the psrr bench 8, where the
+whole sign-off run had taken about 2 minutes on the schematics.
 
 ## Cause
 
@@ -45,5 +45,5 @@ extracts and simulates Magic's netlist as it stands.
 | time of the stability run | 22 s | 194 s |
 | time of the top run | 54 s | 384 s |
 
-Every figure agrees within 2 deg or a few percent, and the lumped netlist gives the smaller margin
-on each loop. Only tt was run on Magic's netlist.
+Every figure agrees within 2 deg or 1 %, except psrr_100k, which stays near 1 dB on both. The
+lumped netlist gives the smaller margin on each loop. Only tt was run on Magic's netlist.
