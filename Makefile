@@ -45,72 +45,59 @@ signoff: all
 test: unit signoff
 
 # recorded runs of the design review, outside CI
+# Each run writes its folder and log under $(RECORDED) and fails on a missed or unmeasured row;
+# make -k goes on past it to the other runs.
 RECORDED := build/recorded
 RECORDED_JOBS ?= 4
+comma := ,
+record = mkdir -p $(RECORDED) && $(SIGNOFF) sim $(2) -j $(RECORDED_JOBS) --out $(RECORDED)/$(1) \
+  > $(RECORDED)/$(1).log 2>&1; status=$$?; grep -E '^(row|op|channel_pairs) ' $(RECORDED)/$(1).log; exit $$status
 
 CROSSING_BENCHES := op startup tempco psrr loadstep stab top
+COUPLING_BENCHES := op psrr loadstep stab top
+CROSSINGS := crossing_slow_cold crossing_fast_hot_low_supply crossing_slow_hot_high_supply crossing_passives
+PAIRS := channel_pairs_tt channel_pairs_ss_cold channel_pairs_ff_hot
+MISMATCH := op_ss_cold op_ff_hot op_tt
+COUPLING := coupling_sisbar_array_lumped coupling_sisbar_array
 
 recorded: vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded \
   mismatch-recorded
+crossings-recorded: $(CROSSINGS)
+channel-pairs-recorded: $(PAIRS)
+mismatch-recorded: $(MISMATCH)
+coupling-recorded: $(COUPLING)
+.PHONY: $(CROSSINGS) $(PAIRS) $(MISMATCH) $(COUPLING)
 
 # start-up with VDDD 100 us behind VDD (DR9)
 vddd-late-recorded: all
-	$(SIGNOFF) sim signoff/sisbar.toml startup --corner tt,ss_cold,ff_hot --samples 0 \
-	  --at logic_delay=100e-6 -j $(RECORDED_JOBS) --out $(RECORDED)/vddd_late
+	$(call record,vddd_late,signoff/sisbar.toml startup --corner tt$(comma)ss_cold$(comma)ff_hot \
+	  --samples 0 --at logic_delay=100e-6)
 
 # each block's benches at the crossings of the specification's ranges
-# A missed row does not stop the later crossings; the target fails at the end.
-CROSSINGS := slow_cold:ss_cold: fast_hot_low_supply:ff_hot:vdd=3.0 \
-  slow_hot_high_supply:ss_cold:vdd=3.6,temp=85 passives:ss_low_rc,ff_high_rc:
-crossings-recorded: all
-	mkdir -p $(RECORDED)
-	@failed=""; for crossing in $(CROSSINGS); do \
-	  name=$${crossing%%:*}; rest=$${crossing#*:}; corners=$${rest%%:*}; points=$${rest#*:}; \
-	  at=""; for point in $$(echo $$points | tr ',' ' '); do at="$$at --at $$point"; done; \
-	  echo "== crossing $$name: $$corners$$at"; \
-	  $(SIGNOFF) sim benches/recorded.toml $(CROSSING_BENCHES) --corner $$corners $$at --samples 0 \
-	    -j $(RECORDED_JOBS) --out $(RECORDED)/crossing_$$name > $(RECORDED)/crossing_$$name.log 2>&1 \
-	    || failed="$$failed $$name"; \
-	  grep -E '^row ' $(RECORDED)/crossing_$$name.log; \
-	done; \
-	[ -z "$$failed" ] || { echo "crossings with a missed or unmeasured row:$$failed"; exit 1; }
-
-# the array's coupling as Magic extracts it, against the lumped netlist that CI simulates
-COUPLING_BENCHES := op psrr loadstep stab top
-coupling-recorded: all
-	mkdir -p $(RECORDED)
-	@failed=""; for netlist in sisbar_array_lumped sisbar_array; do \
-	  echo "== array netlist $$netlist"; \
-	  $(SIGNOFF) sim signoff/sisbar.toml $(COUPLING_BENCHES) --corner tt --samples 0 -j $(RECORDED_JOBS) \
-	    -D array_netlist=$$netlist --out $(RECORDED)/coupling_$$netlist > $(RECORDED)/coupling_$$netlist.log 2>&1 \
-	    || failed="$$failed $$netlist"; \
-	  grep -E '^row ' $(RECORDED)/coupling_$$netlist.log; \
-	done; \
-	[ -z "$$failed" ] || { echo "array netlists with a missed or unmeasured row:$$failed"; exit 1; }
+crossing_slow_cold: all
+	$(call record,$@,benches/recorded.toml $(CROSSING_BENCHES) --corner ss_cold --samples 0)
+crossing_fast_hot_low_supply: all
+	$(call record,$@,benches/recorded.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=3.0 --samples 0)
+crossing_slow_hot_high_supply: all
+	$(call record,$@,benches/recorded.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=3.6 \
+	  --at temp=85 --samples 0)
+crossing_passives: all
+	$(call record,$@,benches/recorded.toml $(CROSSING_BENCHES) --corner ss_low_rc$(comma)ff_high_rc \
+	  --samples 0)
 
 # every ordered pair of test channels at three corners (DR8)
-PAIR_CORNERS := tt ss_cold ff_hot
-channel-pairs-recorded: all
-	mkdir -p $(RECORDED)
-	@for corner in $(PAIR_CORNERS); do \
-	  echo "== channel pairs at $$corner"; \
-	  $(SIGNOFF) sim benches/recorded.toml channel_pairs --corner $$corner --samples 0 \
-	    --out $(RECORDED)/channel_pairs_$$corner > $(RECORDED)/channel_pairs_$$corner.log 2>&1; \
-	  status=$$?; cat $(RECORDED)/channel_pairs_$$corner.log; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
+$(PAIRS): channel_pairs_%: all
+	$(call record,$@,benches/recorded.toml channel_pairs --corner $* --samples 0)
 
 # mismatch of the op bench: 30 samples at ss_cold and ff_hot, 200 at tt (DR7)
-mismatch-recorded: all
-	mkdir -p $(RECORDED)
-	@failed=""; for run in ss_cold:30 ff_hot:30 tt:200; do \
-	  corner=$${run%%:*}; samples=$${run##*:}; \
-	  echo "== op at $$corner, $$samples samples"; \
-	  $(SIGNOFF) sim signoff/sisbar.toml op --corner $$corner --samples $$samples -j $(RECORDED_JOBS) \
-	    --out $(RECORDED)/op_$$corner > $(RECORDED)/op_$$corner.log 2>&1 || failed="$$failed $$corner"; \
-	  grep -E '^row |^op ' $(RECORDED)/op_$$corner.log; \
-	done; \
-	[ -z "$$failed" ] || { echo "mismatch runs with a missed or unmeasured row:$$failed"; exit 1; }
+op_ss_cold op_ff_hot: op_%: all
+	$(call record,$@,signoff/sisbar.toml op --corner $* --samples 30)
+op_tt: all
+	$(call record,$@,signoff/sisbar.toml op --corner tt --samples 200)
+
+# the array's coupling as Magic extracts it, against the lumped netlist that CI simulates
+$(COUPLING): coupling_%: all
+	$(call record,$@,signoff/sisbar.toml $(COUPLING_BENCHES) --corner tt --samples 0 -D array_netlist=$*)
 
 # datasheet plots from the last sign-off run
 plots: layout-plot

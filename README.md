@@ -136,7 +136,7 @@ the `signoff` command. The `signoff` command is the project's sign-off: only a r
 | `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone |
 | `make extract` | extracts the drawn array and writes the netlist that the benches simulate, `build/extracted/sisbar_array_lumped.spice` |
-| `make recorded` | every recorded run below, outside CI (`RECORDED_JOBS=N` sets the cores each uses) |
+| `make -k recorded` | every recorded run below, outside CI; each fails on a missed row, and `-k` goes on to the rest (`RECORDED_JOBS=N` sets the cores each uses) |
 | `make crossings-recorded` | each block's benches at the crossings of the supply, temperature and passive ranges; the note on crossing runs holds its results |
 | `make mismatch-recorded` | the op bench with 30 mismatch samples at ss_cold and ff_hot and 200 at tt; the note on recorded mismatch runs holds its results |
 | `make channel-pairs-recorded` | every ordered pair of test channels at tt, ss_cold and ff_hot; the note on channel pairs holds its results |
