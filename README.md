@@ -135,6 +135,7 @@ the `signoff` command. The `signoff` command is the project's sign-off: only a r
 | `make layout` | draws sisbar_array into `build/layout/sisbar_array.gds` |
 | `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone |
+| `flow/ctrl_flow.sh RUN_FOLDER` | takes the controller through the stock OpenROAD flow on sky130hd into RUN_FOLDER and prints violations, setup_slack_ns, hold_slack_ns and area_um2 (slack is the worst of the slow and fast corners with the 5% derate) |
 | `make extract` | extracts the drawn array and writes the netlist that the benches simulate, `build/extracted/sisbar_array_lumped.spice` |
 | `make -k recorded` | every recorded run below, outside CI; each fails on a missed row, and `-k` goes on to the rest (`RECORDED_JOBS=N` sets the cores each uses) |
 | `make crossings-recorded` | each block's benches at the crossings of the supply, temperature and passive ranges; the note on crossing runs holds its results |
