@@ -40,8 +40,10 @@ log=$run/ctrl_flow.log
 echo "run folder $run"
 
 # Run the flow stage by stage
-# yosys-abc hangs with a long TMPDIR.
+# yosys-abc hangs with a long TMPDIR. The flags of a make that runs this script (make test in CI)
+# are cleared, because ORFS's make would take its command-line variables as its own.
 export TMPDIR=/tmp
+unset MAKEFLAGS MFLAGS MAKELEVEL
 start=$(date +%s)
 for stage in synth floorplan place cts route finish; do
   stage_start=$(date +%s)
