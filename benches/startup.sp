@@ -17,7 +17,9 @@ Vtp tpsrc 0 1.0
 Rtp tpsrc TPIN 1k
 
 .control
-save VREFP VREFN i(Vtp)
+save VREFP VREFN VDD i(Vtp)
+set wr_singlescale
+set wr_vecnames
 let worst_pct = 0
 let worst_leak = 0
 foreach present 1 0
@@ -25,6 +27,12 @@ foreach present 1 0
   reset
   tran 0.1u 300u
   let vref = v(VREFP) - v(VREFN)
+
+  * keep the waveform of the run with VDDD present for the datasheet plot
+  if $present = 1
+    wrdata startup.dat vref v(VDD)
+  end
+
   meas tran final avg vref from=290u to=300u
 
   * error against the size of the settled value: a core that never starts stays near 0 V,
