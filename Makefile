@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
-.PHONY: all sim test unit signoff generated-check plots layout layout-plot extract clean \
+.PHONY: all sim test unit signoff generated-check plots area layout layout-plot extract clean \
 	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded \
 	mismatch-recorded
 
@@ -102,6 +102,10 @@ $(COUPLING): coupling_%: all
 # datasheet plots from the last sign-off run
 plots: layout-plot
 	$(PYTHON) tools/plot_datasheet.py
+
+# device area of the blocks that are not drawn, from their schematics
+area:
+	$(PYTHON) tools/device_area.py
 
 clean:
 	rm -rf build
