@@ -132,6 +132,7 @@ the `signoff` command. The `signoff` command is the project's sign-off: only a r
 | `make sim` | builds the controller library and runs the whole-circuit bench `top` at typical; it prints vref_v and vcm_v among the bench's figures |
 | `make test` | runs the unit tests of the measurement code and the benches, then `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/sisbar.toml BENCH --corner tt --samples 0` | one bench at one corner while you design |
+| `make plots` | draws the datasheet's plots into `doc/plots/` from the last `signoff run signoff/sisbar.toml` (needs matplotlib); it draws every plot whose run data is there and fails, naming the folder, on any other |
 | `make area` | prints the device area of each block that is not drawn, summed from its schematic, and their total; wiring, spacing, wells and guard rings are left out |
 | `make layout` | draws sisbar_array into `build/layout/sisbar_array.gds` |
 | `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
