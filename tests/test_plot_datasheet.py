@@ -63,7 +63,6 @@ def test_model_garbled_table_fails(tmp_path):
 
 
 def test_model_plot_draws_a_small_png(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib is not installed; make plots needs it")
     runs = model_run(tmp_path)
     status = plot_datasheet.main(["--runs", str(runs), "--out", str(tmp_path), "--only", "model"])
     path = tmp_path / "vref_vs_temperature_model.png"
@@ -75,7 +74,6 @@ def test_model_plot_draws_a_small_png(tmp_path):
 
 
 def test_main_fails_when_a_plot_cannot_be_drawn(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib is not installed; make plots needs it")
     status = plot_datasheet.main(["--runs", str(tmp_path / "spec"), "--out", str(tmp_path),
                                   "--only", "model"])
     assert status == 1
