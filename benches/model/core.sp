@@ -1,0 +1,92 @@
+SISBAR model block: bandgap core with its array
+
+* supply through its source impedance
+Vsup vsup 0 pwl(0 0 10u {vdd})
+Rsup vsup VDD 2
+Vgnd VSS 0 0
+
+* array, op-amp, mirror and start-up as in the analog top
+XARRAY VA VB E2 VSS VSS VSS VSS sisbar_array
+XOPAMP VB VA VG ITAIL VDD VSS N2 sisbar_opamp
+XMIRROR VG MA MB ITAIL IOUT ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
+XSTARTUP N2 ISU VDD VSS sisbar_startup
+Vbranch_a MA VA 0
+Vbranch_b MB VB 0
+Cw_vg VG VDD 150f
+Cw_va VA VSS 60f
+Cw_vb VB VSS 60f
+
+* hold each mirror output at its level in the whole circuit
+Viout IOUT VSS 2.15
+Vicm ICM VSS 1.65
+Vibp IBP VSS 1.0
+Vibn IBN VSS 2.3
+Vicma ICMA VSS 1.0
+
+.control
+save VA VB E2 i(vbranch_a) i(vbranch_b) i(viout) i(vicm) i(vibp) i(vibn) i(vicma)
+let n = 0
+foreach t $temps
+  let n = n + 1
+end
+let temp_all = vector(n)
+let va_all = vector(n)
+let vb_all = vector(n)
+let ve2_all = vector(n)
+let ia_all = vector(n)
+let ib_all = vector(n)
+let iout_all = vector(n)
+let icm_all = vector(n)
+let ibp_all = vector(n)
+let ibn_all = vector(n)
+let icma_all = vector(n)
+
+* power up at each temperature of the driver's list
+let k = 0
+foreach t $temps
+  option temp = $t
+  let temp_all[k] = $t
+  tran 0.2u 80u
+  meas tran va avg v(va) from=70u to=80u
+  meas tran vb avg v(vb) from=70u to=80u
+  meas tran ve2 avg v(e2) from=70u to=80u
+  meas tran ia avg i(vbranch_a) from=70u to=80u
+  meas tran ib avg i(vbranch_b) from=70u to=80u
+  meas tran iout avg i(viout) from=70u to=80u
+  meas tran icm avg i(vicm) from=70u to=80u
+  meas tran ibp avg i(vibp) from=70u to=80u
+  meas tran ibn avg i(vibn) from=70u to=80u
+  meas tran icma avg i(vicma) from=70u to=80u
+  let va_all[k] = va
+  let vb_all[k] = vb
+  let ve2_all[k] = ve2
+  let ia_all[k] = ia
+  let ib_all[k] = ib
+  let iout_all[k] = iout
+  let icm_all[k] = icm
+  let ibp_all[k] = ibp
+  let ibn_all[k] = ibn
+  let icma_all[k] = icma
+  let k = k + 1
+end
+
+* write one row a temperature
+setplot new
+let temp = temp_all
+let va = va_all
+let vb = vb_all
+let ve2 = ve2_all
+let ia = ia_all
+let ib = ib_all
+let iout = iout_all
+let icm = icm_all
+let ibp = ibp_all
+let ibn = ibn_all
+let icma = icma_all
+setscale temp
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+wrdata core.dat va vb ve2 ia ib iout icm ibp ibn icma
+.endc
+.end
