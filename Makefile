@@ -13,6 +13,7 @@ CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 all: cosim generated-check layout extract
 
 include mk/cosim.mk
+include mk/ctrl.mk
 include mk/layout.mk
 
 # generated files equal what their generators write now

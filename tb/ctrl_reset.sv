@@ -1,0 +1,175 @@
+// Test-mode controller reset test
+
+`timescale 1ns / 1ps
+
+module ctrl_reset;
+
+    localparam realtime GRID       = 0.5ns;
+    localparam realtime SETTLE     = 1ps;
+    localparam realtime TCK_HALF   = 50ns;
+    localparam int      OUTPUTS    = 15;
+
+    logic       TCK    = 1'bx;
+    logic       TDI    = 1'bx;
+    logic       TLATCH = 1'bx;
+    logic       RST_N  = 1'bx;
+    wire  [6:0] SEL;
+    wire  [6:0] SELB;
+    wire        TDO;
+
+    sisbar_ctrl dut (
+        .TCK    (TCK),
+        .TDI    (TDI),
+        .TLATCH (TLATCH),
+        .RST_N  (RST_N),
+        .SEL    (SEL),
+        .SELB   (SELB),
+        .TDO    (TDO)
+    );
+
+    bit                 armed = 1'b0;
+    logic [OUTPUTS-1:0] seen_unknown = '0;
+    int                 samples = 0;
+
+    // Record every output bit that is not 0 or 1
+    task automatic sample(input string cause);
+        logic [OUTPUTS-1:0] outputs;
+        outputs = {TDO, SELB, SEL};
+        samples++;
+        for (int i = 0; i < OUTPUTS; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen_unknown[i]) begin
+                seen_unknown[i] = 1'b1;
+                $display("unknown output %s at %0t on %s (TCK %b, TDI %b, TLATCH %b, RST_N %b)",
+                         output_name(i), $realtime, cause, TCK, TDI, TLATCH, RST_N);
+            end
+    endtask
+
+    function automatic string output_name(input int index);
+        if (index < 7)
+            return $sformatf("SEL[%0d]", index);
+        if (index < 14)
+            return $sformatf("SELB[%0d]", index - 7);
+        return "TDO";
+    endfunction
+
+    // Sample each output change once its time step has settled
+    // The controller has zero delays, so SELB follows SEL a delta later and
+    // a sample taken inside the step would see a stale SELB.
+    always @(SEL or SELB or TDO)
+        if (armed)
+            fork
+                begin
+                    #(SETTLE);
+                    sample("an output change");
+                end
+            join_none
+
+    // Sample on a fine grid from the assertion of reset on
+    initial begin
+        wait (armed);
+        #(SETTLE);
+        forever begin
+            sample("the grid");
+            #(GRID);
+        end
+    end
+
+    task automatic shift_bit(input logic data);
+        TDI = data;
+        #(TCK_HALF);
+        TCK = 1'b1;
+        #(TCK_HALF);
+        TCK = 1'b0;
+    endtask
+
+    // Shift a word and latch it with two pulses
+    task automatic program_word(input logic [7:0] word);
+        for (int i = 0; i < 8; i++)
+            shift_bit(word[i]);
+        TLATCH = 1'b1;
+        #200ns;
+        repeat (2) begin
+            TCK = 1'b1;
+            #(TCK_HALF);
+            TCK = 1'b0;
+            #(TCK_HALF);
+        end
+        #600ns;
+        TLATCH = 1'b0;
+        #1us;
+    endtask
+
+    // Hold reset with unknown inputs, then toggle them through 0, 1, X and Z
+    task automatic hold_reset_unknown();
+        TCK    = 1'bx;
+        TDI    = 1'bx;
+        TLATCH = 1'bx;
+        RST_N  = 1'b0;
+        armed  = 1'b1;
+        #500ns;
+        for (int step = 0; step < 64; step++) begin
+            TCK    = pick(2'($urandom_range(0, 3)));
+            TDI    = pick(2'($urandom_range(0, 3)));
+            TLATCH = pick(2'($urandom_range(0, 3)));
+            #20ns;
+        end
+        TCK    = 1'bx;
+        TDI    = 1'bx;
+        TLATCH = 1'bx;
+        #200ns;
+    endtask
+
+    function automatic logic pick(input logic [1:0] choice);
+        case (choice)
+            2'd0:    return 1'b0;
+            2'd1:    return 1'b1;
+            2'd2:    return 1'bx;
+            default: return 1'bz;
+        endcase
+    endfunction
+
+    // Drive defined inputs, then release reset away from any edge
+    task automatic release_reset();
+        TCK    = 1'b0;
+        TDI    = 1'b0;
+        TLATCH = 1'b0;
+        #100ns;
+        RST_N = 1'b1;
+        #100ns;
+    endtask
+
+    int unknown_outputs;
+    int seed = 3;
+
+    initial begin
+        $timeformat(-9, 3, " ns", 0);
+        void'($urandom(seed));
+        $display("ctrl_reset: sisbar_ctrl in Icarus, reset with unknown inputs");
+
+        // Power-up: every input unknown until reset is asserted
+        #10ns;
+        hold_reset_unknown();
+        release_reset();
+        $display("first reset released at %0t, %0d samples", $realtime, samples);
+
+        // Run E1, E2 and VREFP, with precharge and channels on
+        program_word(8'd1);
+        program_word(8'd2);
+        program_word(8'hfb);
+        $display("three words latched by %0t, %0d samples", $realtime, samples);
+
+        // Reset again with a channel on and the inputs unknown
+        hold_reset_unknown();
+        release_reset();
+        program_word(8'd5);
+        $display("second reset released and RM latched by %0t, %0d samples", $realtime, samples);
+
+        unknown_outputs = $countones(seen_unknown);
+        $display("ctrl_reset: %0d samples from %0s", samples, "the assertion of reset on");
+        $display("unknown_outputs = %0d", unknown_outputs);
+        if (unknown_outputs != 0)
+            $fatal(1, "ctrl_reset: %0d outputs were unknown after reset", unknown_outputs);
+        $finish;
+    end
+
+endmodule

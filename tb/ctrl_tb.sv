@@ -1,0 +1,485 @@
+// Test-mode controller testbench
+
+`timescale 1ns / 1ps
+
+module ctrl_tb;
+
+    // Datasheet timing limits
+    localparam realtime TCK_HALF       = 50ns;
+    localparam realtime FIRST_EDGE_MIN = 200ns;
+    localparam realtime AFTER_EDGE_MIN = 500ns;
+    localparam realtime LATCH_HIGH_MIN = 1000ns;
+    localparam realtime RESET_HOLD     = 100ns;
+
+    localparam int MESSAGE_LIMIT = 40;
+
+    logic       TCK    = 1'b0;
+    logic       TDI    = 1'b0;
+    logic       TLATCH = 1'b0;
+    logic       RST_N  = 1'b0;
+    logic [6:0] SEL;
+    logic [6:0] SELB;
+    logic       TDO;
+
+    sisbar_ctrl dut (
+        .TCK    (TCK),
+        .TDI    (TDI),
+        .TLATCH (TLATCH),
+        .RST_N  (RST_N),
+        .SEL    (SEL),
+        .SELB   (SELB),
+        .TDO    (TDO)
+    );
+
+    int failures;
+    int checks;
+
+    // Count and report one check
+    function automatic void check(input bit passed, input string what);
+        checks++;
+        if (!passed) begin
+            failures++;
+            if (failures <= MESSAGE_LIMIT)
+                $display("FAIL at %0t: %s (SEL %b, SELB %b, TDO %b, TLATCH %b, RST_N %b)",
+                         $realtime, what, SEL, SELB, TDO, TLATCH, RST_N);
+            else if (failures == MESSAGE_LIMIT + 1)
+                $display("further failure messages suppressed");
+        end
+    endfunction
+
+    // Protocol model
+
+    localparam logic [2:0] NONE  = 3'd0;
+    localparam logic [2:0] E1    = 3'd1;
+    localparam logic [2:0] E2    = 3'd2;
+    localparam logic [2:0] VREFP = 3'd3;
+    localparam logic [2:0] VREFN = 3'd4;
+    localparam logic [2:0] RM    = 3'd5;
+
+    localparam int PRL_BIT = 5;
+    localparam int PRH_BIT = 6;
+
+    logic [7:0] model_shift;
+    logic [2:0] model_code;
+    bit         model_reset;
+    bit         model_latch;
+    bit         model_window;
+    bit         model_loaded;
+    logic [6:0] model_sel;
+
+    function automatic logic [6:0] channel_select(input logic [2:0] code);
+        case (code)
+            E1:      return 7'b000_0001;
+            E2:      return 7'b000_0010;
+            VREFP:   return 7'b000_0100;
+            VREFN:   return 7'b000_1000;
+            RM:      return 7'b001_0000;
+            default: return 7'b000_0000;
+        endcase
+    endfunction
+
+    function automatic logic [6:0] precharge_select(input logic [2:0] code);
+        case (code)
+            E1:      return 7'b100_0000;
+            E2:      return 7'b010_0000;
+            default: return 7'b000_0000;
+        endcase
+    endfunction
+
+    function automatic string code_name(input logic [2:0] code);
+        case (code)
+            E1:      return "E1";
+            E2:      return "E2";
+            VREFP:   return "VREFP";
+            VREFN:   return "VREFN";
+            RM:      return "RM";
+            default: return $sformatf("none (%0d)", code);
+        endcase
+    endfunction
+
+    // Reset clears the word, the code and every select, and closes any window
+    function automatic void model_reset_assert();
+        model_reset  = 1'b1;
+        model_shift  = '0;
+        model_code   = NONE;
+        model_window = 1'b0;
+        model_loaded = 1'b0;
+        model_sel    = '0;
+    endfunction
+
+    function automatic void model_reset_release();
+        model_reset = 1'b0;
+    endfunction
+
+    // A TCK rising edge shifts while TLATCH is low and loads once per window
+    function automatic void model_clock(input logic data);
+        if (model_reset)
+            return;
+        if (!model_latch) begin
+            model_shift = {data, model_shift[7:1]};
+        end else if (model_window && !model_loaded) begin
+            model_code   = model_shift[2:0];
+            model_loaded = 1'b1;
+            model_sel    = precharge_select(model_code);
+        end
+    endfunction
+
+    // TLATCH rising breaks every channel and opens a window
+    function automatic void model_latch_rise();
+        model_latch = 1'b1;
+        if (model_reset)
+            return;
+        model_window = 1'b1;
+        model_loaded = 1'b0;
+        model_sel    = '0;
+    endfunction
+
+    // TLATCH falling ends the precharge and makes the loaded channel
+    function automatic void model_latch_fall();
+        model_latch = 1'b0;
+        if (model_reset)
+            return;
+        model_sel    = (model_window && model_loaded) ? channel_select(model_code) : '0;
+        model_window = 1'b0;
+    endfunction
+
+    logic [4:0] last_channel = '0;
+    bit         break_seen   = 1'b0;
+
+    // Check the rules that SEL holds on its own, at every change
+    always @(SEL) begin
+        check($countones(SEL[4:0]) <= 1, "two channels on together");
+        check(!(SEL[PRH_BIT] && SEL[PRL_BIT]), "PRH and PRL on together");
+        check(!((SEL[PRH_BIT] || SEL[PRL_BIT]) && SEL[4:0] != 0),
+              "precharge on together with a channel");
+    end
+
+    // Check every output against the model once each change has settled
+    // The check waits 1 ps so that the controller's zero-delay logic and the
+    // model have both taken the event. No stimulus edge is closer than 1 ns
+    // to another, so no change is missed.
+    initial begin
+        forever begin
+            @(SEL or SELB or TDO or TLATCH or RST_N or TCK or TDI);
+            #1ps;
+            check_settled();
+        end
+    end
+
+    function automatic void check_settled();
+        logic [4:0] channel;
+        channel = SEL[4:0];
+
+        check(SELB === ~SEL, "SELB is not the complement of SEL");
+        check(SEL === model_sel,
+              $sformatf("SEL differs from the model's %b", model_sel));
+        check(TDO === model_shift[0],
+              $sformatf("TDO differs from the model's %b", model_shift[0]));
+
+        // Precharge
+        if (SEL[PRH_BIT]) begin
+            check(TLATCH === 1'b1, "PRH on outside the TLATCH window");
+            check(model_loaded && model_code == E1,
+                  $sformatf("PRH on before %s", code_name(model_code)));
+        end
+        if (SEL[PRL_BIT]) begin
+            check(TLATCH === 1'b1, "PRL on outside the TLATCH window");
+            check(model_loaded && model_code == E2,
+                  $sformatf("PRL on before %s", code_name(model_code)));
+        end
+
+        // Break before make
+        if (TLATCH === 1'b1) begin
+            check(channel == 0, "channel on inside the TLATCH window");
+            if (channel == 0)
+                break_seen = 1'b1;
+        end
+        if (channel != 0 && channel != last_channel) begin
+            check(last_channel == 0, "channel changed without a break");
+            check(break_seen, "channel made without a TLATCH window since the last one");
+            check(TLATCH === 1'b0, "channel made while TLATCH is high");
+            break_seen = 1'b0;
+        end
+        last_channel = channel;
+    endfunction
+
+    realtime tck_half = TCK_HALF;
+
+    // Shift one bit, with TDI set at the falling TCK edge
+    task automatic shift_bit(input logic data);
+        TDI = data;
+        #(tck_half);
+        TCK = 1'b1;
+        model_clock(data);
+        #(tck_half);
+        TCK = 1'b0;
+    endtask
+
+    task automatic shift_bits(input logic [15:0] bits, input int count);
+        for (int i = 0; i < count; i++)
+            shift_bit(bits[i]);
+    endtask
+
+    // Raise TLATCH, give TCK pulses, lower TLATCH
+    // The first edge comes first_edge after TLATCH rises. TLATCH stays high
+    // for at least 1 us and at least 500 ns after the first edge, so the
+    // defaults sit exactly on the datasheet's minimums.
+    task automatic latch(input int pulses = 2,
+                         input realtime first_edge = FIRST_EDGE_MIN,
+                         input realtime extra_high = 0ns);
+        realtime rise_time;
+        realtime first_time;
+        realtime fall_time;
+
+        TLATCH = 1'b1;
+        model_latch_rise();
+        rise_time = $realtime;
+
+        if (pulses > 0) begin
+            #(first_edge);
+            first_time = $realtime;
+            for (int i = 0; i < pulses; i++) begin
+                TCK = 1'b1;
+                model_clock(TDI);
+                #(tck_half);
+                TCK = 1'b0;
+                check_precharge_in_window();
+                #(tck_half);
+            end
+            fall_time = first_time + AFTER_EDGE_MIN;
+            if (fall_time < rise_time + LATCH_HIGH_MIN)
+                fall_time = rise_time + LATCH_HIGH_MIN;
+        end else begin
+            fall_time = rise_time + LATCH_HIGH_MIN;
+        end
+        fall_time += extra_high;
+
+        if ($realtime < fall_time)
+            #(fall_time - $realtime);
+        TLATCH = 1'b0;
+        model_latch_fall();
+    endtask
+
+    function automatic void check_precharge_in_window();
+        check(SEL[PRH_BIT] === (model_code == E1),
+              $sformatf("PRH is %b in the window before %s", SEL[PRH_BIT], code_name(model_code)));
+        check(SEL[PRL_BIT] === (model_code == E2),
+              $sformatf("PRL is %b in the window before %s", SEL[PRL_BIT], code_name(model_code)));
+        check(SEL[4:0] == 0, "channel on in the window");
+    endfunction
+
+    // Check the channel after a make
+    task automatic expect_channel(input logic [2:0] code, input string step);
+        #(tck_half);
+        check(SEL === channel_select(code),
+              $sformatf("%s: SEL %b after the make, expected %s", step, SEL, code_name(code)));
+    endtask
+
+    // Shift a word, latch it with two pulses, and check the make
+    task automatic program_word(input logic [7:0] word,
+                           input realtime first_edge = FIRST_EDGE_MIN,
+                           input int pulses = 2);
+        shift_bits({8'h00, word}, 8);
+        latch(pulses, first_edge);
+        expect_channel(word[2:0], $sformatf("word %b", word));
+    endtask
+
+    task automatic reset_pulse();
+        RST_N = 1'b0;
+        model_reset_assert();
+        #(RESET_HOLD);
+        check(SEL === '0 && SELB === '1 && TDO === 1'b0, "outputs not cleared by reset");
+        RST_N = 1'b1;
+        model_reset_release();
+        #(tck_half);
+    endtask
+
+    task automatic progress(input string step);
+        $display("%-42s done at %0t, %0d checks, %0d failures so far",
+                 step, $realtime, checks, failures);
+    endtask
+
+    initial begin
+        logic [7:0] word;
+
+        $timeformat(-9, 1, " ns", 0);
+        failures = 0;
+        checks   = 0;
+        model_latch = 1'b0;
+        model_reset_assert();
+        $display("ctrl_tb: sisbar_ctrl against the protocol model, TCK at 10 MHz");
+
+        // Power-up reset
+        #(RESET_HOLD);
+        check(SEL === '0 && SELB === '1 && TDO === 1'b0, "outputs not cleared at power-up");
+        RST_N = 1'b1;
+        model_reset_release();
+        #(tck_half);
+        progress("power-up reset");
+
+        // Every code in turn
+        for (int code = 0; code < 8; code++)
+            program_word(8'(code));
+        progress("codes 0 to 7");
+
+        // Every ordered pair of codes
+        for (int first = 0; first < 8; first++)
+            for (int second = 0; second < 8; second++)
+                if (second != first) begin
+                    program_word(8'(first));
+                    program_word(8'(second));
+                end
+        progress("ordered pairs of codes");
+
+        // Every word, reserved bits included
+        for (int value = 0; value < 256; value++)
+            program_word(8'(value));
+        progress("all 256 words");
+
+        // First edge at 500 ns, so TLATCH falls 500 ns after it and 1 us after rising
+        for (int code = 0; code < 8; code++)
+            program_word({5'b10101, 3'(code)}, AFTER_EDGE_MIN);
+        progress("first edge 500 ns after TLATCH");
+
+        // One pulse and five pulses in the window
+        // Later edges in the window must neither shift nor load again.
+        for (int code = 0; code < 8; code++) begin
+            program_word(8'(code), FIRST_EDGE_MIN, 1);
+            program_word(8'(7 - code), FIRST_EDGE_MIN, 5);
+        end
+        progress("one and five pulses in the window");
+
+        // Window without a TCK edge leaves no channel
+        for (int code = 1; code < 6; code++) begin
+            program_word(8'(code));
+            shift_bits(16'(code % 5 + 1), 8);
+            latch(0);
+            expect_channel(NONE, "window without TCK");
+            latch(2);
+            expect_channel(3'(code % 5 + 1), "window after the empty one");
+        end
+        program_word(8'(E1));
+        latch(0);
+        latch(0);
+        expect_channel(NONE, "two empty windows");
+        progress("windows without a TCK edge");
+
+        // TLATCH raised while TCK is low, away from its falling edge
+        for (int code = 0; code < 8; code++) begin
+            shift_bits(16'(code), 8);
+            #(tck_half + 17ns);
+            latch();
+            expect_channel(3'(code), "TLATCH raised while TCK is low");
+        end
+        progress("TLATCH raised away from a TCK edge");
+
+        // Longer words keep the last 8 bits
+        shift_bits(16'b0000_1010_1011_1100, 12);
+        latch();
+        expect_channel(VREFP, "12-bit word");
+        shift_bits(16'b1111_1100_0000_0101, 16);
+        latch();
+        expect_channel(VREFN, "16-bit word");
+        progress("words longer than 8 bits");
+
+        // Reset in the middle of a shift
+        // The bits shifted before the reset code VREFP, so a shift register
+        // that survived reset would show VREFP after four more bits.
+        program_word(8'(RM));
+        shift_bits(16'b011, 3);
+        TDI = 1'b1;
+        #(tck_half);
+        TCK = 1'b1;
+        model_clock(TDI);
+        #(tck_half / 2);
+        reset_pulse();
+        TCK = 1'b0;
+        shift_bits(16'b0110, 4);
+        latch();
+        expect_channel(NONE, "four bits after a reset in a shift");
+        program_word(8'(RM));
+        progress("reset in the middle of a shift");
+
+        // Reset with a channel on, and reset with the precharge on
+        program_word(8'(VREFN));
+        reset_pulse();
+        expect_channel(NONE, "reset with a channel on");
+        for (int code = 1; code < 3; code++) begin
+            shift_bits(16'(code), 8);
+            TLATCH = 1'b1;
+            model_latch_rise();
+            #(FIRST_EDGE_MIN);
+            TCK = 1'b1;
+            model_clock(TDI);
+            #(tck_half);
+            TCK = 1'b0;
+            check_precharge_in_window();
+            #(tck_half);
+            RST_N = 1'b0;
+            model_reset_assert();
+            #(RESET_HOLD);
+
+            // Release inside the window: it stays unloaded until TLATCH rises again
+            RST_N = 1'b1;
+            model_reset_release();
+            #(FIRST_EDGE_MIN);
+            TCK = 1'b1;
+            model_clock(TDI);
+            #(tck_half);
+            TCK = 1'b0;
+            #(LATCH_HIGH_MIN);
+            TLATCH = 1'b0;
+            model_latch_fall();
+            expect_channel(NONE, "reset during the precharge");
+            program_word(8'(code));
+        end
+        progress("reset with a channel or precharge on");
+
+        // Random sequences inside the timing limits
+        void'($urandom(7));
+        for (int step = 0; step < 400; step++) begin
+            int action;
+            int pulses;
+            realtime first_edge;
+
+            action = $urandom_range(0, 9);
+            tck_half = (action < 5) ? TCK_HALF : realtime'($urandom_range(50, 400)) * 1ns;
+            word = 8'($urandom);
+            pulses = $urandom_range(1, 4);
+            first_edge = realtime'($urandom_range(200, 700)) * 1ns;
+
+            case (action)
+                7: begin
+                    shift_bits({8'h00, word}, 8);
+                    latch(0);
+                    expect_channel(NONE, "random empty window");
+                end
+                8: begin
+                    shift_bits({8'h00, word}, $urandom_range(1, 7));
+                    #(tck_half / 3);
+                    reset_pulse();
+                    program_word(word);
+                end
+                default: begin
+                    shift_bits({8'h00, word}, 8);
+                    latch(pulses, first_edge, realtime'($urandom_range(0, 300)) * 1ns);
+                    expect_channel(word[2:0], "random word");
+                end
+            endcase
+        end
+        tck_half = TCK_HALF;
+        progress("random sequences");
+
+        #(RESET_HOLD);
+        $display("ctrl_tb: %0d checks at %0t", checks, $realtime);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // Stop a hung run with a non-zero exit
+    initial begin
+        #10ms;
+        $fatal(1, "ctrl_tb: time-out at %0t", $realtime);
+    end
+
+endmodule

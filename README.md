@@ -122,9 +122,9 @@ precharge and closes the new channel.
 ## Using the repository
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model generator
-(`ngspice vlnggen`), Verilator, Python 3 with numpy and pytest (matplotlib for `make plots`), the
-klayout Python module for `make layout`, Magic, Netgen and KLayout for the checks of the layout, and
-the `signoff` command. The `signoff` command is the project's sign-off: only a run whose last line is
+(`ngspice vlnggen`), Verilator, Icarus Verilog (`iverilog` and `vvp`), Python 3 with numpy and
+pytest (matplotlib for `make plots`), the klayout Python module for `make layout`, Magic, Netgen and
+KLayout for the checks of the layout, and the `signoff` command. The `signoff` command is the project's sign-off: only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
@@ -132,6 +132,8 @@ the `signoff` command. The `signoff` command is the project's sign-off: only a r
 | `make sim` | builds the controller library and runs the whole-circuit bench `top` at typical; it prints vref_v and vcm_v among the bench's figures |
 | `make test` | runs the unit tests of the measurement code and the benches, then `signoff run` on every configuration in `signoff/` |
 | `signoff sim signoff/sisbar.toml BENCH --corner tt --samples 0` | one bench at one corner while you design |
+| `make ctrl-tb` | builds the controller's self-checking testbench in Verilator under `build/ctrl` and runs it; it prints the failed checks as `failures` |
+| `make ctrl-reset` | runs the controller's reset test in Icarus, with every input unknown while RST_N is low; it prints `unknown_outputs` and fails on any unknown output |
 | `make layout` | draws sisbar_array into `build/layout/sisbar_array.gds` |
 | `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone |
