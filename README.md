@@ -122,9 +122,9 @@ precharge and closes the new channel.
 ## Using the repository
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model generator
-(`ngspice vlnggen`), Verilator, Python 3 with numpy and pytest (matplotlib for `make plots`), the
-klayout Python module for `make layout`, Magic, Netgen and KLayout for the checks of the layout, and
-the `signoff` command. The `signoff` command is the project's sign-off: only a run whose last line is
+(`ngspice vlnggen`), Verilator, Icarus Verilog (`iverilog` and `vvp`), Python 3 with numpy and
+pytest (matplotlib for `make plots`), the klayout Python module for `make layout`, Magic, Netgen and
+KLayout for the checks of the layout, and the `signoff` command. The `signoff` command is the project's sign-off: only a run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
@@ -134,6 +134,8 @@ the `signoff` command. The `signoff` command is the project's sign-off: only a r
 | `signoff sim signoff/sisbar.toml BENCH --corner tt --samples 0` | one bench at one corner while you design |
 | `make plots` | draws the datasheet's plots into `doc/plots/` from the last `signoff run signoff/sisbar.toml` (needs matplotlib); it draws every plot whose run data is there and fails, naming the folder, on any other |
 | `make area` | prints the device area of each block that is not drawn, summed from its schematic, and their total; wiring, spacing, wells and guard rings are left out |
+| `make ctrl-tb` | builds the controller's self-checking testbench in Verilator under `build/ctrl` and runs it; it prints the failed checks as `failures` |
+| `make ctrl-reset` | runs the controller's reset test in Icarus, with every input unknown while RST_N is low; it prints `unknown_outputs` and fails on any unknown output |
 | `make layout` | draws sisbar_array into `build/layout/sisbar_array.gds` |
 | `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone |
