@@ -29,35 +29,28 @@ emitter, VREFP, VREFN or the R2 midpoint on TPIN through a shifted-in word. Ther
   sisbar_ctrl (SystemVerilog, VDDD 1.8 V): TCK TDI TLATCH RST_N -> SEL[6:0] SELB[6:0], TDO
 ```
 
-## Pins
+## Pins and test interface
 
-| Pin | Direction | Description |
-|---|---|---|
-| VDD | supply | analog supply, 3.0-3.6 V |
-| VSS | supply | ground |
-| VDDD | supply | 1.8 V logic supply of the controller and the level shifters' inputs |
-| VREFP | output | 2.15 V, Vref+ |
-| VREFN | output | 1.15 V, Vref- |
-| TPIN | analog output | test pin, into a 10 pF tester load |
-| TCK | input | test clock, up to 10 MHz |
-| TDI | input | test data, shifted LSB first while TLATCH is low |
-| TLATCH | input | break on rising edge, make on falling edge |
-| RST_N | input | asynchronous reset, active low |
-| TDO | output | last bit of the shift register |
+The pins, the test protocol and its timing limits, and the electrical characteristics at every
+corner are in the SISBAR datasheet, in the doc folder. Its sections Test interface and Controller
+give the protocol that the controller's testbench checks.
 
 ## Results
 
-The figures below come from `signoff run signoff/sisbar.toml` on the sources as committed with this
-table, copied from the `spec/table.md` that the run leaves. Every figure is from the transistor-level
-schematics with the drawn array extracted (Magic's netlist with its coupling capacitance lumped to
-VSS, as the Layout section describes), at the corner given. The specification's corners are tt (3.3 V, 27 C), ss_cold (ss,
-high resistors and capacitors, 3.0 V, -40 C) and ff_hot (ff, low resistors and capacitors, 3.6 V,
-85 C). Every row is also held at ss_low_rc (ss, low resistors and capacitors, 3.0 V, -40 C) and
-ff_high_rc (ff, high resistors and capacitors, 3.6 V, 85 C), where the passives are set against the
-transistors. The run ended in SIGNOFF OPEN: every row that is not measured belongs to a part not
-built yet (the model and the controller's bench, reset test and flow) and stands in
-`signoff/pending`. The stretch row psrr_100k is missed and gates nothing.
-`signoff run signoff/array.toml` ends in SIGNOFF PASS.
+The figures below come from `signoff run signoff/sisbar.toml`, run by `.ci/run` on a clean clone of
+the circuits, benches, model and logic as committed here, and are copied from the `spec/table.md` that the run
+leaves. Analog figures are from the transistor-level schematics with the drawn array extracted
+(Magic's netlist with its coupling capacitance lumped to VSS, as the Layout section describes), at
+the corner given. The specification's corners are tt (3.3 V, 27 C), ss_cold (ss, high resistors and
+capacitors, 3.0 V, -40 C) and ff_hot (ff, low resistors and capacitors, 3.6 V, 85 C). Every row is
+also held at ss_low_rc (ss, low resistors and capacitors, 3.0 V, -40 C) and ff_high_rc (ff, high
+resistors and capacitors, 3.6 V, 85 C), where the passives are set against the transistors. The
+model row compares the real-number model with the same transistors at each corner, and the
+controller's rows come from its RTL and from its routed layout.
+
+Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty. The stretch row psrr_100k
+is missed and gates nothing. Each of the four planted faults (two in circuits, one in the layout,
+one in the logic) is caught in the same run.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -79,12 +72,12 @@ built yet (the model and the controller's bench, reset test and flow) and stands
 | pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.6 deg | ff_hot | schematic, array extracted | met |
 | pm_cm | stab.pm_cm_deg | at least 50 deg | 64.908 deg | ff_hot | schematic, array extracted | met |
 | startup | startup.err_pct | at most 1 % | 0.0093926 % | ff_high_rc | schematic, array extracted | met |
-| model_vref | model.err_mv | at most 2 mV | not measured | - | - | not measured |
-| ctrl_bench | ctrl_tb.failures | at most 0 failures | not measured | - | - | not measured |
-| ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | not measured | - | - | not measured |
-| ctrl_violations | ctrl_flow.violations | at most 0 violations | not measured | - | - | not measured |
-| ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | not measured | - | - | not measured |
-| ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | not measured | - | - | not measured |
+| model_vref | model.err_mv | at most 2 mV | 0.065562 mV | ss_cold | model against schematic, array extracted | met |
+| ctrl_bench | ctrl_tb.failures | at most 0 failures | 0 failures | one run, no analog corner | RTL in Verilator | met |
+| ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | 0 outputs | one run, no analog corner | RTL in Icarus | met |
+| ctrl_violations | ctrl_flow.violations | at most 0 violations | 0 violations | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
+| ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 38.529 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
+| ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.2931 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
 | load_settle_hot | loadstep.err_mv | at most 1 mV | 0.47216 mV | ss_cold temp=85 | schematic, array extracted | met |
 | startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 1.0028 V | tt | schematic, array extracted | met |
 | psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 67.005 dB | ss_low_rc temp=85 vdd=3.0 | schematic, array extracted | met |
@@ -94,30 +87,23 @@ The differential supply rejection falls from its DC value above about 20 Hz and 
 100 kHz, because the mirror gates do not follow VDD above the core loop's crossover. The attempts
 to reach the stretch row are in `doc/notes/psrr-100k-attempts.md`.
 
-## Test mode
+## Real-number model
 
-The tester shifts an 8-bit word into the controller, LSB first, on rising TCK edges while TLATCH is
-low. Bits [2:0] select the channel and bits [7:3] are reserved. Raising TLATCH turns every channel
-off. The first rising TCK edge while TLATCH is high loads the word and, before E1 or E2, starts a
-precharge of TPIN (to VREFN before E1, to VSS before E2), because the 10 pF tester load would
-otherwise pull the emitter node far enough to cut the core current. Lowering TLATCH ends the
-precharge and closes the new channel.
+`model/sisbar_vref.sv` models Vref and the common mode against temperature, VDD and load current,
+from the core's equations. The command bench `model` (`model/model_bench.py`) simulates the array,
+the core, the output stage and the buffers alone through the decks in `benches/model/`, fits every
+parameter of the model to those blocks (`model/fit.py`), then runs the model in Icarus and the
+whole circuit in ngspice from -40 to 85 C and prints the worst difference in Vref (err_mv), the same
+at 3.0 and 3.6 V and under the load step's average current, and the worst difference in common mode.
+The datasheet's section Real-number model gives the equations and the figures of each corner.
 
-| Code | Channel on TPIN | Settling window used by the bench |
-|---|---|---|
-| 0, 6, 7 | none | |
-| 1 | E1, emitter of Q1 (VA) | 20 us |
-| 2 | E2, emitter of Q2 | 30 us |
-| 3 | VREFP | 10 us |
-| 4 | VREFN | 10 us |
-| 5 | RM, midpoint of R2, behind about 100 kOhm | 40 us |
+## Controller
 
-| Timing | Limit |
-|---|---|
-| TCK frequency | at most 10 MHz |
-| first TCK rising edge after TLATCH rises | at least 200 ns |
-| TLATCH high | at least 1 us, and at least 500 ns after that first TCK edge |
-| RST_N | held low until VDDD has settled |
+`rtl/sisbar_ctrl.sv` is checked by three command benches, each run once because no analog corner
+bears on it: `ctrl_tb` (the self-checking testbench `tb/ctrl_tb.sv` in Verilator), `ctrl_reset`
+(`tb/ctrl_reset.sv` in Icarus) and `ctrl_flow` (`flow/ctrl_flow.sh`, the stock OpenROAD flow on
+sky130hd with the slow and fast corners and a 5 % derate, constrained by `flow/sisbar_ctrl.sdc`).
+The whole-circuit bench `top` runs the same RTL through d_cosim.
 
 ## Using the repository
 
@@ -193,9 +179,11 @@ Every port is labelled on met3 in the top cell.
 |---|---|
 | `spice/` | one leaf subcircuit a file, and the analog top `sisbar_analog.spice` |
 | `benches/` | ngspice decks, one job each; `benches/include/` holds shared fixtures |
-| `rtl/`, `tb/` | the controller and its d_cosim wrapper |
+| `rtl/`, `tb/` | the controller, its d_cosim wrapper, its testbench and its reset test |
+| `model/` | the real-number model, its testbench, its parameter fit and the model bench; the block decks it runs are in `benches/model/` |
+| `flow/` | the controller's OpenROAD configuration, constraints and flow script |
 | `layout/` | the klayout.db script that draws sisbar_array, and the script of its picture |
-| `tools/` | measurement code (`measure.py`) and the generators of the resistor array and the tester stimulus |
+| `tools/` | measurement code (`measure.py`), the generators of the resistor array and the tester stimulus, the datasheet plots and the device-area estimate |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the design review table and the design notes |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `doc/` | the datasheet, the block list, the design review table and the design notes |
