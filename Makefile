@@ -8,7 +8,7 @@ CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
 .PHONY: all sim test unit signoff generated-check plots area layout layout-plot extract clean \
 	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded \
-	mismatch-recorded
+	mismatch-recorded mismatch-budget-recorded
 
 all: cosim generated-check layout extract
 
@@ -62,7 +62,7 @@ MISMATCH := op_ss_cold op_ff_hot op_tt
 COUPLING := coupling_sisbar_array_lumped coupling_sisbar_array
 
 recorded: vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded \
-  mismatch-recorded
+  mismatch-recorded mismatch-budget-recorded
 crossings-recorded: $(CROSSINGS)
 channel-pairs-recorded: $(PAIRS)
 mismatch-recorded: $(MISMATCH)
@@ -95,6 +95,10 @@ op_ss_cold op_ff_hot: op_%: all
 	$(call record,$@,signoff/sisbar.toml op --corner $* --samples 30)
 op_tt: all
 	$(call record,$@,signoff/sisbar.toml op --corner tt --samples 200)
+
+# shares of the Vref and VCM sigmas by block, from the 200 samples at tt
+mismatch-budget-recorded: op_tt
+	$(PYTHON) tools/mismatch_budget.py $(RECORDED)/op_tt/spec/op | tee $(RECORDED)/mismatch_budget.md
 
 # the array's coupling as Magic extracts it, against the lumped netlist that CI simulates
 $(COUPLING): coupling_%: all

@@ -16,6 +16,11 @@ save @m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xana.xmirror.xma2.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xana.xmirror.xmn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
 save @m.xana.xoutstage.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]
+save @m.xana.xmirror.xmb1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xana.xmirror.xmb2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xana.xmirror.xmo1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xana.xmirror.xmm1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save xana.rp xana.rn
 tran 0.2u 150u
 let vref = v(VREFP) - v(VREFN)
 let vmid = (v(VREFP) + v(VREFN)) / 2
@@ -30,6 +35,20 @@ meas tran icore_ua avg ia from=140u to=150u
 meas tran va_v avg v(xana.va) from=140u to=150u
 let vab = (v(xana.va) - v(xana.vb)) * 1e3
 meas tran va_minus_vb_mv avg vab from=140u to=150u
+
+* mirror outputs and buffer offsets, for the mismatch budget
+let ib1 = @m.xana.xmirror.xmb1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ib2 = @m.xana.xmirror.xmb2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ib = abs(ib1 + ib2) * 1e6
+let iout = abs(@m.xana.xmirror.xmo1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+let icm = abs(@m.xana.xmirror.xmm1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+meas tran ib_ua avg ib from=140u to=150u
+meas tran iout_ua avg iout from=140u to=150u
+meas tran icm_ua avg icm from=140u to=150u
+let offset_p = (v(VREFP) - v(xana.rp)) * 1e3
+let offset_n = (v(VREFN) - v(xana.rn)) * 1e3
+meas tran bufp_offset_mv avg offset_p from=140u to=150u
+meas tran bufn_offset_mv avg offset_n from=140u to=150u
 
 * bufn tail headroom (DR3): Vsd - Vdsat of the mirror's uncascoded source
 let tail_margin = v(VDD) - v(xana.ibn) - @m.xana.xmirror.xmn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]

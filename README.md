@@ -130,6 +130,7 @@ KLayout for the checks of the layout, and the `signoff` command. The `signoff` c
 | `make -k recorded` | every recorded run below, outside CI; each fails on a missed row, and `-k` goes on to the rest (`RECORDED_JOBS=N` sets the cores each uses) |
 | `make crossings-recorded` | each block's benches at the crossings of the supply, temperature and passive ranges; the note on crossing runs holds its results |
 | `make mismatch-recorded` | the op bench with 30 mismatch samples at ss_cold and ff_hot and 200 at tt; the note on recorded mismatch runs holds its results |
+| `make mismatch-budget-recorded` | the 200 samples at tt of `make mismatch-recorded`, then each block's share of the Vref and VCM sigmas by `tools/mismatch_budget.py`; the note on mismatch contributions holds its results |
 | `make channel-pairs-recorded` | every ordered pair of test channels at tt, ss_cold and ff_hot; the note on channel pairs holds its results |
 | `make vddd-late-recorded` | the startup bench with VDDD 100 us behind VDD at tt, ss_cold and ff_hot |
 | `make coupling-recorded` | the main benches at tt on the lumped array netlist and on Magic's whole netlist |

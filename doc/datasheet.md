@@ -206,23 +206,27 @@ buffers. Each run folder keeps the whole set in `model_params.txt`.
 
 ## Mismatch budget by block
 
-The contributions to the sigma of Vref come from a recorded run of the op bench on the schematics
-(before the array was drawn), 60 seeds with the kit's mismatch on, as the least-squares slope of Vref
-on each quantity times that quantity's sigma. With 60 samples each share is good to about 10 %, and
-the shares do not add exactly because the quantities are not independent.
+The budget comes from the recorded run `make mismatch-budget-recorded`: the op bench with 200
+fixed-seed samples at tt and 27 C (schematic, array extracted), and `tools/mismatch_budget.py` on
+its samples. Vref is RP - RN plus the VREFP buffer's offset minus the VREFN buffer's, so each
+buffer's share is the sigma of its offset. The core's shares are least-squares coefficients of
+RP - RN on the op-amp offset and the two mirror ratios, fitted together, times each quantity's sigma.
+They do not add exactly in quadrature, because the op-amp offset and IA/IB are correlated across the
+samples.
 
 | Source | Its sigma | Share of Vref sigma |
 |---|---|---|
-| Core op-amp offset (VA - VB) | 0.44 mV | 3.9 mV |
-| Mirror ratio IOUT/IA | 0.36 % | 3.2 mV |
-| Mirror ratio IA/IB | 0.27 % | 3.5 mV |
-| VREFP buffer offset | 0.27 mV | 0.3 mV |
-| VREFN buffer offset | 0.34 mV | 0.3 mV |
-| R1, R2/R3 units and pnp | | 1.7 mV |
-| All, over those 60 samples | | 5.2 mV |
+| Core op-amp offset (VA - VB) | 0.581 mV | 5.57 mV |
+| Mirror ratio IOUT/IA | 0.327 % | 3.38 mV |
+| Mirror ratio IA/IB | 0.279 % | 4.43 mV |
+| VREFP buffer offset | 0.253 mV | 0.25 mV |
+| VREFN buffer offset | 0.385 mV | 0.39 mV |
+| R1, R2/R3 units, pnp and what the fit leaves | | 1.90 mV |
+| Vref, over the 200 samples | | 7.65 mV |
 
-That run had the 400/8 op-amp pair. The pair as built is 200/8, whose offset sigma is about 0.53 mV
-by hand, and the sign-off run's 30 samples give a Vref sigma of 6.58 mV.
+Over those 200 samples the common mode has a sigma of 12.35 mV, and three sigma plus its offset
+from 1.65 V is 38.1 mV, inside the 50 mV half-window. The sign-off run's 30 samples give a Vref sigma
+of 6.58 mV.
 
 ## Area
 

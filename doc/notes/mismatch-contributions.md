@@ -87,3 +87,35 @@ the schematics with the drawn array extracted, the CI seeds) gave:
 
 These samples differ from the ones in the first table, because the drawn array replaced the
 schematic's and the draws follow the netlist.
+
+## Budget of the circuit as built
+
+`make mismatch-budget-recorded` runs the op bench with 200 fixed-seed samples at tt (the recorded
+run op_tt, schematics with the drawn array extracted, 200/8 pair) and `tools/mismatch_budget.py`
+on its samples. Vref is exactly RP - RN plus the VREFP buffer's offset minus the VREFN buffer's, so
+each buffer's share is the sigma of its own offset. The core's shares are the least-squares
+coefficients of RP - RN on the op-amp offset and the two mirror ratios, fitted together, times each
+quantity's sigma. VCM is handled in the same way around RM. The shares do not add in quadrature to
+the total, because the op-amp offset and IA/IB are not independent across the samples.
+
+| Contribution to sigma of Vref | Its sigma | Share |
+|---|---|---|
+| Op-amp offset VA - VB | 0.581 mV | 5.57 mV |
+| IOUT/IA | 0.327 % | 3.38 mV |
+| IA/IB | 0.279 % | 4.43 mV |
+| VREFP buffer offset | 0.253 mV | 0.25 mV |
+| VREFN buffer offset | 0.385 mV | 0.39 mV |
+| Rest: R1, R2/R3 units, pnp and what the fit leaves | | 1.90 mV |
+| Sigma of Vref over the 200 samples | | 7.65 mV |
+
+| Contribution to sigma of VCM | Its sigma | Share |
+|---|---|---|
+| Op-amp offset VA - VB | 0.581 mV | 9.20 mV |
+| ICM/IA | 0.33 % | 5.93 mV |
+| IA/IB | 0.279 % | 7.60 mV |
+| Mean of the buffer offsets | 0.232 mV | 0.23 mV |
+| Rest: Rcm, CM amplifier, R1, R3, pnp and what the fit leaves | | 3.47 mV |
+| Sigma of VCM over the 200 samples | | 12.35 mV |
+
+The op-amp offset's sigma of 0.58 mV matches the 0.53 mV worked out by hand for the 200/8 pair
+within the estimate's spread, and it is still the largest share of both sigmas.
