@@ -108,10 +108,12 @@ The whole-circuit bench `top` runs the same RTL through d_cosim.
 ## Using the repository
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice with its Verilator code-model generator
-(`ngspice vlnggen`), Verilator, Icarus Verilog (`iverilog` and `vvp`), Python 3 with numpy and
-pytest (matplotlib for `make plots`), the klayout Python module for `make layout`, Magic, Netgen and
-KLayout for the checks of the layout, and the `signoff` command. The `signoff` command is the project's sign-off: only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+(`ngspice vlnggen`), Verilator, Icarus Verilog (`iverilog` and `vvp`), Python 3 with numpy, pytest
+and matplotlib, the klayout Python module for `make layout`, Magic, Netgen and KLayout for the
+checks of the layout, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD for the
+controller's flow, and the `signoff` command. The `signoff` command is the project's sign-off: only
+a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
