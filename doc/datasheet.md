@@ -162,6 +162,10 @@ samples from the assertion of reset on.
 | Standard-cell area | 985 um2 | routed layout |
 | Die | 80 x 80 um | floorplan of the flow |
 
+Both corners are timed on the flow's one RC extraction (the sky130hd platform has a single set of
+extraction rules), with their own Liberty loaded one at a time. The hold margin is least at the
+fast corner.
+
 ## Real-number model
 
 The model (`model/sisbar_vref.sv`) gives VREFP, VREFN, Vref and the common mode against
