@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """SISBAR model bench."""
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
-from measure import MeasureError, read_wrdata  # noqa: E402
+from measure import MeasureError, printed_figures, read_wrdata  # noqa: E402
 import fit  # noqa: E402
 
 T_NOMINAL = 27.0
@@ -30,8 +29,6 @@ LOAD_STEP_CURRENT = 0.5e-12 * 1.0 * 500e3
 
 # buffer load that sets the output resistance in benches/model/buffers.sp
 BUFFER_TEST_LOAD = 1e-6
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)")
 
 
 class BenchError(Exception):
@@ -97,15 +94,10 @@ class Simulator:
         return output
 
     def figures(self, output, names, deck):
-        found = {}
-        for line in output.splitlines():
-            match = FIGURE.match(line)
-            if match and match.group(1).lower() in names:
-                found[match.group(1).lower()] = float(match.group(2))
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise BenchError(f"{deck}: no value for {', '.join(missing)}")
-        return found
+        try:
+            return printed_figures(output, list(names), deck)
+        except MeasureError as error:
+            raise BenchError(str(error))
 
     def table(self, name):
         try:

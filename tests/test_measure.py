@@ -351,3 +351,23 @@ def test_ngspice_tian_phase_margin(tmp_path):
     pole2 = 1 / (2 * math.pi * 1e3 * 15.915e-9)
     expected = two_pole_margin(1000, pole1, pole2)[0]
     assert figures == {"pm_core_deg": pytest.approx(expected, abs=0.5)}
+
+
+# printed figures
+def test_printed_figures_known_answer():
+    text = ("Doing analysis at TEMP = 27.000000\n"
+            "vref_v              =  1.002820e+00 from=  1.400000e-04 to=  1.500000e-04\n"
+            "rout_p = -1.456629e+03\n")
+    values = measure.printed_figures(text, ["vref_v", "rout_p"], "case")
+    assert values == {"vref_v": 1.00282, "rout_p": -1456.629}
+
+
+@pytest.mark.parametrize("text", [
+    "vref_v = 1.0\n",
+    "vref_v = 1.0\nrout_p = 2.0\nvref_v = 1.1\n",
+    "vref_v = 1.0\nrout_p = failed\n",
+    "vref_v = nan\nrout_p = 2.0\n",
+])
+def test_printed_figures_missing_repeated_or_garbled_fail(text):
+    with pytest.raises(measure.MeasureError):
+        measure.printed_figures(text, ["vref_v", "rout_p"], "case")

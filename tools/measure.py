@@ -84,6 +84,32 @@ def read_wrdata(path):
     return columns
 
 
+# printed figures
+
+def printed_figures(text, names, where):
+    """Values of `name = value` lines in a simulator log, exactly one of each name."""
+    found = {name: [] for name in names}
+    for line in text.splitlines():
+        fields = line.split("=", 1)
+        if len(fields) != 2:
+            continue
+        name = fields[0].strip()
+        if name in found:
+            found[name].append(fields[1].split()[0] if fields[1].split() else "")
+    values = {}
+    for name, texts in found.items():
+        if len(texts) != 1:
+            raise MeasureError(f"{where}: {len(texts)} values of {name}, exactly one is needed")
+        try:
+            value = float(texts[0])
+        except ValueError:
+            raise MeasureError(f"{where}: {name} is '{texts[0]}', not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"{where}: {name} is not finite")
+        values[name] = value
+    return values
+
+
 def _is_number(text):
     try:
         float(text)

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 """Mismatch budget of Vref and VCM by block, from the op bench's samples."""
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, printed_figures  # noqa: E402
+
 NEEDED = ("vref_v", "vcm_v", "va_minus_vb_mv", "icore_ua", "ib_ua", "iout_ua", "icm_ua",
           "bufp_offset_mv", "bufn_offset_mv")
 
@@ -23,21 +23,10 @@ def read_sample(path):
         text = Path(path).read_text()
     except OSError as error:
         raise BudgetError(f"cannot read {path}: {error.strerror}")
-    values = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in NEEDED:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise BudgetError(f"{path}: {match.group(1)} is '{match.group(2)}', not a number")
-            if not math.isfinite(value):
-                raise BudgetError(f"{path}: {match.group(1)} is not finite")
-            values[match.group(1)] = value
-    missing = [name for name in NEEDED if name not in values]
-    if missing:
-        raise BudgetError(f"{path}: no value for {', '.join(missing)}")
-    return values
+    try:
+        return printed_figures(text, NEEDED, path)
+    except MeasureError as error:
+        raise BudgetError(str(error))
 
 
 def sample_logs(folder):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, final_value, read_wrdata  # noqa: E402
+from measure import MeasureError, final_value, printed_figures, read_wrdata  # noqa: E402
 
 RUNS = Path("build/signoff/sisbar/spec")
 OUT = Path("doc/plots")
@@ -190,13 +190,10 @@ def load_mismatch(runs):
         log_path = folder / "run.log"
         if not log_path.exists():
             raise PlotError(f"missing {log_path}")
-        found = re.findall(r"^vref_v\s*=\s*(\S+)", log_path.read_text(), re.M)
-        if len(found) != 1:
-            raise PlotError(f"{log_path}: {len(found)} vref_v figures, exactly one is needed")
         try:
-            values.append(float(found[0]))
-        except ValueError:
-            raise PlotError(f"{log_path}: vref_v = {found[0]} is not a number")
+            values.append(printed_figures(log_path.read_text(), ["vref_v"], log_path)["vref_v"])
+        except MeasureError as error:
+            raise PlotError(str(error))
     values = np.array(values)
 
     # check against the run's own sigma row
