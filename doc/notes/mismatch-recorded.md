@@ -18,7 +18,30 @@ Each run met the specification's 12 mV on vref_v, and the sigma of vref_v is wit
 8 mV at every corner. Three sigma of VCM plus its offset stays inside 40 mV, which leaves 20 % of
 func_cm's 50 mV half-window, at every corner. The margin is least at tt over 200 samples (1.9 mV).
 The 200 samples give a larger VCM sigma than CI's 30 at tt (9.35 mV). Thirty samples estimate a
-sigma to about 13 %, so CI's figure sits about two of those below. At ss_cold the samples' mean of
-vcm_v lies 13 mV below the value without mismatch (1.6555 V), and at ff_hot 3.8 mV above it
-(1.6441 V). Neither shift is explained yet, and the one at ss_cold is seven times the standard
-error of a 30-sample mean.
+sigma to about 13 %, so CI's figure sits about two of those below. The recorded runs put the samples at each corner's own temperature (ss_cold at -40 C, ff_hot at
+85 C), as the vref_sigma row does, so each mean must be held against the value without mismatch at
+that temperature.
+
+## Mean of vcm_v at ss_cold and ff_hot
+
+An earlier version of this note found the mean of vcm_v 13 mV low at ss_cold and 3.8 mV high at
+ff_hot. Both shifts came from the comparison, not from the circuit: the means were held against the
+value without mismatch at 27 C, while the samples ran at -40 C and 85 C. VCM is ICM times Rcm, and
+it rises about 15 mV from -40 to 85 C. The runs below are on the circuit of the rev. 1 op-amp, on
+the schematics with the drawn array extracted.
+
+| Corner | vcm_v without mismatch at 27 C | at the samples' temperature | Mean of 30 samples | Difference | Standard error of the mean |
+|---|---|---|---|---|---|
+| ss_cold | 1.6555 V | 1.6449 V (-40 C) | 1.6428 V | -2.1 mV | 1.8 mV |
+| ff_hot | 1.6441 V | 1.6496 V (85 C) | 1.6479 V | -1.7 mV | 1.7 mV |
+
+The values without mismatch come from
+`signoff sim signoff/sisbar.toml op --corner ss_cold,ff_hot --samples 0 --at temp=-40,27,85`, and
+the means from the 30-sample runs of `make mismatch-recorded`. Each mean lies within about one
+standard error of its own corner's value. A copy of the op bench that also printed the VCM
+reference node, RM, ICM and the Vsd of ICM's source and cascode showed the same means on the
+reference node (1.6434 V at ss_cold) and on RM (1.6424 V), so the shift does not arise in the CM
+loop or the buffers. In every sample at ss_cold ICM's source kept a Vsd of 0.45 V or more against its
+Vdsat of 0.30 V (without mismatch), its cascode 0.84 V or more against 0.11 V, and bufn's tail
+0.35 V above its Vdsat. No
+device sits at a headroom edge, so nothing was changed.
