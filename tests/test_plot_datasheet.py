@@ -130,3 +130,56 @@ def test_source_names_the_extracted_array_and_refuses_a_mix(tmp_path):
         plot_datasheet.transistor_source([extracted, schematic])
     with pytest.raises(PlotError, match="missing"):
         plot_datasheet.transistor_source([tmp_path / "ff_hot"])
+
+
+# output noise density
+
+def noise_run(folder, band="noise_band.dat", corners=plot_datasheet.CORNERS):
+    runs = folder / "spec"
+    for corner in corners:
+        run = runs / "noise" / corner
+        run.mkdir(parents=True)
+        shutil.copy(CASES / "noise_lf.dat", run / "noise_lf.dat")
+        shutil.copy(CASES / band, run / "noise_band.dat")
+        (run / "cells.spice").write_text("* The cells of bench noise\n"
+                                         "* sisbar_array, extracted by the project\n.subckt a\n")
+    return runs
+
+
+def test_noise_bands_join_once_at_10_hz(tmp_path):
+    runs = noise_run(tmp_path)
+    frequency, density = plot_datasheet.load_noise(runs, "tt")
+    print(f"{len(frequency)} points, {frequency[0]} to {frequency[-1]} Hz")
+    assert frequency == pytest.approx([0.1, 1.0, 10.0, 1e3, 1e5])
+    assert density[3] == pytest.approx(1.1e-6)
+    assert density[2] == pytest.approx(1e-5)
+
+
+def test_noise_bands_with_a_gap_fail(tmp_path):
+    runs = noise_run(tmp_path, band="noise_band_gap.dat")
+    with pytest.raises(PlotError, match="starts at 12 Hz"):
+        plot_datasheet.load_noise(runs, "tt")
+
+
+def test_noise_garbled_band_fails(tmp_path):
+    runs = noise_run(tmp_path, band="noise_band_garbled.dat")
+    with pytest.raises(PlotError, match="not a number"):
+        plot_datasheet.load_noise(runs, "tt")
+
+
+def test_noise_corner_missing_fails(tmp_path):
+    runs = noise_run(tmp_path, corners=("tt", "ff_hot"))
+    with pytest.raises(PlotError, match="has not run at ss_cold"):
+        plot_datasheet.plot_noise(runs, tmp_path, "test")
+    assert not (tmp_path / "noise_density.png").exists()
+
+
+def test_noise_plot_draws_a_small_png(tmp_path):
+    runs = noise_run(tmp_path)
+    status = plot_datasheet.main(["--runs", str(runs), "--out", str(tmp_path), "--only", "noise"])
+    path = tmp_path / "noise_density.png"
+    assert status == 0
+    width, height = png_size(path)
+    print(f"{path.name}: {width} x {height} px, {path.stat().st_size} bytes")
+    assert (width, height) == (500, 320)
+    assert path.stat().st_size < 60 * 1024

@@ -30,6 +30,9 @@ LOAD_EDGES = 4
 STARTUP_END = 60e-6
 STARTUP_DEADLINE = 50e-6
 
+NOISE_FILES = (("noise_lf.dat", "vn_lf"), ("noise_band.dat", "vn_band"))
+NOISE_RANGE = (0.1, 1e5)
+
 
 class PlotError(Exception):
     pass
@@ -176,6 +179,33 @@ def load_startup(runs, corner):
     if time[-1] < STARTUP_END:
         raise PlotError(f"{path}: ends at {time[-1] * 1e6:g} us, before {STARTUP_END * 1e6:g} us")
     return time, vref, supply
+
+
+def load_noise(runs, corner):
+    """Output noise density in V/rtHz against frequency, the two bands of bench noise joined."""
+    folder = run_folder(runs, "noise", corner)
+    frequency, density = [], []
+    for name, column in NOISE_FILES:
+        path = folder / name
+        band_frequency, band_density = columns_of(path, ("frequency", column))
+        if not np.all(np.diff(band_frequency) > 0):
+            raise PlotError(f"{path}: frequency must rise from row to row")
+        if not np.all((band_density > 0) & (band_density < 1e-3)):
+            raise PlotError(f"{path}: {column} is not a noise density in V/rtHz")
+
+        # the bands meet at one frequency, which is kept once
+        if frequency:
+            if abs(band_frequency[0] - frequency[-1][-1]) > 1e-6 * band_frequency[0]:
+                raise PlotError(f"{path}: starts at {band_frequency[0]:g} Hz, the band "
+                                f"before it ends at {frequency[-1][-1]:g} Hz")
+            band_frequency, band_density = band_frequency[1:], band_density[1:]
+        frequency.append(band_frequency)
+        density.append(band_density)
+    frequency, density = np.concatenate(frequency), np.concatenate(density)
+    if frequency[0] > NOISE_RANGE[0] * (1 + 1e-6) or frequency[-1] < NOISE_RANGE[1] * (1 - 1e-6):
+        raise PlotError(f"{folder}: noise runs {frequency[0]:g} to {frequency[-1]:g} Hz, not "
+                        f"{NOISE_RANGE[0]:g} to {NOISE_RANGE[1]:g} Hz")
+    return frequency, density
 
 
 def load_mismatch(runs):
@@ -338,8 +368,22 @@ def plot_mismatch(runs, out, label):
     return save(figure, out, "vref_mismatch.png")
 
 
+def plot_noise(runs, out, label):
+    data = {corner: load_noise(runs, corner) for corner in CORNERS}
+    source = transistor_source(corner_folders(runs, "noise"))
+    figure, axes = new_figure("Output noise density, 200 pF across the outputs, bench noise",
+                              f"{source}, .noise small-signal estimate", label)
+    for corner, (frequency, density) in data.items():
+        axes.loglog(frequency, density * 1e9, color=COLORS[corner], label=corner)
+    axes.set_xlabel("frequency (Hz)", fontsize=8)
+    axes.set_ylabel("Vref noise (nV/rtHz)", fontsize=8)
+    axes.legend(fontsize=8)
+    return save(figure, out, "noise_density.png")
+
+
 PLOTS = {"tempco": plot_tempco, "model": plot_model, "psrr": plot_psrr,
-         "loadstep": plot_loadstep, "startup": plot_startup, "mismatch": plot_mismatch}
+         "loadstep": plot_loadstep, "startup": plot_startup, "mismatch": plot_mismatch,
+         "noise": plot_noise}
 
 
 def parse_arguments(argv):
