@@ -8,7 +8,7 @@ CONFIGS := $(filter-out $(LIMITS),$(CONFIGS))
 
 .PHONY: all sim test unit signoff generated-check plots area layout layout-plot extract clean \
 	recorded vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded \
-	mismatch-recorded mismatch-budget-recorded
+	mismatch-recorded mismatch-budget-recorded opamp-gain-recorded
 
 all: cosim generated-check layout extract
 
@@ -52,7 +52,7 @@ RECORDED := build/recorded
 RECORDED_JOBS ?= 4
 comma := ,
 record = mkdir -p $(RECORDED) && $(SIGNOFF) sim $(2) -j $(RECORDED_JOBS) --out $(RECORDED)/$(1) \
-  > $(RECORDED)/$(1).log 2>&1; status=$$?; grep -E '^(row|op|channel_pairs) ' $(RECORDED)/$(1).log; exit $$status
+  > $(RECORDED)/$(1).log 2>&1; status=$$?; grep -E '^(row|op|channel_pairs|opamp_gain) ' $(RECORDED)/$(1).log; exit $$status
 
 CROSSING_BENCHES := op startup tempco psrr loadstep stab top
 COUPLING_BENCHES := op psrr loadstep stab top
@@ -62,7 +62,7 @@ MISMATCH := op_ss_cold op_ff_hot op_tt
 COUPLING := coupling_sisbar_array_lumped coupling_sisbar_array
 
 recorded: vddd-late-recorded crossings-recorded channel-pairs-recorded coupling-recorded \
-  mismatch-recorded mismatch-budget-recorded
+  mismatch-recorded mismatch-budget-recorded opamp-gain-recorded
 crossings-recorded: $(CROSSINGS)
 channel-pairs-recorded: $(PAIRS)
 mismatch-recorded: $(MISMATCH)
@@ -103,6 +103,11 @@ mismatch-budget-recorded: op_tt
 # the array's coupling as Magic extracts it, against the lumped netlist that CI simulates
 $(COUPLING): coupling_%: all
 	$(call record,$@,signoff/sisbar.toml $(COUPLING_BENCHES) --corner tt --samples 0 -D array_netlist=$*)
+
+# gain from the core op-amp's input to Vref, for its noise budget
+opamp-gain-recorded: all
+	$(call record,opamp_gain,benches/recorded.toml opamp_gain --corner tt$(comma)ss_cold$(comma)ff_hot \
+	  --samples 0)
 
 # datasheet plots from the last sign-off run
 plots: layout-plot
