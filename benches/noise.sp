@@ -7,7 +7,7 @@ Vlogic VDDD 0 {vddd}
 .include benches/include/testmode_off.inc
 .include spice/sisbar_analog.spice
 
-* KLU gives wrong .noise results
+* solve with Sparse, since KLU breaks .noise
 .options sparse
 
 .control
@@ -17,17 +17,17 @@ set sqrnoise
 option numdgt=10
 echo "noise: small-signal estimate, ngspice .noise about the DC operating point"
 
-* Stepping first and the transient op only as a last resort: after a transient op the
-* pnp keep the conductances and currents of the last time step, which .noise reads.
+* Step gmin and the sources before the transient op. A transient op leaves each pnp's
+* currents and conductances at its last time step, and .noise reads them from there.
 optran 0 1 1 100n 300u 0
 
-* operating point sanity: Vref and the core's branch A current
+* check the operating point: Vref and the core's branch A current
 op
 let vref_op_v = v(VREFP) - v(VREFN)
 let icore_op_ua = abs(@m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xana.xmirror.xma2.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
 print vref_op_v icore_op_ua
 
-* 0.1 to 10 Hz
+* integrate 0.1 to 10 Hz
 noise v(VREFP,VREFN) Vsup dec 10 0.1 10 1
 let vrms_lf_uv = sqrt(onoise_total) * 1e6
 print vrms_lf_uv
@@ -38,7 +38,7 @@ let vn_1hz_nv = vn_lf[10] * 1e9
 print vn_1hz_nv
 wrdata noise_lf.dat vn_lf
 
-* 10 Hz to 100 kHz
+* integrate 10 Hz to 100 kHz
 noise v(VREFP,VREFN) Vsup dec 20 10 100k 1
 let vrms_band_uv = sqrt(onoise_total) * 1e6
 print vrms_band_uv

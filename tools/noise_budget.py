@@ -131,12 +131,12 @@ def budget(total, contributions):
         if not math.isfinite(value) or value < 0:
             raise BudgetError(f"{name} contributes {value}, a power of at least 0 is needed")
 
-    # the included devices must account for the analysis total
+    # hold the devices to the analysis total
     summed = sum(included.values())
     if abs(summed - total) > SUM_TOLERANCE * total:
         raise BudgetError(f"the devices add up to {summed:.4g} V^2, the total is {total:.4g} V^2")
 
-    # the poly resistors of the array must be noisy
+    # demand noise from the array's poly resistors
     if not any(value > 0 for name, value in included.items() if block_of(name) == "array_res"):
         raise BudgetError("the array's resistors contribute no noise")
 

@@ -193,7 +193,7 @@ def load_noise(runs, corner):
         if not np.all((band_density > 0) & (band_density < 1e-3)):
             raise PlotError(f"{path}: {column} is not a noise density in V/rtHz")
 
-        # the bands meet at one frequency, which is kept once
+        # keep the frequency where the bands meet once
         if frequency:
             if abs(band_frequency[0] - frequency[-1][-1]) > 1e-6 * band_frequency[0]:
                 raise PlotError(f"{path}: starts at {band_frequency[0]:g} Hz, the band "
