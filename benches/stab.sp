@@ -11,11 +11,11 @@ Vlogic VDDD 0 {vddd}
 
 * bandgap core, broken between the op-amp output and the mirror gates
 XARRAY VA VB E2 RP RMA RN VSS sisbar_array
-XOPAMP VB VA VGO ITAIL VDD VSS N2 sisbar_opamp
+XOPAMP VB VA VGO ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
 Vpcore VGO VG dc 0 ac {v_core}
 Ipcore 0 VGO dc 0 ac {i_core}
-XMIRROR VG VA VB ITAIL RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP N2 ISU VDD VSS sisbar_startup
+XMIRROR VG VC VA VB ITAIL ISINK ICASC RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
+XSTARTUP VG ISU VDD VSS sisbar_startup
 
 * CM loop, broken between the R2 midpoint and the CM amp's input
 XOUTSTAGE RP RMS RN ICM ICMA VDD VSS sisbar_outstage
@@ -39,7 +39,7 @@ Ctester TPIN VSS 10p
 Cres VREFP VREFN {c_reservoir}
 
 * wire load estimate, as in the analog top
-Cw_vg VG VDD 150f
+Cw_vg VG VSS 10f
 Cw_va VA VSS 60f
 Cw_vb VB VSS 60f
 Cw_rp RP VSS 80f

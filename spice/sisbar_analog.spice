@@ -5,9 +5,9 @@
 
 * bandgap core
 XARRAY VA VB E2 RP RM RN VSS sisbar_array
-XOPAMP VB VA VG ITAIL VDD VSS N2 sisbar_opamp
-XMIRROR VG VA VB ITAIL RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP N2 ISU VDD VSS sisbar_startup
+XOPAMP VB VA VG ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
+XMIRROR VG VC VA VB ITAIL ISINK ICASC RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
+XSTARTUP VG ISU VDD VSS sisbar_startup
 
 * floating R2 output with common-mode control
 XOUTSTAGE RP RM RN ICM ICMA VDD VSS sisbar_outstage
@@ -21,7 +21,9 @@ XTMUX VA E2 VREFP VREFN RM TPIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 VDD VSS sisbar_tmux
 
 * wire load estimate
-Cw_vg VG VDD 150f
+* VG's route from the mirror to the op-amp and the start-up, about 120 um of metal2 at 84 aF/um,
+* goes to VSS until it is drawn
+Cw_vg VG VSS 10f
 Cw_va VA VSS 60f
 Cw_vb VB VSS 60f
 Cw_rp RP VSS 80f

@@ -1,6 +1,6 @@
 * SISBAR PMOS current mirror bank
 
-.subckt sisbar_mirror VG IA IB ITAIL IOUT ICM IBP IBN ICMA ISU VDD VSS
+.subckt sisbar_mirror VG VC IA IB ITAIL ISINK ICASC IOUT ICM IBP IBN ICMA ISU VDD VSS
 
 * cascode bias, self-biased replica (Figure 2b of the low-power differential bandgap paper)
 * VC sits one Ic*Rc drop below the replica's gate, so every source below keeps Vsd near Vdsat + 0.15 V
@@ -32,15 +32,19 @@ XMB4 IB VC XB2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 * IOUT works into RP at 2.15 V, so at 3.0 V and 85 C its cascode has the least headroom. The wide
 * cascodes and the shorter Rc leave it 0.15 V above Vdsat there, where the 20/4 cascodes left 0.08 V.
 XMO1 XO VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
-XMO2 IOUT VC XO VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
+* XMO2's drain junction sits in the VDD well and feeds supply ripple straight into RP, so it is
+* drawn as two fingers around one drain.
+XMO2 IOUT VC XO VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
 
 * common-mode reference current, one matched unit into Rcm
 XMM1 XM VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
 XMM2 ICM VC XM VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 
 * bias outputs: compact units of the same W/L, matching not needed
-XMT1 XT VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=2.5 as=2.5 pd=11 ps=11 $ op-amp tail, 3 uA
-XMT2 ITAIL VC XT VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=2.5 as=2.5 pd=11 ps=11
+XMT1 XT VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=5 ad=10 as=10 pd=41 ps=41 $ op-amp tail, 12 uA
+XMT2 ITAIL VC XT VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=10 as=10 pd=41 ps=41
+XMK1 ISINK VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=15 ad=2.5 as=2.5 pd=11 ps=11 $ op-amp sink bias, 1 uA
+XMK2 ICASC VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=15 ad=2.5 as=2.5 pd=11 ps=11 $ op-amp cascode bias, 1 uA
 XMP1 XP VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=5 ad=5 as=5 pd=21 ps=21 $ bufp bias, 6 uA
 XMP2 IBP VC XP VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=5 as=5 pd=21 ps=21
 XMQ1 XQ VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=2.5 as=2.5 pd=11 ps=11 $ CM amp bias, 3 uA
@@ -52,8 +56,13 @@ XMS2 ISU VC XS VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 p
 * 24 compact units give bufn 0.47 mS of gm at ss, 3.0 V and 85 C, where load settling is slowest
 XMN1 IBN VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=5 ad=60 as=60 pd=241 ps=241
 
+* hold VC to VDD above the core loop's crossover, bottom plate on VDD
+XCVC VC VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
+
 * wire load estimate
-Cw_vg VG VDD 100f
+* VG's gate line along the bank, about 400 um of metal2 over the substrate at 84 aF/um, is
+* put on VSS until the bank is drawn over an n-well tied to VDD.
+Cw_vg VG VSS 34f
 Cw_vc VC VDD 50f
 Cw_yc YC VDD 10f
 Cw_xsink XSINK VSS 10f

@@ -1,30 +1,47 @@
 * SISBAR core op-amp
 
-.subckt sisbar_opamp INP INN OUT ITAIL VDD VSS N2
+.subckt sisbar_opamp INP INN OUT ITAIL ISINK ICASC VC VDD VSS
 
 * input pair on the ITAIL node, n-well tied to the common source
-* W L = 1600 um2 each holds the pair near 0.42 mV sigma, and W/L = 25 puts it in weak inversion,
-* where its gm is high enough that the load's mismatch adds little
-* Keep the pair's gate area at this size. At 400/8 its capacitance on VA and VB let the make of E2
-* pull the core current down to 0.52 of its settled value at ss with low resistors, and cost 8 deg
-* of core margin.
-XM1 N1 INN ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=8 ad=100 as=100 pd=401 ps=401
-XM2 N2 INP ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=200 l=8 ad=100 as=100 pd=401 ps=401
+* W L = 1600 um2 each holds the pair near 0.42 mV sigma. W/L = 100 keeps it near weak inversion
+* at 6 uA a side, so its gm stays well above the sinks' and the load's.
+XM1 F1 INN ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
+XM2 F2 INP ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
 
-* NMOS mirror load, strong inversion so its mismatch counts little at the input
-XM3 N1 N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9
-XM4 N2 N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2 as=2 pd=9 ps=9
+* folding sinks, 8 uA each, long and strongly inverted for offset and flicker noise
+* The pair runs at three times the folded branch's 2 uA, because at L = 20 um a sink's current
+* mismatch no longer falls with W and only the pair's gm can shrink it at the input.
+XM3 F1 ISINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM4 F2 ISINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* second stage at the load's current density, so N2 rests at N1 and the stage adds no offset
-XM5 OUT N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=37 l=20 ad=18.5 as=18.5 pd=75 ps=75 $ 14 uA
-XRL OUT VDD VSS sky130_fd_pr__res_high_po w=0.69 l=220 $ 104k carries VSG/RL, about 14 uA
+* NMOS cascodes up to the output and the load's diode side
+* XM5's drain is on OUT, so its junction is kept small: it counts against VG's budget to VSS.
+XM5 OUT ICASC F1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 D2 ICASC F2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller compensation with a nulling resistor
-XRZ N2 NZ VSS sky130_fd_pr__res_high_po w=1.41 l=86 $ 20k, above 1/gm5 so the zero is in the left half plane
-XCC NZ OUT sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 8 pF sets the core loop near 400 kHz
+* cascoded PMOS load at the mirror's current density, so the mirror's VC biases its cascodes
+XM7 X1 D2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=13 l=20 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM8 X2 D2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=13 l=20 ad=3.77 as=3.77 pd=26.58 ps=26.58
+XM9 OUT VC X1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM10 D2 VC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* sink and cascode bias from the mirror's ISINK and ICASC, 1 uA each
+* Take them from the mirror, not from OUT: a bias copied from OUT inside the amplifier closes a
+* local loop through the sinks whose gain sign follows the load mirror's ratio error, and it made
+* the amplifier's own output conductance negative.
+XM11 ISINK ISINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.45 l=20 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ narrow, so near an eighth of a sink
+XM12 ICASC ICASC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ leaves a sink 0.15 V above its Vdsat
+
+* dominant pole on OUT, referred to VDD
+* The bottom plate (second terminal, metal3) goes to VDD so that its own capacitance to the
+* substrate stays off OUT.
+XCC OUT VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
 
 * wire load estimate
-Cw_n1 N1 VSS 10f
-Cw_n2 N2 VSS 10f
+Cw_f1 F1 VSS 10f
+Cw_f2 F2 VSS 10f
+Cw_d2 D2 VSS 10f
 Cw_tail ITAIL VSS 20f
+Cw_isink ISINK VSS 10f
+Cw_icasc ICASC VSS 10f
 .ends sisbar_opamp

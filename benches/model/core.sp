@@ -7,12 +7,12 @@ Vgnd VSS 0 0
 
 * array, op-amp, mirror and start-up as in the analog top
 XARRAY VA VB E2 VSS VSS VSS VSS sisbar_array
-XOPAMP VB VA VG ITAIL VDD VSS N2 sisbar_opamp
-XMIRROR VG MA MB ITAIL IOUT ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP N2 ISU VDD VSS sisbar_startup
+XOPAMP VB VA VG ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
+XMIRROR VG VC MA MB ITAIL ISINK ICASC IOUT ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
+XSTARTUP VG ISU VDD VSS sisbar_startup
 Vbranch_a MA VA 0
 Vbranch_b MB VB 0
-Cw_vg VG VDD 150f
+Cw_vg VG VSS 10f
 Cw_va VA VSS 60f
 Cw_vb VB VSS 60f
 
