@@ -14,7 +14,7 @@ optran 0 0 0 100n 300u 0
 op
 let vref_op = v(VREFP) - v(VREFN)
 print vref_op
-ac dec 10 0.1 1meg
+ac dec 10 0.1 10meg
 set wr_singlescale
 set wr_vecnames
 option numdgt=10

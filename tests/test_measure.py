@@ -222,8 +222,24 @@ def test_cli_psrr_worst(files):
     for name in files:
         arguments += ["--file", name]
     figures = figures_of(run_measure(*arguments))
+
+    # psrr_a is 1e-3 (1 + jf/10k), psrr_b 2e-3 (1 + jf/50k): b is worse up to about 20 kHz
+    def rejection(dc, zero, freq):
+        return -20 * math.log10(dc * math.sqrt(1 + (freq / zero) ** 2))
+
     assert figures["psrr_dc_db"] == pytest.approx(-20 * math.log10(2e-3), abs=1e-3)
-    assert figures["psrr_100k_db"] == pytest.approx(-20 * math.log10(1e-3 * math.sqrt(101)), abs=0.1)
+    assert figures["psrr_1k_db"] == pytest.approx(rejection(2e-3, 5e4, 1e3), abs=0.1)
+    assert figures["psrr_10k_db"] == pytest.approx(rejection(2e-3, 5e4, 1e4), abs=0.1)
+    assert figures["psrr_100k_db"] == pytest.approx(rejection(1e-3, 1e4, 1e5), abs=0.1)
+    assert figures["psrr_1m_db"] == pytest.approx(rejection(1e-3, 1e4, 1e6), abs=0.1)
+    assert list(figures) == ["psrr_dc_db", "psrr_1k_db", "psrr_10k_db", "psrr_100k_db", "psrr_1m_db"]
+
+
+def test_cli_psrr_spot():
+    figures = figures_of(run_measure("psrr", "--file", "psrr_a.dat", "--spot", "2e4=psrr_20k_db"))
+    expected = -20 * math.log10(1e-3 * math.sqrt(1 + 2 ** 2))
+    assert figures == {"psrr_dc_db": pytest.approx(60.0, abs=1e-3),
+                       "psrr_20k_db": pytest.approx(expected, abs=0.1)}
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -238,9 +254,12 @@ def test_cli_psrr_worst(files):
     (["pm", "--file", "loop_a.dat", "--t-col", "frequency"], "is real"),
     (["settle", "--file", "load_a.dat", "--file", "load_short.dat", *SETTLE], "before the last edge"),
     (["psrr", "--file", "psrr_a.dat", "--max-dc-freq", "0.1"], "lowest frequency"),
+    (["psrr", "--file", "psrr_a.dat", "--file", "psrr_short.dat"], "1e+06 Hz is outside the sweep"),
+    (["psrr", "--file", "psrr_a.dat", "--spot", "fast=psrr_fast_db"], "not FREQ=NAME"),
 ], ids=["missing file", "missing column", "non-numeric line", "no header", "NaN", "cut-off row",
         "too few points",
-        "no unity crossing", "real loop gain", "file too short", "no DC point"])
+        "no unity crossing", "real loop gain", "file too short", "no DC point", "sweep short of 1 MHz",
+        "garbled spot"])
 def test_cli_fails(arguments, message):
     result = run_measure(*arguments)
     assert result.returncode == 1

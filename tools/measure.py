@@ -390,7 +390,9 @@ def command_settle(args):
 
 
 def command_psrr(args):
-    dc_values, hf_values = [], []
+    spots = [psrr_spot(text) for text in args.spot] if args.spot else DEFAULT_PSRR_SPOTS
+    dc_values = []
+    spot_values = {name: [] for _, name in spots}
     for name in args.file:
         path = run_folder_path(name)
         columns = read_wrdata(path)
@@ -399,12 +401,32 @@ def command_psrr(args):
                 - column(columns, args.vn_col, path, complex_wanted=True))
         try:
             dc_values.append(psrr_dc_db(freq, diff, args.max_dc_freq))
-            hf_values.append(psrr_at_db(freq, diff, args.hf_freq))
+            for at, spot_name in spots:
+                spot_values[spot_name].append(psrr_at_db(freq, diff, at))
         except MeasureError as error:
             raise MeasureError(f"{path}: {error}")
         log(f"{name}: {dc_values[-1]:.2f} dB at {freq[0]:g} Hz, "
-            f"{hf_values[-1]:.2f} dB at {args.hf_freq:g} Hz")
-    print_figures([(args.dc_name, min(dc_values)), (args.hf_name, min(hf_values))])
+            + ", ".join(f"{spot_values[spot_name][-1]:.2f} dB at {at:g} Hz"
+                        for at, spot_name in spots))
+    figures = [(args.dc_name, min(dc_values))]
+    figures += [(spot_name, min(spot_values[spot_name])) for _, spot_name in spots]
+    print_figures(figures)
+
+
+DEFAULT_PSRR_SPOTS = [(1e3, "psrr_1k_db"), (1e4, "psrr_10k_db"), (1e5, "psrr_100k_db"),
+                      (1e6, "psrr_1m_db")]
+
+
+def psrr_spot(text):
+    """FREQ=NAME, for example 1e5=psrr_100k_db."""
+    freq, equals, name = text.partition("=")
+    try:
+        value = float(freq)
+    except ValueError:
+        value = None
+    if not equals or not name or value is None or not value > 0:
+        raise MeasureError(f"--spot '{text}' is not FREQ=NAME with a positive FREQ in Hz")
+    return value, name
 
 
 def parse_arguments(argv):
@@ -448,9 +470,9 @@ def parse_arguments(argv):
     psrr.add_argument("--vp-col", default="v(vrefp)")
     psrr.add_argument("--vn-col", default="v(vrefn)")
     psrr.add_argument("--max-dc-freq", type=float, default=1.0)
-    psrr.add_argument("--hf-freq", type=float, default=1e5)
     psrr.add_argument("--dc-name", default="psrr_dc_db")
-    psrr.add_argument("--hf-name", default="psrr_100k_db")
+    psrr.add_argument("--spot", action="append",
+                      help="FREQ=NAME, repeated; default 1k, 10k, 100k and 1 MHz")
     psrr.set_defaults(handler=command_psrr)
 
     args = parser.parse_args(argv)
