@@ -132,6 +132,12 @@ foreach k 1 2 3 4 5 6 7 8 9
   * Tian's return ratio, positive at DC for negative feedback
   let t = -1 / (1 - 1 / (2 * ({$voltage_run}.iv * vi - {$voltage_run}.vv * ii) + {$voltage_run}.vv + ii))
   wrdata {$case}.dat t
+
+  * core loop gain at the lowest frequency, test mode off
+  if $k = 1
+    let loop_dc = db(t[0])
+    echo "core_loop_dc_db = $&loop_dc"
+  end
   alterparam i_$loop = 0
   echo "stab: {$case}.dat written"
 end

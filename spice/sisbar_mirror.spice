@@ -31,9 +31,9 @@ XMB4 IB VC XB2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81
 * output current, one matched unit: k = IOUT/IA = 0.5
 * IOUT works into RP at 2.15 V, so at 3.0 V and 85 C its cascode has the least headroom. The wide
 * cascodes and the shorter Rc leave it 0.15 V above Vdsat there, where the 20/4 cascodes left 0.08 V.
+* Draw XMO2 as two fingers around one drain, because its drain junction sits in the VDD well and
+* feeds supply ripple straight into RP.
 XMO1 XO VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41
-* XMO2's drain junction sits in the VDD well and feeds supply ripple straight into RP, so it is
-* drawn as two fingers around one drain.
 XMO2 IOUT VC XO VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=41.16 ps=41.16
 
 * common-mode reference current, one matched unit into Rcm

@@ -119,3 +119,8 @@ extracted, with the op-amp pair at 200/8) then gave, over the five corners:
 The planted fault fault_circuit leaves XMK's drain open. Its start-up runs settle near 0 V (-0.048
 to -0.009 V on the cell with the single kick copy), so startup_vref and startup both fail, which is
 what the fault check requires.
+
+## Revision 2
+
+The folded-cascode core amplifier has no N2, and the kick now pulls a limited current from VG.
+The note on the start-up kick on VG describes the cell and its runs.

@@ -1,0 +1,37 @@
+# Start-up kick on VG
+
+The folded-cascode core amplifier has no internal high-impedance node, so the start-up kick now
+acts on VG itself. The sense is unchanged: ISU flows into about 1 MOhm of res_high_po, and XMN
+pulls K low against a 2.4 MOhm pull-up once ISU passes 0.9 to 1.2 uA. While K is high, XMK (2/2)
+pulls a current from VG through a 250 kOhm source resistor, about 8 uA at 3.3 V. The mirror's
+gate capacitance and the op-amp's 20 pF MIM to VDD integrate it, so VG falls at a few volts per
+ten microseconds, and the op-amp takes over without a step. Rev. 1 could not do this, because a
+kick on VG fought the second stage's 104 kOhm load resistor and released abruptly.
+
+The resistor sits on XMK's source, so that only XMK's drain junction and overlap (about 1.1 fF)
+load VG when the kick is off. Once running, K rests at about 9 mV and XMK carries under 1 pA at tt.
+
+## Runs
+
+`signoff sim signoff/sisbar.toml startup --corner tt,ss_cold,ff_hot,ss_low_rc,ff_high_rc
+--samples 0 -j 4` (schematic, array extracted), VDDD present and absent:
+
+| Corner | vref_settled_v | err_pct |
+|---|---|---|
+| tt | 1.0018 V | 0.00011 % |
+| ss_cold | 0.99997 V | 0.00055 % |
+| ff_hot | 0.99968 V | 0.0000058 % |
+| ss_low_rc | 0.99917 V | 0.00026 % |
+| ff_high_rc | 1.0003 V | 0.000068 % |
+
+## Planted fault
+
+The fault `tests/faults/startup_kick_open.patch` types XMK's drain as VC, the mirror's cascode line
+next to VG, in place of VG. The kick then pulls the cascode line while the mirror gates stay at
+VDD, and the core never starts. `signoff run signoff/sisbar.toml --only faults -j 4` ran both
+entries that plant it:
+
+| Entry | Row | Result under the fault |
+|---|---|---|
+| fault_circuit | startup_vref | -0.049 to -0.0085 V, all 10 runs outside 0.9625 to 1.0375 V |
+| fault_circuit_error | startup | 0.13 to 2.43 %, 3 of 5 corners above 1 % |
