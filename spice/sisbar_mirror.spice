@@ -53,8 +53,10 @@ XMS1 XS VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=5 ad=1.25 as=1.25 pd=6 p
 XMS2 ISU VC XS VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 ps=6
 
 * bufn tail, 72 uA, no cascode: the pair source sits 0.7 V below VDD at ss_cold
-* 24 compact units give bufn 0.47 mS of gm at ss, 3.0 V and 85 C, where load settling is slowest
-XMN1 IBN VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=5 ad=60 as=60 pd=241 ps=241
+* 24 times a compact unit's W/L gives bufn 0.47 mS of gm at ss, 3.0 V and 85 C, where load settling is slowest.
+* Keep the device short at this W/L. Its drain is bufn's common source, which follows VSS, so its
+* gate-drain overlap counts in VG's capacitance to VSS (25 fF at 120/5).
+XMN1 IBN VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.5 ad=30 as=30 pd=121 ps=121
 
 * hold VC to VDD above the core loop's crossover, bottom plate on VDD
 XCVC VC VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
