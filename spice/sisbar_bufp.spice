@@ -55,7 +55,9 @@ XMX VX VX TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=64 l=2 ad=18.56 as=18.56 pd=12
 * XMI takes its gate from MIRROR, so with no current in the load VBN would have none
 * either, and the 6 pF or so on VBN then holds the buffer off for tens of microseconds after
 * power-up. XMK feeds VBN from the VBP branch, which IBP always biases.
-XMK VBN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 uA, out of saturation at ss and 3.0 V
+* Keep XMK weak. At 3.0 V it leaves saturation and passes supply ripple onto VBN, and the pair's
+* gate-drain overlap carries the cascode source's ripple into RP.
+XMK VBN VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 uA
 
 * hold the common mode
 XC1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF holds common-mode phase margin near 66 deg
