@@ -29,3 +29,54 @@ None was kept. The row needs an op-amp whose output stage is referenced to VDD a
 the Miller node, for example a first stage with a PMOS load (an NMOS input pair cannot work at VA
 of 0.6 V) or a folded stage whose output node sits on PMOS cascodes, or far more loop gain at
 100 kHz. Either means a new core op-amp and a new stability pass.
+
+## Revision 2: folded-cascode core amplifier
+
+The core amplifier is now a single-stage folded cascode. VG is its only high-impedance node, and
+its dominant pole is referred to VDD (the mirror's gate capacitance and a 20 pF MIM whose bottom
+plate is on VDD), so the cause above is gone. The rejection at 100 kHz rose from 0.2 to 2.6 dB to
+between 46 and 47 dB at the five corners, and the core loop no longer limits it.
+
+### What limits it now
+
+A copy of the psrr bench's deck with a zero-volt source in every branch at RP, RM and RN shows
+where the ripple enters the R2 string. At ss_cold (3.0 V, -40 C), on the circuit of attempt 5
+below, the currents per volt of VDD were:
+
+| Into | From | 10 kHz | 100 kHz |
+|---|---|---|---|
+| RP | IOUT (the mirror) | 0.73 nA | 7.9 nA |
+| RP | VREFP buffer input | 1.83 nA | 15.1 nA |
+| RP | output stage | 0.38 nA | 20.2 nA |
+| RN | VREFN buffer input | 1.38 nA | 13.2 nA |
+| RN | output stage | 4.74 nA | 29.5 nA |
+
+The terms are of similar size and of different phase, so they partly cancel, and taking one away
+can lower the rejection (attempt 4). The VREFP buffer's term came from its VBN start-up feed XMK,
+which leaves saturation at 3.0 V and puts supply ripple on VBN. The cascode source X1 follows VBN,
+and the input pair's gate-drain overlap (0.41 pF at 700/4) carries it into RP. At 3.6 V the same
+term was 0.48 nA at 10 kHz. At 3.0 V and 85 C the IOUT term leads (1.88 nA at 10 kHz with a large
+in-phase part, 15.4 nA at 100 kHz at ff_hot), because IOUT's cascode sits close to the edge of
+saturation there, as the note on IOUT's cascode headroom describes.
+
+### Attempts
+
+Each figure is the worst over the corners that the run covered, from the psrr bench on the
+schematics with the drawn array extracted. "Crossings" is the worst of 3.0 and 3.6 V by -40 and
+85 C at those corners.
+
+| Attempt | Change | psrr_10k_db | psrr_100k_db | Crossings at 100 kHz | Run |
+|---|---|---|---|---|---|
+| 1 | first cut of the folded cascode, op-amp bias copied from its own output | 60.8 dB (tt) | 46.2 dB (tt) | 42.4 dB (tt, 85 C, 3.0 V) | `psrr --corner tt` |
+| 2 | IOUT's cascode at 20/2 in two fingers, the same W/L with a quarter of the drain junction | 60.5 dB (ss_cold) | 46.9 dB (ss_cold) | psrr_dc 37.6 dB (ss_cold, -40 C, 3.6 V) | `psrr` at the five corners |
+| 3 | IOUT's cascode back at 40/4, drawn as two fingers around one drain | 58.5 dB (ss_cold) | 44.7 dB (ss_cold) | 43.6 dB (tt, 85 C, 3.0 V) | `psrr --corner tt,ss_cold` |
+| 4 | every matched cascode drawn as two fingers | 57.5 dB (ss_cold) | 43.7 dB (ss_cold) | 42.8 dB (tt, 85 C, 3.0 V) | `psrr --corner tt,ss_cold` |
+| 5 | attempt 3, op-amp bias from the mirror, bufn tail at 60/2.5 in place of 120/5 | 59.2 dB (ss_cold) | 44.9 dB (ss_cold) | 42.9 dB (ff_hot, 85 C, 3.0 V) | the first confirming run, all benches at the five corners |
+| 6 | attempt 5 with bufp's XMK at 1/16 in place of 2/8 | 61.0 dB (ff_high_rc) | 46.0 dB (ff_hot) | 43.3 dB (ff_hot, 85 C, 3.0 V) | `psrr` at the five corners |
+
+Attempt 2 was dropped because the 20/2 cascode of IOUT gave a DC rejection of 37.6 dB at ss, 3.6 V
+and -40 C (every cascode at 20/2 had given 47.5 dB at 100 kHz at tt alone), and attempt 4 because it
+lowered the figures. Attempt 6 is built. It meets psrr_100k at
+every corner and psrr_10k, but the project row psrr_100k_crossing still misses 45 dB at 3.0 V and
+85 C, so it stays in `signoff/pending` with its best figure. The next attempt there is IOUT's
+cascode headroom at 3.0 V and 85 C.

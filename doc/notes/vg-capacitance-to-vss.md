@@ -42,13 +42,13 @@ transient ramp) gives the source-gate ripple of the mirror directly:
 | tt | -80.2 dB | -68.2 dB | about -55 dB |
 | ss_cold | -81.0 dB | -65.9 dB | about -53 dB |
 
-Both are inside the 0.072 % (-62.9 dB) that 50 dB allows, and below what the formula gives for
-63 fF. The capacitive current is not the only one into VG, and it partly cancels the others: in a
-copy of the bench on the first cut, removing the 34 fF estimate made v_sg at 100 kHz larger (-73.4
-to -64.1 dB at tt). The figure that counts is Vref's rejection. Removing the same estimate from a
-copy of the bench, with the op-amp still biased from its own output, raised it at ss_cold by 1.4 dB at 10 kHz and by 0.3 dB at 100 kHz, so at
-100 kHz this path is not what limits the rejection. The note on supply rejection at 100 kHz lists
-what does.
+Both are inside the 0.072 % (-62.9 dB) that 50 dB allows, and below what the formula gives for 63
+fF. The capacitive current is not the only one into VG, and it partly cancels the others: in a copy
+of the bench on the first cut, removing the 34 fF estimate made v_sg at 100 kHz larger (-73.4 to
+-64.1 dB at tt). The figure that counts is Vref's rejection. Removing the same estimate from a copy
+of the bench, with the op-amp still biased from its own output, raised it at ss_cold by 1.4 dB at 10
+kHz and by 0.3 dB at 100 kHz, so at 100 kHz this path is not what limits the rejection. The note on
+supply rejection at 100 kHz lists what does.
 
 Once the bank is drawn, the gate line over the VDD-tied n-well takes most of the 44 fF of wiring
 to VDD, and the extracted netlist then replaces this estimate.
