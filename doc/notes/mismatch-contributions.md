@@ -119,3 +119,24 @@ the total, because the op-amp offset and IA/IB are not independent across the sa
 
 The op-amp offset's sigma of 0.58 mV matches the 0.53 mV worked out by hand for the 200/8 pair
 within the estimate's spread, and it is still the largest share of both sigmas.
+
+## Revision 2 core amplifier
+
+The folded cascode's pair is 400/4 (1600 um2 a side, as before) at 6.4 uA a side, and the pair runs
+at about three times the folded branch's current, so the sinks and the load refer little to the
+input. By hand the pair gives 0.42 mV, the two sinks (10/20 at 8.2 uA) 0.20 mV and the load (13/20)
+0.09 mV, about 0.47 mV in all. The runs, on the schematics with the drawn array extracted, gave:
+
+| Run | sigma of vref_v | sigma of va_minus_vb_mv | IA/IB | IOUT/IA |
+|---|---|---|---|---|
+| rev. 1, `op --corner tt --samples 30` on the commit before this amplifier | 6.58 mV | 0.61 mV | 0.277 % | 0.286 % |
+| rev. 2, the same command (the CI seeds) | 7.96 mV | 0.53 mV | 0.433 % | 0.423 % |
+| rev. 2, samples 31 to 80 of `--samples 80` | 7.29 mV | 0.52 mV | 0.290 % | 0.300 % |
+| rev. 2, all 80 samples | 7.50 mV | 0.52 mV | 0.349 % | 0.367 % |
+
+The op-amp's offset fell as planned, but the draws follow the netlist, and the first 30 draws of
+this netlist give the mirror's matched units half as much again ratio mismatch as the next 50. The
+units and their operating point are those of rev. 1 (Vsd 0.513 V, gds 0.14 uS at tt in both), so
+the rise is in the draws and not in the circuit. vref_sigma in CI is therefore 7.96 mV, over the
+7 mV design target and within the specification's 12 mV. A pair of 800/4 gave 7.28 mV over the same
+30 seeds but cut pm_core to 59.5 deg at ss_low_rc with E2 observed, so it was not kept.

@@ -13,25 +13,28 @@ load VG when the kick is off. Once running, K rests at about 9 mV and XMK carrie
 
 ## Runs
 
-`signoff sim signoff/sisbar.toml startup --corner tt,ss_cold,ff_hot,ss_low_rc,ff_high_rc
---samples 0 -j 4` (schematic, array extracted), VDDD present and absent:
+The confirming run `signoff sim signoff/sisbar.toml op idd tempco psrr startup loadstep stab top
+--corner tt,ss_cold,ff_hot,ss_low_rc,ff_high_rc --samples 0 -j 4` (schematic, array extracted),
+VDDD present and absent, gave:
 
-| Corner | vref_settled_v | err_pct |
+| Corner | vref_settled_v, worst | err_pct, worst |
 |---|---|---|
-| tt | 1.0018 V | 0.00011 % |
-| ss_cold | 0.99997 V | 0.00055 % |
-| ff_hot | 0.99968 V | 0.0000058 % |
-| ss_low_rc | 0.99917 V | 0.00026 % |
-| ff_high_rc | 1.0003 V | 0.000068 % |
+| tt | 1.0018 V | 0.00026 % |
+| ss_cold | 0.99994 V | 0.0013 % |
+| ff_hot | 0.99955 V | 0.0000037 % |
+| ss_low_rc | 0.99914 V | 0.00021 % |
+| ff_high_rc | 1.0002 V | 0.00026 % |
 
 ## Planted fault
 
 The fault `tests/faults/startup_kick_open.patch` types XMK's drain as VC, the mirror's cascode line
 next to VG, in place of VG. The kick then pulls the cascode line while the mirror gates stay at
 VDD, and the core never starts. `signoff run signoff/sisbar.toml --only faults -j 4` ran both
-entries that plant it:
+entries that plant it on the circuit before its last three changes (op-amp bias from the mirror,
+bufn tail at 60/2.5, bufp's weaker XMK), and ended in PASS for all four faults. The startup bench
+on a patched copy of the circuit as built, at the five corners, gave the same figures:
 
 | Entry | Row | Result under the fault |
 |---|---|---|
-| fault_circuit | startup_vref | -0.049 to -0.0085 V, all 10 runs outside 0.9625 to 1.0375 V |
-| fault_circuit_error | startup | 0.13 to 2.43 %, 3 of 5 corners above 1 % |
+| fault_circuit | startup_vref | -0.049 to -0.0083 V, all 10 runs outside 0.9625 to 1.0375 V |
+| fault_circuit_error | startup | 0.14 to 2.43 %, 3 of 5 corners above 1 % |
