@@ -8,8 +8,8 @@
 XM1 F1 INN ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
 XM2 F2 INP ITAIL ITAIL sky130_fd_pr__pfet_g5v0d10v5 w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
 
-* folding sinks, 8 uA each, long and strongly inverted for offset and flicker noise
-* The pair runs at three times the folded branch's 2 uA, because at L = 20 um a sink's current
+* folding sinks, about 8.2 uA each, long and strongly inverted for offset and flicker noise
+* The pair runs at over three times the folded branch's 1.8 uA, because at L = 20 um a sink's current
 * mismatch no longer falls with W and only the pair's gm can shrink it at the input.
 XM3 F1 ISINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XM4 F2 ISINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -30,7 +30,7 @@ XM10 D2 VC X2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=4 ad=8.7 as=8.7 pd=60.58 p
 * local loop through the sinks whose gain sign follows the load mirror's ratio error, and it made
 * the amplifier's own output conductance negative.
 XM11 ISINK ISINK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.45 l=20 ad=0.42 as=0.42 pd=3.48 ps=3.48 $ narrow, so near an eighth of a sink
-XM12 ICASC ICASC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ leaves a sink 0.15 V above its Vdsat
+XM12 ICASC ICASC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ leaves a sink about 0.2 V above its Vdsat at tt
 
 * dominant pole on OUT, referred to VDD
 * The bottom plate (second terminal, metal3) goes to VDD so that its own capacitance to the
