@@ -9,8 +9,9 @@ Vlogic VDDD 0 {vddd}
 
 .control
 save VREFP VREFN VDD xana.rp xana.rn
-* reach the operating point through a transient ramp: Newton and its stepping fail at ss_cold
-optran 0 0 0 100n 300u 0
+* Step gmin and the sources before the transient op. A transient op leaves each pnp's
+* currents and conductances at its last time step, and the AC run reads them from there.
+optran 0 1 1 100n 300u 0
 op
 let vref_op = v(VREFP) - v(VREFN)
 print vref_op

@@ -235,6 +235,11 @@ def test_cli_psrr_worst(files):
     assert list(figures) == ["psrr_dc_db", "psrr_1k_db", "psrr_10k_db", "psrr_100k_db", "psrr_1m_db"]
 
 
+def test_cli_psrr_dc_operating_point():
+    figures = figures_of(run_measure("psrr", "--file", "psrr_a.dat", "--log", "op_dc.log"))
+    assert figures["psrr_dc_db"] == pytest.approx(60.0, abs=1e-3)
+
+
 def test_cli_psrr_spot():
     figures = figures_of(run_measure("psrr", "--file", "psrr_a.dat", "--spot", "2e4=psrr_20k_db"))
     expected = -20 * math.log10(1e-3 * math.sqrt(1 + 2 ** 2))
@@ -256,10 +261,13 @@ def test_cli_psrr_spot():
     (["psrr", "--file", "psrr_a.dat", "--max-dc-freq", "0.1"], "lowest frequency"),
     (["psrr", "--file", "psrr_a.dat", "--file", "psrr_short.dat"], "1e+06 Hz is outside the sweep"),
     (["psrr", "--file", "psrr_a.dat", "--spot", "fast=psrr_fast_db"], "not FREQ=NAME"),
+    (["psrr", "--file", "psrr_a.dat", "--log", "op_transient.log"], "came from the transient op"),
+    (["psrr", "--file", "psrr_a.dat", "--log", "op_none.log"], "holds no analysis"),
+    (["psrr", "--file", "psrr_a.dat", "--log", "missing.log"], "cannot read"),
 ], ids=["missing file", "missing column", "non-numeric line", "no header", "NaN", "cut-off row",
         "too few points",
         "no unity crossing", "real loop gain", "file too short", "no DC point", "sweep short of 1 MHz",
-        "garbled spot"])
+        "garbled spot", "transient operating point", "log without analysis", "missing log"])
 def test_cli_fails(arguments, message):
     result = run_measure(*arguments)
     assert result.returncode == 1

@@ -389,8 +389,24 @@ def command_settle(args):
     print_figures([(args.name, 1e3 * max(worst))])
 
 
+def check_dc_operating_point(path):
+    """Refuse a simulator log whose operating point came from ngspice's transient op."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if "Transient op started" in text:
+        raise MeasureError(f"{path}: the operating point came from the transient op, which leaves "
+                           "each pnp's currents and conductances at their last time step")
+    if "Doing analysis" not in text:
+        raise MeasureError(f"{path}: holds no analysis")
+
+
 def command_psrr(args):
     spots = [psrr_spot(text) for text in args.spot] if args.spot else DEFAULT_PSRR_SPOTS
+    if args.log:
+        check_dc_operating_point(run_folder_path(args.log))
     dc_values = []
     spot_values = {name: [] for _, name in spots}
     for name in args.file:
@@ -473,6 +489,7 @@ def parse_arguments(argv):
     psrr.add_argument("--dc-name", default="psrr_dc_db")
     psrr.add_argument("--spot", action="append",
                       help="FREQ=NAME, repeated; default 1k, 10k, 100k and 1 MHz")
+    psrr.add_argument("--log", help="simulator log, refused if its operating point was transient")
     psrr.set_defaults(handler=command_psrr)
 
     args = parser.parse_args(argv)
