@@ -82,3 +82,33 @@ delays Vref's recovery from each test-mode disturbance. No attempt was kept.
 The best figure stays that of the circuit as built, 126.6-159.2 uV over the corners. Reaching
 60 uV needs lower pnp flicker noise in the core (more emitter area or a different core current),
 a quieter mirror and a quieter op-amp together, which the output stage cannot supply.
+
+## With the folded-cascode op-amp
+
+The rebuilt core op-amp (a folded cascode with long, strongly inverted sinks and load) took the
+op-amp's share of the band from 34 % to 9-14 %. The run
+`signoff sim signoff/sisbar.toml psrr noise --corner tt,ss_cold,ff_hot,ss_low_rc,ff_high_rc --samples 0`
+(schematics with the drawn array extracted, run folder build/w_psrr_noise) gives:
+
+| Corner | vrms_band_uv | vrms_lf_uv | array pnp | array resistors | mirror | op-amp |
+|---|---|---|---|---|---|---|
+| tt | 124.6 | 66.1 | 56.6 % | 15.1 % | 16.2 % | 11.6 % |
+| ss_cold | 119.2 | 67.3 | 61.7 % | 12.7 % | 16.4 % | 8.7 % |
+| ff_hot | 129.2 | 65.5 | 53.5 % | 16.6 % | 15.1 % | 14.2 % |
+| ss_low_rc | 110.7 | 59.9 | 59.7 % | 14.5 % | 15.4 % | 10.1 % |
+| ff_high_rc | 136.3 | 73.0 | 55.8 % | 14.5 % | 16.5 % | 12.5 % |
+
+The output stage and the buffers stay below 0.6 % together. From 0.1 to 10 Hz the array's pnp give
+96-97 %.
+
+## Why the row is out of reach in this core
+
+Q1's flicker noise is a base-current noise of power KF Ib^AF / f, with AF = 1.30 in the kit's
+pnp_05v5 model. It appears as a voltage on VA, which the core treats as an op-amp offset and
+passes to Vref with a gain near k R2/R1 (9.6 measured by `make opamp-gain-recorded`). Splitting
+Q1 into N units at the same current scales that power by N^-0.3, so doubling Q1 (and Q2) would
+take the pnp share down by only about 10 % in power. Without the pnp at all, the rest of the circuit
+still gives about 82 uV at tt (the array's resistors and the mirror are about 15 % each). Meeting
+60 uV therefore needs a different core (higher current density in fewer, larger resistors, or a
+lower gain from VA to Vref), which is outside this revision. The row stays in `signoff/pending`
+with its best figure, 136.3 uV at ff_high_rc (124.6 uV at tt).
