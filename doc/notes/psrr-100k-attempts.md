@@ -76,7 +76,37 @@ schematics with the drawn array extracted. "Crossings" is the worst of 3.0 and 3
 
 Attempt 2 was dropped because the 20/2 cascode of IOUT gave a DC rejection of 37.6 dB at ss, 3.6 V
 and -40 C (every cascode at 20/2 had given 47.5 dB at 100 kHz at tt alone), and attempt 4 because it
-lowered the figures. Attempt 6 is built. It meets psrr_100k at
-every corner and psrr_10k, but the project row psrr_100k_crossing still misses 45 dB at 3.0 V and
-85 C, so it stays in `signoff/pending` with its best figure. The next attempt there is IOUT's
-cascode headroom at 3.0 V and 85 C.
+lowered the figures. Attempt 6 meets psrr_100k at every corner and psrr_10k, but missed
+psrr_100k_crossing at 3.0 V and 85 C at all five corners (build/base_psrr), where IOUT's cascode
+sits 0.15 V above its Vdsat. The note on supply rejection at 3.0 V and 85 C gives the cause.
+
+### Attempts at 3.0 V and 85 C
+
+Attempts 7 to 14 start from attempt 6. Attempt 7 was run with `signoff sim` at 3.0 V and 85 C at the
+five corners. Attempts 8 to 13 are copies of the run.sp and cells.spice that the bench leaves at
+ff_hot, 3.0 V and 85 C, with one device changed, and attempt 14 is the bench at all 20 points
+(schematics with the drawn array extracted). Attempt 6 gives 70.4, 60.0 and 43.3 dB there.
+
+| Attempt | Change | psrr_dc_db | psrr_10k_db | psrr_100k_db | Run |
+|---|---|---|---|---|---|
+| 7 | IOUT's cascode at 80/8 in two fingers, the same W/L | 70.0 dB (ss_low_rc) | 54.3 dB (ff_high_rc) | 38.9 dB (ff_hot) | build/a1 |
+| 8 | Rc of 80 kOhm in place of 96 kOhm, so the cascodes get more of the headroom | 68.4 dB | 60.1 dB | 43.7 dB | build/probe/e_rc80 |
+| 9 | Rc of 111 kOhm, so the units get more of it | 70.2 dB | 59.5 dB | 42.8 dB | build/probe/e_rc110 |
+| 10 | 5 pF MIM from bufp's VBN to VSS | 70.4 dB | 60.0 dB | 42.4 dB | build/probe/e_vbncap |
+| 11 | 2.9 pF MIM from RP to VSS | 70.4 dB | 59.3 dB | 44.9 dB | build/probe/e_rpvss |
+| 12 | XCPN at 7 pF in place of 5 pF | 70.4 dB | 60.1 dB | 44.8 dB | build/probe/e_cpn7 |
+| 13 | XCPN at 10 pF | 70.4 dB | 60.2 dB | 46.7 dB | build/probe/e_cpn10 |
+| 14 | XCPN at 8.2 pF | 68.8 dB (ss_low_rc) | 58.6 dB (ff_high_rc) | 45.6 dB (ff_hot) | build/a7 |
+
+Attempt 7 lowered XMO2's gds by only a quarter at its 0.31 V and doubled its drain junction on RP.
+Attempts 8 and 9 move the same 0.26 V of margin between unit and cascode and barely change the
+figures. Attempt 10 lowered the figure although it quiets VBN, because the terms into RP differ in
+phase, as in attempt 4. Attempt 11 costs 0.7 dB at 10 kHz and misses. Attempt 13 was not taken
+through the top bench. Attempt 14 is the smallest XCPN that meets the row, because the test-mode
+shift grows with XCPN. Three further runs were diagnostic: without XMO2's drain junction the figure
+was 44.4 dB, XCN at 5 pF alone gave 43.4 dB, and a 20 fF MIM from RN to VDD, meant to balance the
+supply coupling of RP, gave 43.2 dB (build/probe/e_o2nojn, e_cn5 and e_rnvdd).
+
+Attempt 14 is built. psrr_100k_crossing is met at all 20 points, and every row stays met in the
+confirming runs, but E1's test-mode shift rose from 0.077 to 0.414 mV (limit 0.5 mV). Raising XCN
+from 2.9 to 4.8 pF with it left that shift at 0.408 mV (run build/a8top, ff_high_rc and ss_cold).
