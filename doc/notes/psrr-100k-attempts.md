@@ -110,3 +110,11 @@ supply coupling of RP, gave 43.2 dB (build/probe/e_o2nojn, e_cn5 and e_rnvdd).
 Attempt 14 is built. psrr_100k_crossing is met at all 20 points, and every row stays met in the
 confirming runs, but E1's test-mode shift rose from 0.077 to 0.414 mV (limit 0.5 mV). Raising XCN
 from 2.9 to 4.8 pF with it left that shift at 0.408 mV (run build/a8top, ff_high_rc and ss_cold).
+Two more attempts split the capacitance between XCPN and a MIM from RP to VSS, to make RP's and
+RN's capacitance to VSS alike. At ff_hot, 3.0 V and 85 C they met the row, but in a copy of the top
+bench's run.sp at ff_high_rc they missed tmode_shift, so they were not kept:
+
+| Attempt | Change | psrr_100k_db at ff_hot, 3.0 V, 85 C | tmode_shift at ff_high_rc | Run |
+|---|---|---|---|---|
+| 15 | XCPN at 6.6 pF and 2.9 pF from RP to VSS | 45.9 dB | 0.548 mV | build/probe/e_c2, top_c2 |
+| 16 | XCPN at 8.2 pF and 2.9 pF from RP to VSS | 47.0 dB | 0.893 mV | build/probe/e_c3, top_c3 |

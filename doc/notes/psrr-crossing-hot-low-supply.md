@@ -60,7 +60,10 @@ about 160 kOhm. psrr_100k_crossing is then met at all 20 points, with 45.6 dB at
 85 C the worst (run build/a7). The DC rejection at 3.0 V and 85 C is unchanged (68.8 dB at
 ss_low_rc), because it is set by IOUT's cascode.
 
-The larger capacitor slows Vref's recovery after E1 is observed. On the confirming runs
+The larger capacitor slows Vref's recovery after E1 is observed. The precharge moves RM by about
+50 mV, the CM loop turns part of that into a step across R2, and the step decays with a time
+constant of about 2.7 us with 5 pF and about 4 us with 8.2 pF, so 19 us after the make ten times
+more of it is left (waveforms from copies of the top bench's run.sp at ff_high_rc). On the confirming runs
 (build/confirm against build/base_confirm, five corners) tmode_shift rose from 0.077 to 0.414 mV
 at ff_high_rc and tmode_shift_hot_high from 0.077 to 0.422 mV at ss_cold, 3.6 V, 85 C, against a
 limit of 0.5 mV. Every other row moved by less than its own noise: pm_cm rose from 64.4 to 66.0
