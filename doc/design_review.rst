@@ -9,6 +9,11 @@ added L1 to L6, each measured on it before the fix. Figures are from ``signoff r
 signoff/sisbar.toml`` over its five corners, on the schematics with the drawn array extracted,
 unless a recorded run is named.
 
+Revision 2 of the plan (a core amplifier referenced to VDD, the R3/R1 trim, and the drawn op-amp
+and mirror) was reviewed in the same way, which added RV1 to RV5 and rv1 to rv3. A review of the
+built revision 1 circuit added M1 to M6. Revision 2 is built in three steps, and an entry whose
+fix belongs to a later step says so. The second table holds these entries.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 28 8 30 28
@@ -147,7 +152,8 @@ unless a recorded run is named.
      - Not reached. Four attempts (capacitors from VG to VDD, a PMOS diode load, the Miller
        capacitor returned to VDD) gave -1.3 to 2.9 dB at tt. The note on the 100 kHz attempts
        records them. A core op-amp with a VDD-referenced internal node is needed.
-     - psrr_100k (stretch, gates nothing): 0.15 dB at worst (ff_hot). Missed.
+     - psrr_100k (stretch, gates nothing): 0.15 dB at worst (ff_hot) in revision 1. Superseded
+       by M2.
    * - L4
      - Vref sigma was 10.06 mV over 30 samples (84 % of the limit), and three sigma of VCM nearly
        filled func_cm's window, both mostly from the core op-amp's offset.
@@ -185,3 +191,129 @@ unless a recorded run is named.
      - The kick's output PMOS is two copies of its diode, which doubles the kick. Every row is also
        held at the two crossings of passives against transistors (ss_low_rc and ff_high_rc).
      - startup and startup_vref at ss_low_rc and ff_high_rc: 0.0094 % at worst. Covered now.
+
+Revision 2
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built or planned
+     - Covered by
+   * - RV1
+     - A revision 1 tester word with reserved bit 7 set (0x83, VREFP) would become a trim write:
+       TRIM = 3, Vref 17 mV up and a box TC near 45 ppm/C.
+     - serious
+     - Planned with the trim: a trim word loads only in the window right after an unlock word, any
+       other word clears the unlock, and reserved bits are written as 0.
+     - Planned: ctrl_tb writes every revision 1 word with reserved bits set and checks that TRIM
+       does not move.
+   * - RV2
+     - Observing E1, a trim word with TRIM[2:0] = 2 would be decoded by the precharge flops as E2,
+       pull TPIN to VSS and remake E1 onto 0 V.
+     - serious
+     - Planned with the trim: a trim word neither breaks the channel nor precharges.
+     - Planned: ctrl_tb (no SEL change on a trim word) and top (a trim write while E1 and while E2
+       are observed, with icore_min_ratio and the tmode rows).
+   * - RV3
+     - At 100 kHz the core loop holds VG with only 19-68 uS, so 250 fF of VG wiring over the
+       substrate would leave 0.23-0.83 % of the ripple on every mirror VSG (26-37 dB).
+     - serious
+     - VG's dominant pole is a 20 pF MIM to VDD and VC has a 5 pF MIM to VDD, each with its bottom
+       plate on VDD. VG's wire estimate (44 fF) sits on VSS, and every device on VG carries its
+       junction areas. The budget is 63 fF to VSS in all (the note on VG's capacitance to VSS). The
+       extracted op-amp and mirror come with the drawing step.
+     - psrr at every corner with the estimate on VSS: psrr_100k 45.98 dB at worst (ff_hot). The
+       mirror's VSG ripple is -68.2 dB (tt) and -65.9 dB (ss_cold) at 100 kHz. Again with the
+       extracted blocks in the drawing step.
+   * - RV4
+     - With R1 at 13 units, R3/R1 mismatch gives 4.2 ppm/C of slope sigma that a one-temperature
+       trim cannot see, and 6-11 % of samples stay above 20 ppm/C after trim.
+     - serious
+     - Planned with the trim: R1 from at least four times its area.
+     - Planned: the trim bench over fixed-seed mismatch samples, trimmed TC in every sample.
+   * - RV5
+     - Trimming through R3 moves Vref 0.39 mV per ppm/C corrected, so re-centring the revision 1
+       slope would add 6.6 mV (1.0102 V at ss_cold).
+     - serious
+     - Planned with the trim: R3 and R2 re-centred together at design time, and Vref held to
+       1.000 V +- 30 mV after trim at every corner and sample.
+     - Planned: the trim bench prints Vref at the chosen code; op and top at the reset code.
+   * - rv1
+     - With T ln T curvature the box optimum has zero slope near 20 C, not 22.5 C.
+     - minor
+     - Planned with the trim: the procedure aims at the box optimum from the model's fit.
+     - Planned: the trim bench.
+   * - rv2
+     - At L = 20 um a sink's current mismatch stops shrinking with W, so with equal pair and branch
+       currents the folded sinks would refer 0.35-0.41 mV to the input.
+     - minor
+     - The pair (400/4 a side) runs at 6.4 uA a side and each folded branch at 1.8 uA. By hand the
+       sinks refer 0.20 mV and the load 0.09 mV.
+     - op prints va_minus_vb_mv: sigma 0.53 mV over the 30 CI samples (0.61 mV in revision 1).
+       vref_sigma 7.96 mV, over the 7 mV design target because of the draws (the note on mismatch
+       contributions) and within the specification's 12 mV.
+   * - rv3
+     - The plan put part of the TC spread down to pair current-factor mismatch, which the kit
+       does not model for 5 V MOS.
+     - minor
+     - The explanation was corrected in the plan.
+     - None needed.
+   * - M1
+     - At ff_hot, 3.0 V and -40 C the load-step error reads 0.028 mV, under 3 % of its limit, so
+       signoff took the figure for a unit slip and called the row not measured.
+     - minor
+     - The loadstep bench lists err_mv in as_printed.
+     - ``signoff sim signoff/sisbar.toml loadstep --corner ff_hot --at vdd=3.0 --at temp=-40``:
+       0.0276 mV, judged met for load_settle and load_settle_hot.
+   * - M2
+     - Differential rejection was 74 dB at 10 Hz, 35 dB at 1 kHz, 15 dB at 10 kHz and about 1 dB
+       near 100 kHz, because the Miller capacitor tied VG to a node referenced to VSS.
+     - serious
+     - The core op-amp is a single-stage folded cascode whose only high-impedance node is VG, with
+       its dominant pole on VDD, and the start-up kick pulls a limited current from VG. The psrr
+       bench prints the rejection at 1 kHz, 10 kHz, 100 kHz and 1 MHz. At 3.0 V and 85 C IOUT's
+       cascode sits near the edge of saturation and the crossing row misses. Of 16 recorded
+       attempts, the one that met it (8.2 pF across R2) left tmode_shift 16 % of margin and was not
+       kept (the notes on supply rejection at 100 kHz and at 3.0 V and 85 C).
+     - psrr_100k (stretch) 45.98 dB at worst (ff_hot); project row psrr_10k 61.0 dB at worst;
+       project row psrr_100k_crossing (3.0 and 3.6 V, -40 and 85 C) 43.3 dB at 85 C and 3.0 V,
+       missed and pending; pm_core 65.4 deg at worst (ss_low_rc, E2 observed).
+   * - M3
+     - With the schematic array Q1's base current read 0.95 uA, with the extracted array
+       0.17 uA, at the same Vbe, and the 0.1-10 Hz noise differed by four times.
+     - serious
+     - Neither netlist was wrong. ngspice's transient operating point leaves each pnp's currents
+       and conductances at the last time step, and .ac and .noise read them from there. The noise
+       and psrr benches solve their operating point by gmin and source stepping and refuse a
+       transient one (the note on the transient operating point).
+     - noise and psrr at every corner, each failing if the transient op ran. On the revision 1
+       circuit both views gave Q1 0.170 uA and 144 uV in the band.
+   * - M4
+     - The output noise was 122-181 uV rms from 10 Hz to 100 kHz, about half a 12-bit step of a
+       1 V range, and no bench measured it.
+     - serious
+     - The noise bench and the project row noise_band (60 uV). The folded-cascode op-amp took its
+       own share from 34 % to 9-14 %. Q1's flicker noise leads, and three output-stage filter
+       attempts failed (the note on noise-band attempts).
+     - noise at every corner: 110.7-136.3 uV, missed and pending.
+   * - M5
+     - The untrimmed box TC spreads from 15 to 41 ppm/C over 10 fixed-seed samples at each of tt,
+       ss_cold and ff_hot.
+     - serious
+     - Planned with the trim: the one-temperature R3/R1 trim, with R1 from four times its area
+       (RV4).
+     - Planned: the trim bench, trimmed TC in every sample.
+   * - M6
+     - The samples' mean of VCM sat 13 mV below the value without mismatch at ss_cold.
+     - minor
+     - Nothing to mend. The mean had been held against the value at 27 C, while the samples ran at
+       -40 C. Against the value at their own temperature the means at ss_cold and ff_hot lie
+       within about one standard error, and no device sits at a headroom edge (the note on
+       recorded mismatch runs).
+     - ``signoff sim signoff/sisbar.toml op --corner ss_cold,ff_hot --samples 0 --at
+       temp=-40,27,85`` against ``make mismatch-recorded``.

@@ -49,10 +49,9 @@ XCC SZ RN sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
 * hold RP and RN at high frequency
 * RN is the sink's drain and RP a cascode output, and bufn's input pair couples RN to its
 * own tail, which follows VREFN. Without these capacitors RP lags RN inside the CM loop and
-* bufn's input follows its output. XCPN also shunts the supply current that IOUT and bufp feed
-* into RP near 100 kHz. Keep it near 8 pF, because R2 times XCPN delays Vref after E1 is
-* observed, and at this size that shift already takes 0.41 mV of its 0.5 mV.
-XCPN RP RN sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8.2 pF, 1.5 us with R2
+* bufn's input follows its output. Keep XCPN small, because R2 times XCPN delays Vref after
+* a test-mode disturbance.
+XCPN RP RN sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 0.9 us with R2
 XCN RN VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF, with XCPN holds bufn's input against its tail
 
 * wire load estimate

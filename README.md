@@ -12,18 +12,18 @@ emitter, VREFP, VREFN or the R2 midpoint on TPIN through a shifted-in word. Ther
 
 ```
         VDD 3.3 V
-  +------------------------------------------------------------------------+
-  | sisbar_mirror: cascoded PMOS bank on VG, cascode line VC               |
-  |  IA    IB    ITAIL   IOUT    ICM    IBP    IBN    ICMA    ISU          |
-  +--|-----|-----|-------|-------|------|------|------|-------|------------+
-     VA    VB    |       RP      VCM    |      |      |       '-> sisbar_startup (kicks VG)
-  +--+-----+-+   |   +---+-------+--+   |      |      '-> CM amp tail
-  | array    |   |   | sisbar_outstage  |      '-> bufn tail
-  | Q1, Q2x8 |   |   | R2a RM R2b (array)       '-> bufp bias
-  | R1 R3a/b |   |   | NMOS sink, CM amp      RP -> sisbar_bufp -> VREFP --+
-  | R2a R2b  |   |   +------------------+     RN -> sisbar_bufn -> VREFN --+-- 200 pF
-  +----------+   |
-  VA, VB -> sisbar_opamp (two-stage Miller) -> VG
+  +--------------------------------------------------------------------------+
+  | sisbar_mirror: cascoded PMOS bank on VG, cascode line VC (MIM to VDD)    |
+  |  IA    IB    ITAIL ISINK ICASC   IOUT   ICM   IBP   IBN   ICMA   ISU     |
+  +--|-----|-----|-----|-----|-------|------|-----|-----|-----|------|------+
+     VA    VB    '-----+-----'       RP     VCM   |     |     |      '-> sisbar_startup (pulls VG)
+  +--+-----+-+         |         +---+------+--+  |     |     '-> CM amp tail
+  | array    |   sisbar_opamp    | sisbar_outstage|  |     '-> bufn tail
+  | Q1, Q2x8 |   (folded cascode,| R2a RM R2b     |  '-> bufp bias
+  | R1 R3a/b |   20 pF MIM from  | NMOS sink,     |  RP -> sisbar_bufp -> VREFP --+
+  | R2a R2b  |   VG to VDD)      | CM amp         |  RN -> sisbar_bufn -> VREFN --+-- 200 pF
+  +----------+                   +----------------+
+  VA, VB -> sisbar_opamp -> VG, the mirror's gate line
 
   sisbar_tmux: E1 E2 VREFP VREFN RM -> TPIN, precharge PRL (VSS) and PRH (VREFN)
   sisbar_ctrl (SystemVerilog, VDDD 1.8 V): TCK TDI TLATCH RST_N -> SEL[6:0] SELB[6:0], TDO
@@ -136,6 +136,7 @@ failed is listed in `signoff/pending`.
 | `make channel-pairs-recorded` | every ordered pair of test channels at tt, ss_cold and ff_hot; the note on channel pairs holds its results |
 | `make vddd-late-recorded` | the startup bench with VDDD 100 us behind VDD at tt, ss_cold and ff_hot |
 | `make coupling-recorded` | the main benches at tt on the lumped array netlist and on Magic's whole netlist |
+| `make opamp-gain-recorded` | the gain from the core op-amp's input to Vref at tt, ss_cold and ff_hot, which sets the op-amp's share of the output noise |
 
 `.ci/run` installs what it needs, builds everything and runs `make test`, then prints the open items.
 

@@ -9,7 +9,7 @@ connects them.
 | sisbar_array | VA VB E2 RP RM RN VSS | Q1 and eight Q2 units of pnp_05v5_W3p40L3p40 with a dummy ring; R1 13, R3a and R3b 125 each, R2a and R2b 102 each, of one res_high_po unit (w 1.41 um, l 5.75 um), and 21 dummy units. This is the drawn block (`layout/sisbar_array.py`). |
 | sisbar_opamp | INP INN OUT ITAIL ISINK ICASC VC VDD VSS | single-stage folded cascode: PMOS pair of 400/4 with its n-well on the tail (12 uA), NMOS sinks of 10/20 at about 8.2 uA with 1.8 uA left for each folded branch, NMOS cascodes up to OUT, a PMOS load of 13/20 cascoded from VC, the sink and cascode bias diodes, and a 20 pF MIM from OUT to VDD |
 | sisbar_mirror | VG VC IA IB ITAIL ISINK ICASC IOUT ICM IBP IBN ICMA ISU VDD VSS | matched 20/20 units with 40/4 cascodes on VC (IOUT's drawn as two fingers), compact units for the bias outputs, the op-amp's 12 uA tail and its two 1 uA bias currents, the cascode bias replica and its sink, and a 5 pF MIM from VC to VDD |
-| sisbar_outstage | RP RM RN VCM ICMA VDD VSS | Rcm of about 540 kOhm, NMOS sink, CM amplifier with its own bias diode, Miller compensation from the sink gate to RN, an 8.2 pF MIM from RP to RN and 2.9 pF from RN to VSS |
+| sisbar_outstage | RP RM RN VCM ICMA VDD VSS | Rcm of about 540 kOhm, NMOS sink, CM amplifier with its own bias diode, Miller compensation from the sink gate to RN, RP-RN and RN capacitors |
 | sisbar_bufp | IN FB OUT IBP VDD VSS | NMOS-input OTA, its pair cascoded from the tail and its PMOS load a degenerated low-voltage cascode mirror, 20 pF MIM on OUT |
 | sisbar_bufn | IN FB OUT IBN VDD VSS | PMOS-input OTA with its tail from IBN and its n-well on the common source, 20 pF MIM on OUT |
 | sisbar_startup | VG ISU VDD VSS | ISU into about 1 MOhm sensed against a 2.4 MOhm pull-up, a kick of about 8 uA pulled from VG through a 250 kOhm source resistor |

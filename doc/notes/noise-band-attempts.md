@@ -113,7 +113,6 @@ still gives about 82 uV at tt (the array's resistors and the mirror are about 15
 lower gain from VA to Vref), which is outside this revision. The row stays in `signoff/pending`
 with its best figure, 136.3 uV at ff_high_rc (124.6 uV at tt).
 
-With XCPN at 8.2 pF, which the note on supply rejection at 3.0 V and 85 C explains, the band noise
-fell to 127.7 uV at ff_high_rc and 117.5 uV at tt (105.9-127.7 uV over the corners, confirming run
-at the five corners, schematics with the drawn array extracted). The contributor shares above were
-not measured again.
+A larger capacitor across R2 (8.2 pF in place of 5 pF), tried for the supply rejection at 3.0 V and
+85 C, gave 117.5 uV at tt and 127.7 uV at ff_high_rc, but it cost tmode_shift its margin and was
+not kept (the note on supply rejection at 3.0 V and 85 C).

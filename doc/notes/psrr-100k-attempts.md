@@ -107,8 +107,11 @@ shift grows with XCPN. Three further runs were diagnostic: without XMO2's drain 
 was 44.4 dB, XCN at 5 pF alone gave 43.4 dB, and a 20 fF MIM from RN to VDD, meant to balance the
 supply coupling of RP, gave 43.2 dB (build/probe/e_o2nojn, e_cn5 and e_rnvdd).
 
-Attempt 14 is built. psrr_100k_crossing is met at all 20 points, and every row stays met in the
-confirming runs, but E1's test-mode shift rose from 0.077 to 0.414 mV (limit 0.5 mV). Raising XCN
+Attempt 14 met psrr_100k_crossing at all 20 points, and every row stayed met in the confirming
+runs, but E1's test-mode shift rose from 0.077 to 0.414 mV at ff_high_rc and tmode_shift_hot_high to
+0.422 mV (limit 0.5 mV). That leaves those locked rows 16-17 % of margin, below the 20 % that the
+design keeps on every row it had met, so attempt 14 was not kept either. XCPN stays at 5 pF, and
+psrr_100k_crossing stands in `signoff/pending` with attempt 6's 43.3 dB. Raising XCN
 from 2.9 to 4.8 pF with it left that shift at 0.408 mV (run build/a8top, ff_high_rc and ss_cold).
 Two more attempts split the capacitance between XCPN and a MIM from RP to VSS, to make RP's and
 RN's capacitance to VSS alike. At ff_hot, 3.0 V and 85 C they met the row, but in a copy of the top

@@ -49,24 +49,30 @@ ff_hot and 85 C:
 | 3.3 V | 85.0 | 62.6 | 45.4 |
 | 3.6 V | 100.5 | 63.2 | 46.0 |
 
-## Fix
+## What was tried
 
 The headroom cannot be bought inside the mirror. Longer cascodes lower XMO2's gds by only a
-quarter at 0.31 V and add drain junction on RP, a different Rc only moves the 0.26 V of margin
-between unit and cascode (attempts 7 to 9 in the note on supply rejection at 100 kHz), and wider
-units load VG and cost pm_core (the note on IOUT's cascode headroom). XCPN is therefore 8.2 pF
-(64 x 64 um) instead of 5 pF, which lowers the impedance that the injected current sees across R2 at 100 kHz from about 215 kOhm to
-about 160 kOhm. psrr_100k_crossing is then met at all 20 points, with 45.6 dB at ff_hot, 3.0 V and
-85 C the worst (run build/a7). The DC rejection at 3.0 V and 85 C is unchanged (68.8 dB at
-ss_low_rc), because it is set by IOUT's cascode.
+quarter at 0.31 V and add drain junction on RP, and a different Rc only moves the 0.26 V of margin
+between unit and cascode (attempts 7 to 9 in the note on supply rejection at 100 kHz). Wider units
+load VG and cost pm_core (the note on IOUT's cascode headroom).
+
+A larger XCPN shunts the injected current across R2. At 8.2 pF (64 x 64 um) in place of 5 pF it
+lowers the impedance that the current sees at 100 kHz from about 215 kOhm to about 160 kOhm, and
+psrr_100k_crossing was met at all 20 points, with 45.6 dB at ff_hot, 3.0 V and 85 C the worst (run
+build/a7). The DC rejection at 3.0 V and 85 C did not move (68.8 dB at ss_low_rc), because it is
+set by IOUT's cascode.
 
 The larger capacitor slows Vref's recovery after E1 is observed. The precharge moves RM by about
 50 mV, the CM loop turns part of that into a step across R2, and the step decays with a time
 constant of about 2.7 us with 5 pF and about 4 us with 8.2 pF, so 19 us after the make ten times
 more of it is left (waveforms from copies of the top bench's run.sp at ff_high_rc). On the
-confirming runs (build/confirm against build/base_confirm, five corners) tmode_shift rose from 0.077 to 0.414 mV
-at ff_high_rc and tmode_shift_hot_high from 0.077 to 0.422 mV at ss_cold, 3.6 V, 85 C, against the specification's 0.5 mV. Every other row kept its margin: pm_cm rose from 64.4 to 66.0
-degrees, startup from 0.0013 to 0.023 %, and noise_band fell from 136.3 to 127.7 uV (still
-pending). A 7 pF capacitor gives 44.8 dB at ff_hot and misses the row, and raising XCN with XCPN
-left the E1 shift at 0.41 mV, so XCPN cannot move far either way. The lasting fix is more
-headroom for IOUT, which needs a mirror unit with a lower Vdsat and a new stability pass.
+confirming runs (build/confirm against build/base_confirm, five corners) tmode_shift rose from
+0.077 to 0.414 mV at ff_high_rc and tmode_shift_hot_high from 0.077 to 0.422 mV at ss_cold, 3.6 V,
+85 C, against the specification's 0.5 mV. Every other row kept its margin, and noise_band fell from
+136.3 to 127.7 uV. A 7 pF capacitor gives 44.8 dB at ff_hot and misses the row, and raising XCN
+with XCPN left the E1 shift at 0.41 mV.
+
+The change was not kept. It would leave two locked rows 16-17 % of margin, below the 20 % that the
+design keeps, to meet a project row. XCPN stays at 5 pF, and psrr_100k_crossing stands in
+`signoff/pending` at 43.3 dB. The lasting fix is more headroom for IOUT, which needs a mirror unit
+with a lower Vdsat and a new stability pass, best done with the drawn mirror.

@@ -27,9 +27,9 @@ VDDD present and absent, gave:
 
 ## Planted fault
 
-The fault `tests/faults/startup_kick_open.patch` types XMK's drain as VC, the mirror's cascode line
-next to VG, in place of VG. The kick then pulls the cascode line while the mirror gates stay at
-VDD, and the core never starts. `signoff run signoff/sisbar.toml --only faults -j 4` ran both
+The fault `tests/faults/startup_kick_open.patch` types XMK's drain as VC in place of VG. VC is not a
+port of sisbar_startup, so the name makes a net of its own inside the cell, the kick never reaches
+the mirror gates, and the core never starts. `signoff run signoff/sisbar.toml --only faults -j 4` ran both
 entries that plant it on the circuit before its last three changes (op-amp bias from the mirror,
 bufn tail at 60/2.5, bufp's weaker XMK), and ended in PASS for all four faults. The startup bench
 on a patched copy of the circuit as built, at the five corners, gave the same figures:
