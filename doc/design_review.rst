@@ -255,8 +255,10 @@ Revision 2
      - The pair (400/4 a side) runs at 6.4 uA a side and each folded branch at 1.8 uA. By hand the
        sinks refer 0.20 mV and the load 0.09 mV.
      - op prints va_minus_vb_mv: sigma 0.53 mV over the 30 CI samples (0.61 mV in revision 1).
-       vref_sigma 7.96 mV, over the 7 mV design target because of the draws (the note on mismatch
-       contributions) and within the specification's 12 mV.
+       vref_sigma 7.96 mV over the 30 CI samples, over the 7 mV design target because of the draws
+       (the note on mismatch contributions), and within the specification's 12 mV. ``make
+       mismatch-budget-recorded`` (200 samples at tt): 6.86 mV, with the op-amp offset's sigma at
+       0.499 mV.
    * - rv3
      - The plan put part of the TC spread down to pair current-factor mismatch, which the kit
        does not model for 5 V MOS.

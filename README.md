@@ -48,44 +48,57 @@ resistors and capacitors, 3.6 V, 85 C), where the passives are set against the t
 model row compares the real-number model with the same transistors at each corner, and the
 controller's rows come from its RTL and from its routed layout.
 
-Both configurations end in SIGNOFF PASS, and `signoff/pending` is empty. The stretch row psrr_100k
-is missed and gates nothing. Each of the four planted faults (two in circuits, one in the layout,
-one in the logic) is caught in the same run.
+`signoff/array.toml` ends in SIGNOFF PASS. `signoff/sisbar.toml` ends in SIGNOFF OPEN, and its
+only open items are the two project rows in `signoff/pending`: the output noise (noise_band) and
+the rejection at 100 kHz at the supply and temperature crossings (psrr_100k_crossing). Every locked
+row is met, and each of the four planted faults (two in circuits, one in the layout, one in the
+logic) is caught in the same run. The run took about 14 minutes on 8 cores.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0028 V | tt | schematic, array extracted | met |
-| func | top.vref_v | at least 0.9625, at most 1.0375 V | 1.0028 V | tt | schematic, array extracted | met |
-| func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.6352 V | ss_low_rc | schematic, array extracted | met |
-| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0036 V | ss_cold temp=27 | schematic, array extracted | met |
-| vref_sigma | op.vref_v | at most 0.012 V | 0.0065842 V | tt, sigma of 30 samples | schematic, array extracted | met |
-| tc_box | tempco.tc_ppm | at most 60 ppm/C | 26.568 ppm/C | ff_high_rc | schematic, array extracted | met |
-| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 80.311 dB | ss_low_rc | schematic, array extracted | met |
-| load_settle | loadstep.err_mv | at most 1 mV | 0.46535 mV | ff_high_rc | schematic, array extracted | met |
-| tpin_err | top.tpin_err_mv | at most 1 mV | 0.042006 mV | ff_high_rc | schematic, array extracted | met |
-| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.085 mV | ff_high_rc | schematic, array extracted | met |
-| idd | idd.idd_ua | at most 400 uA | 218.81 uA | tt | schematic, array extracted | met |
-| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 25.405 ppm/C | tt | schematic, array extracted | met (stretch) |
-| psrr_100k | psrr.psrr_100k_db | at least 45 dB | 0.15249 dB | ff_hot | schematic, array extracted | missed (stretch) |
-| pm_core | stab.pm_core_deg | at least 50 deg | 62.968 deg | ss_low_rc | schematic, array extracted | met |
-| pm_bufp | stab.pm_bufp_deg | at least 50 deg | 64.169 deg | ss_low_rc | schematic, array extracted | met |
-| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.6 deg | ff_hot | schematic, array extracted | met |
-| pm_cm | stab.pm_cm_deg | at least 50 deg | 64.908 deg | ff_hot | schematic, array extracted | met |
-| startup | startup.err_pct | at most 1 % | 0.0093926 % | ff_high_rc | schematic, array extracted | met |
-| model_vref | model.err_mv | at most 2 mV | 0.065562 mV | ss_cold | model against schematic, array extracted | met |
+| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0018 V | tt | schematic, array extracted | met |
+| func | top.vref_v | at least 0.9625, at most 1.0375 V | 1.0018 V | tt | schematic, array extracted | met |
+| func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.6348 V | ss_low_rc | schematic, array extracted | met |
+| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0026 V | ss_cold temp=27 | schematic, array extracted | met |
+| vref_sigma | op.vref_v | at most 0.012 V | 0.0079589 V | tt, sigma of 30 samples | schematic, array extracted | met |
+| tc_box | tempco.tc_ppm | at most 60 ppm/C | 22.502 ppm/C | ff_hot | schematic, array extracted | met |
+| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 89.714 dB | ss_low_rc | schematic, array extracted | met |
+| load_settle | loadstep.err_mv | at most 1 mV | 0.40558 mV | ff_high_rc | schematic, array extracted | met |
+| tpin_err | top.tpin_err_mv | at most 1 mV | 0.042751 mV | ff_high_rc | schematic, array extracted | met |
+| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.077 mV | ff_high_rc | schematic, array extracted | met |
+| idd | idd.idd_ua | at most 400 uA | 224.39 uA | tt | schematic, array extracted | met |
+| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 21.959 ppm/C | tt | schematic, array extracted | met (stretch) |
+| psrr_100k | psrr.psrr_100k_db | at least 45 dB | 45.978 dB | ff_hot | schematic, array extracted | met (stretch) |
+| pm_core | stab.pm_core_deg | at least 50 deg | 65.387 deg | ss_low_rc | schematic, array extracted | met |
+| pm_bufp | stab.pm_bufp_deg | at least 50 deg | 62.255 deg | ss_low_rc | schematic, array extracted | met |
+| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.584 deg | ff_hot | schematic, array extracted | met |
+| pm_cm | stab.pm_cm_deg | at least 50 deg | 64.403 deg | ff_hot | schematic, array extracted | met |
+| startup | startup.err_pct | at most 1 % | 0.0013437 % | ss_cold | schematic, array extracted | met |
+| model_vref | model.err_mv | at most 2 mV | 0.070967 mV | ss_cold | model against schematic, array extracted | met |
 | ctrl_bench | ctrl_tb.failures | at most 0 failures | 0 failures | one run, no analog corner | RTL in Verilator | met |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | 0 outputs | one run, no analog corner | RTL in Icarus | met |
 | ctrl_violations | ctrl_flow.violations | at most 0 violations | 0 violations | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
 | ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 38.529 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
 | ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.2931 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
-| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.47216 mV | ss_cold temp=85 | schematic, array extracted | met |
-| startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 1.0028 V | tt | schematic, array extracted | met |
-| psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 67.005 dB | ss_low_rc temp=85 vdd=3.0 | schematic, array extracted | met |
-| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.1 mV | ss_cold temp=85 vdd=3.6 | schematic, array extracted | met |
+| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.42899 mV | ss_cold temp=85 | schematic, array extracted | met |
+| startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 1.0018 V | tt | schematic, array extracted | met |
+| psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 68.845 dB | ss_low_rc temp=85 vdd=3.0 | schematic, array extracted | met |
+| psrr_100k_crossing | psrr.psrr_100k_db | at least 45 dB | 43.349 dB | ff_hot temp=85 vdd=3.0 | schematic, array extracted | missed (pending) |
+| psrr_10k | psrr.psrr_10k_db | at least 60 dB | 61.044 dB | ff_high_rc | schematic, array extracted | met |
+| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.077 mV | ss_cold temp=85 vdd=3.6 | schematic, array extracted | met |
+| noise_band | noise.vrms_band_uv | at most 60 uV | 136.34 uV | ff_high_rc | schematic, array extracted | missed (pending) |
 
-The differential supply rejection falls from its DC value above about 20 Hz and is near 0 dB at
-100 kHz, because the mirror gates do not follow VDD above the core loop's crossover. The attempts
-to reach the stretch row are in `doc/notes/psrr-100k-attempts.md`.
+The core amplifier is a single-stage folded cascode whose output, the mirror gate line VG, carries
+its dominant pole as a capacitor to VDD. VG therefore follows supply ripple, the mirror's VSG stays
+put, and Vref rejects the ripple by 46 dB or more at 100 kHz at every corner. At 3.0 V and 85 C
+IOUT's cascode sits about 0.15 V above its Vdsat, and the rejection there falls to 43.3-44.6 dB at
+100 kHz. The design notes on supply rejection at 100 kHz and at 3.0 V and 85 C record the attempts
+at that row.
+
+The bench `noise` runs ngspice's .noise of VREFP - VREFN with 200 pF across the outputs and
+integrates 0.1-10 Hz and 10 Hz-100 kHz. Its figures are small-signal estimates, and it also prints
+each block's share of the noise power. Q1's flicker noise leads, and the design note on the
+noise-band attempts explains why the 60 uV target is out of reach in this core.
 
 ## Real-number model
 

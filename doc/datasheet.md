@@ -57,32 +57,44 @@ extracted, except the model row.
 
 | Parameter | Condition | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|
-| Vref (VREFP - VREFN) | whole circuit at each corner's temperature, after a pass through every test channel | 0.9994 V | 1.0028 V | 1.0028 V | 0.9625-1.0375 V (0.970-1.030 V at tt) |
-| Vref at 27 C | each corner's process and supply | 1.0021 V | 1.0028 V | 1.0036 V | 0.970-1.030 V |
-| Vref mismatch sigma | tt, 27 C, 30 fixed-seed samples | | 6.58 mV | | 12 mV |
-| Common mode (VREFP + VREFN)/2 | whole circuit | 1.6352 V | 1.6513 V | 1.6583 V | 1.600-1.700 V |
-| Temperature coefficient, box method | -40 to 85 C | 24.4 ppm/C | 25.4 ppm/C | 26.6 ppm/C | 60 ppm/C (30 at tt, stretch) |
-| Differential supply rejection, DC | at each corner's supply | 80.3 dB | 85.1 dB | 90.6 dB | at least 60 dB |
-| Differential supply rejection, DC | 3.0 and 3.6 V, -40 and 85 C, with each corner's process and passives | 67.0 dB | | 102.3 dB | at least 60 dB |
-| Differential supply rejection, 100 kHz | 200 pF across the outputs | 0.15 dB | 0.95 dB | 2.55 dB | at least 45 dB (stretch, missed) |
-| Load-step error 1.5 us after each edge | 0.5 pF at 500 kHz, 200 pF across the outputs | 0.028 mV | 0.170 mV | 0.465 mV | 1 mV |
-| Load-step error, 85 C | each corner's process, passives and supply | 0.162 mV | 0.302 mV | 0.472 mV | 1 mV |
-| Supply current | tt, 3.3 V, 27 C | | 219 uA | | 400 uA |
-| Start-up error from 50 us on | 10 us supply ramp, VDDD present or absent | 0.0029 % | 0.0051 % | 0.0094 % | 1 % |
-| Settled Vref after the ramp | VDDD present or absent | 0.9994 V | 1.0028 V | 1.0028 V | 0.9625-1.0375 V |
-| Test pin error | 10 pF tester load, worst channel | 0.0010 mV | 0.0010 mV | 0.042 mV | 1 mV |
-| Vref shift in test mode, settled | worst channel | 0.020 mV | 0.027 mV | 0.085 mV | 0.5 mV |
-| Vref shift in test mode, settled | 3.6 V and 85 C, each corner's process and passives | 0.030 mV | 0.037 mV | 0.100 mV | 0.5 mV |
-| Phase margin, core op-amp loop | worst of test mode off, E1 and E2 observed | 63.0 deg | 67.3 deg | 70.1 deg | 50 deg |
-| Phase margin, VREFP buffer | worst of differential and common mode | 64.2 deg | 66.6 deg | 68.7 deg | 50 deg |
-| Phase margin, VREFN buffer | worst of differential and common mode | 80.6 deg | 81.4 deg | 82.3 deg | 50 deg |
-| Phase margin, common-mode loop | worst of test mode off and RM observed | 64.9 deg | 79.1 deg | 79.4 deg | 50 deg |
-| Model against transistors | worst Vref difference, -40 to 85 C (model) | 0.057 mV | 0.057 mV | 0.066 mV | 2 mV |
+| Vref (VREFP - VREFN) | whole circuit at each corner's temperature, after a pass through every test channel | 0.9991 V | 1.0018 V | 1.0018 V | 0.9625-1.0375 V (0.970-1.030 V at tt) |
+| Vref at 27 C | each corner's process and supply | 1.0010 V | 1.0018 V | 1.0026 V | 0.970-1.030 V |
+| Vref mismatch sigma | tt, 27 C, 30 fixed-seed samples | | 7.96 mV | | 12 mV |
+| Common mode (VREFP + VREFN)/2 | whole circuit | 1.6348 V | 1.6497 V | 1.6549 V | 1.600-1.700 V |
+| Temperature coefficient, box method | -40 to 85 C | 21.8 ppm/C | 22.0 ppm/C | 22.5 ppm/C | 60 ppm/C (30 at tt, stretch) |
+| Differential supply rejection, DC | at each corner's supply | 89.7 dB | 98.4 dB | 100.5 dB | at least 60 dB |
+| Differential supply rejection, DC | 3.0 and 3.6 V, -40 and 85 C, with each corner's process and passives | 68.8 dB | | 114.4 dB | at least 60 dB |
+| Differential supply rejection, 1 kHz | 200 pF across the outputs | 80.9 dB | 82.9 dB | 83.1 dB | |
+| Differential supply rejection, 10 kHz | 200 pF across the outputs | 61.0 dB | 63.0 dB | 64.0 dB | at least 60 dB (project row) |
+| Differential supply rejection, 100 kHz | 200 pF across the outputs | 46.0 dB | 46.7 dB | 46.7 dB | at least 45 dB (stretch) |
+| Differential supply rejection, 100 kHz | 3.0 and 3.6 V, -40 and 85 C, with each corner's process and passives | 43.3 dB | | 48.7 dB | at least 45 dB (project row, missed at 85 C and 3.0 V) |
+| Differential supply rejection, 1 MHz | 200 pF across the outputs | 45.4 dB | 49.1 dB | 51.6 dB | |
+| Output noise, 10 Hz to 100 kHz | 200 pF across the outputs, .noise estimate | 110.7 uV rms | 124.6 uV rms | 136.3 uV rms | at most 60 uV rms (project row, missed) |
+| Output noise, 0.1 to 10 Hz | 200 pF across the outputs, .noise estimate | 59.9 uV rms | 66.1 uV rms | 73.0 uV rms | |
+| Load-step error 1.5 us after each edge | 0.5 pF at 500 kHz, 200 pF across the outputs | 0.028 mV | 0.138 mV | 0.406 mV | 1 mV |
+| Load-step error, 85 C | each corner's process, passives and supply | 0.133 mV | 0.265 mV | 0.429 mV | 1 mV |
+| Supply current | tt, 3.3 V, 27 C | | 224 uA | | 400 uA |
+| Start-up error from 50 us on | 10 us supply ramp, VDDD present or absent | 0.000004 % | 0.00026 % | 0.0013 % | 1 % |
+| Settled Vref after the ramp | VDDD present or absent | 0.9991 V | 1.0018 V | 1.0018 V | 0.9625-1.0375 V |
+| Test pin error | 10 pF tester load, worst channel | 0.0011 mV | 0.0011 mV | 0.043 mV | 1 mV |
+| Vref shift in test mode, settled | worst channel | 0.0074 mV | 0.031 mV | 0.077 mV | 0.5 mV |
+| Vref shift in test mode, settled | 3.6 V and 85 C, each corner's process and passives | 0.011 mV | 0.042 mV | 0.077 mV | 0.5 mV |
+| Phase margin, core op-amp loop | worst of test mode off, E1 and E2 observed | 65.4 deg | 70.0 deg | 73.2 deg | 50 deg |
+| Phase margin, VREFP buffer | worst of differential and common mode | 62.3 deg | 64.4 deg | 66.2 deg | 50 deg |
+| Phase margin, VREFN buffer | worst of differential and common mode | 80.6 deg | 81.5 deg | 82.6 deg | 50 deg |
+| Phase margin, common-mode loop | worst of test mode off and RM observed | 64.4 deg | 78.5 deg | 79.5 deg | 50 deg |
+| Model against transistors | worst Vref difference, -40 to 85 C (model) | 0.049 mV | 0.060 mV | 0.071 mV | 2 mV |
 
-The differential rejection falls from its DC value above about 20 Hz and is near 0 dB at 100 kHz,
-because the mirror gate line VG does not follow VDD above the core loop's crossover, so supply
-ripple modulates the output current directly. The stretch row at 100 kHz is missed, and the four
-attempts at it are recorded in the design notes.
+The core amplifier is a folded cascode whose only high-impedance node is the mirror gate line VG,
+and VG's dominant pole is a capacitor to VDD, so VG follows supply ripple and the mirror's output
+currents stay put up to well above 100 kHz. Rejection at 100 kHz is weakest at 3.0 V and 85 C, where
+IOUT's cascode sits about 0.15 V above its Vdsat. The project row for those crossings is missed by
+up to 1.7 dB and stays open, and the design notes record the attempts at it.
+
+The noise figures are small-signal estimates from ngspice's .noise about the operating point. The
+project's target of 60 uV rms is missed by about a factor of two, because Q1's flicker noise
+appears on Vref like an op-amp offset, with a gain near 9.6. The section Output noise gives each
+block's share.
 
 ## Typical curves
 
@@ -94,11 +106,40 @@ Each curve is at tt, ss_cold and ff_hot, from the sign-off run above.
 
 ![Differential supply rejection against frequency (schematic, array extracted)](plots/psrr.png)
 
+![Output noise density, .noise estimate (schematic, array extracted)](plots/noise_density.png)
+
 ![Load-step response (schematic, array extracted)](plots/loadstep.png)
 
 ![Start-up from a 10 us supply ramp (schematic, array extracted)](plots/startup.png)
 
 ![Vref mismatch, 30 samples at tt (schematic, array extracted)](plots/vref_mismatch.png)
+
+## Output noise
+
+The bench `noise` runs ngspice's .noise of VREFP - VREFN about the DC operating point, with 200 pF
+across the outputs, and integrates the density over 0.1-10 Hz and 10 Hz-100 kHz. It is a
+small-signal estimate on the schematics with the array extracted, and the test multiplexer's
+switches are left out of the shares (the kit gives a fully-on 5 V NMOS switch negative thermal
+noise). Each block's share of the noise power from 10 Hz to 100 kHz is:
+
+| Block | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| Array pnp (Q1 and Q2) | 56.6 % | 61.7 % | 53.5 % | 59.7 % | 55.8 % |
+| Mirror | 16.2 % | 16.4 % | 15.1 % | 15.4 % | 16.5 % |
+| Array resistors | 15.1 % | 12.7 % | 16.6 % | 14.5 % | 14.5 % |
+| Core op-amp | 11.6 % | 8.7 % | 14.2 % | 10.1 % | 12.5 % |
+| Output stage and buffers | 0.6 % | 0.5 % | 0.6 % | 0.4 % | 0.7 % |
+| Total, rms | 124.6 uV | 119.2 uV | 129.2 uV | 110.7 uV | 136.3 uV |
+
+| Spot density | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| 1 Hz | 30.8 uV/rtHz | 31.3 uV/rtHz | 30.5 uV/rtHz | 27.9 uV/rtHz | 34.0 uV/rtHz |
+| 1 kHz | 1042 nV/rtHz | 1051 nV/rtHz | 1038 nV/rtHz | 934 nV/rtHz | 1161 nV/rtHz |
+| 100 kHz | 192 nV/rtHz | 161 nV/rtHz | 227 nV/rtHz | 195 nV/rtHz | 168 nV/rtHz |
+
+From 0.1 to 10 Hz the array's pnp give 96-97 % of the noise, almost all of it Q1's flicker noise.
+A larger capacitor across R2 would filter the core's noise, but it slows Vref's recovery after a
+test channel is made, so the 5 pF is kept (the design notes give 8.2, 10 and 20 pF).
 
 ## Test interface
 
@@ -134,14 +175,14 @@ test mode off, and the time from the make until Vref stays within 0.5 mV of its 
 
 | Channel | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| E1 | +24 mV, 11.7 us | +24 mV, 12.6 us | +24 mV, 10.2 us | +25 mV, 8.5 us | +23 mV, 15.1 us |
-| E2 | +195 mV, 15.8 us | +234 mV, 19.0 us | +195 mV, 13.1 us | +263 mV, 12.8 us | +160 mV, 19.8 us |
-| VREFP | -30 mV, 2.3 us | -27 mV, 2.1 us | -33 mV, 2.2 us | -26 mV, 1.5 us | -33 mV, 3.2 us |
-| VREFN | -20 mV, 2.9 us | -20 mV, 2.4 us | -20 mV, 3.3 us | -20 mV, 1.9 us | -19 mV, 3.8 us |
-| RM | -187 mV, 18.5 us | -181 mV, 21.5 us | -193 mV, 20.6 us | -206 mV, 14.0 us | -169 mV, 23.9 us |
+| E1 | +24 mV, 11.5 us | +24 mV, 12.4 us | +24 mV, 10.0 us | +25 mV, 8.5 us | +23 mV, 14.8 us |
+| E2 | +137 mV, 16.2 us | +186 mV, 19.9 us | +98 mV, 12.7 us | +175 mV, 13.3 us | +93 mV, 19.5 us |
+| VREFP | -31 mV, 4.2 us | -27 mV, 3.9 us | -34 mV, 4.5 us | -26 mV, 3.6 us | -34 mV, 3.0 us |
+| VREFN | -19 mV, 2.2 us | -20 mV, 1.9 us | -19 mV, 3.0 us | -20 mV, 1.5 us | -19 mV, 3.1 us |
+| RM | -188 mV, 18.4 us | -182 mV, 21.4 us | -194 mV, 20.4 us | -207 mV, 13.9 us | -170 mV, 23.8 us |
 
 The second passes of the same bench (E1 from TPIN at VSS, VREFP again, E2 from TPIN at VREFP) agree
-with the first within 1.5 mV and 0.1 us.
+with the first within 1.5 mV and 0.2 us.
 
 ## Controller
 
@@ -195,17 +236,17 @@ them.
 
 | Corner | Vref, corner's supply | Vref at 3.0 V | Vref at 3.6 V | Vref, 0.25 uA load | VCM |
 |---|---|---|---|---|---|
-| tt | 0.057 mV | 0.065 mV | 0.063 mV | 0.053 mV | 0.095 mV |
-| ss_cold | 0.066 mV | 0.062 mV | 0.073 mV | 0.057 mV | 0.115 mV |
-| ff_hot | 0.062 mV | 0.071 mV | 0.058 mV | 0.063 mV | 0.093 mV |
-| ss_low_rc | 0.058 mV | 0.047 mV | 0.081 mV | 0.048 mV | 0.102 mV |
-| ff_high_rc | 0.065 mV | 0.066 mV | 0.064 mV | 0.059 mV | 0.091 mV |
+| tt | 0.060 mV | 0.063 mV | 0.060 mV | 0.055 mV | 0.116 mV |
+| ss_cold | 0.071 mV | 0.071 mV | 0.074 mV | 0.064 mV | 0.085 mV |
+| ff_hot | 0.049 mV | 0.069 mV | 0.049 mV | 0.046 mV | 0.104 mV |
+| ss_low_rc | 0.058 mV | 0.058 mV | 0.068 mV | 0.054 mV | 0.128 mV |
+| ff_high_rc | 0.062 mV | 0.075 mV | 0.062 mV | 0.058 mV | 0.111 mV |
 
 Each entry is the worst |model - transistors| over the temperatures of that comparison (26 points
 for the first column, six for the others). The load is the load step's average current, 0.5 pF
 charged to 1 V at 500 kHz. The specification's limit is 2 mV on the first column. At tt the fitted
-parameters include R_UNIT = 1602.16 Ohm, VG0 = 1.104 V, VBE_NOM = 0.7048 V, ETA = 4.95,
-N_DVBE = 1.013, Vos = -0.10 mV, k = 0.49995, and Rout of 1457 and 1507 Ohm for the VREFP and VREFN
+parameters include R_UNIT = 1602.16 Ohm, VG0 = 1.104 V, VBE_NOM = 0.7048 V, ETA = 4.97,
+N_DVBE = 1.013, Vos = 0.14 uV, k = 0.49995, and Rout of 1454 and 1440 Ohm for the VREFP and VREFN
 buffers. Each run folder keeps the whole set in `model_params.txt`.
 
 ## Mismatch budget by block
@@ -220,17 +261,18 @@ samples.
 
 | Source | Its sigma | Share of Vref sigma |
 |---|---|---|
-| Core op-amp offset (VA - VB) | 0.581 mV | 5.57 mV |
-| Mirror ratio IOUT/IA | 0.327 % | 3.38 mV |
-| Mirror ratio IA/IB | 0.279 % | 4.43 mV |
-| VREFP buffer offset | 0.253 mV | 0.25 mV |
-| VREFN buffer offset | 0.385 mV | 0.39 mV |
-| R1, R2/R3 units, pnp and what the fit leaves | | 1.90 mV |
-| Vref, over the 200 samples | | 7.65 mV |
+| Core op-amp offset (VA - VB) | 0.499 mV | 4.74 mV |
+| Mirror ratio IOUT/IA | 0.392 % | 3.89 mV |
+| Mirror ratio IA/IB | 0.328 % | 5.27 mV |
+| VREFP buffer offset | 0.258 mV | 0.26 mV |
+| VREFN buffer offset | 0.435 mV | 0.43 mV |
+| R1, R2/R3 units, pnp and what the fit leaves | | 1.91 mV |
+| Vref, over the 200 samples | | 6.86 mV |
 
-Over those 200 samples the common mode has a sigma of 12.35 mV, and three sigma plus its offset
-from 1.65 V is 38.1 mV, inside the 50 mV half-window. The sign-off run's 30 samples give a Vref sigma
-of 6.58 mV.
+Over those 200 samples the common mode has a sigma of 11.85 mV, and three sigma plus its offset
+from 1.65 V is 35.9 mV, inside the 50 mV half-window. The sign-off run's 30 samples give a Vref sigma
+of 7.96 mV. Thirty samples estimate a sigma to about 13 %, and the first 30 draws of this netlist
+give the mirror's matched units more ratio mismatch than the 200 do.
 
 ## Area
 
@@ -238,15 +280,15 @@ of 6.58 mV.
 |---|---|---|
 | sisbar_array, bipolar core and resistor array | 26,785 um2 (178.0 x 150.5 um) | layout, `signoff run signoff/array.toml` |
 | sisbar_ctrl, controller | 985 um2 of cells, in an 80 x 80 um die | routed layout, OpenROAD flow |
-| sisbar_opamp | 8,342 um2 | estimate, sum of device areas |
-| sisbar_mirror | 4,885 um2 | estimate, sum of device areas |
+| sisbar_opamp | 14,415 um2 | estimate, sum of device areas |
+| sisbar_mirror | 7,175 um2 | estimate, sum of device areas |
 | sisbar_outstage | 13,214 um2 | estimate, sum of device areas |
 | sisbar_bufp | 28,456 um2 | estimate, sum of device areas |
 | sisbar_bufn | 19,369 um2 | estimate, sum of device areas |
-| sisbar_startup | 1,164 um2 | estimate, sum of device areas |
+| sisbar_startup | 939 um2 | estimate, sum of device areas |
 | sisbar_tmux | 181 um2 | estimate, sum of device areas |
 
-The estimates are sums of MOS gate, resistor and MIM areas from the schematics (`make area`), 75,611
+The estimates are sums of MOS gate, resistor and MIM areas from the schematics (`make area`), 83,749
 um2 in all, and leave out wiring, spacing, wells and guard rings. They are a lower bound: the same
 sum over the drawn array gives 5,079 um2 against its layout's 26,785 um2. The whole IP is not drawn,
 so its area is not given.

@@ -140,3 +140,11 @@ units and their operating point are those of rev. 1 (Vsd 0.513 V, gds 0.14 uS at
 the rise is in the draws and not in the circuit. vref_sigma in CI is therefore 7.96 mV, over the
 7 mV design target and within the specification's 12 mV. A pair of 800/4 gave 7.28 mV over the same
 30 seeds but cut pm_core to 59.5 deg at ss_low_rc with E2 observed, so it was not kept.
+
+The recorded run `make mismatch-budget-recorded` on the circuit as built (200 samples at tt,
+schematics with the drawn array extracted, run folder build/recorded/op_tt) gives a Vref sigma of
+6.86 mV, inside the 7 mV target. Its shares are 4.74 mV from the op-amp offset (0.499 mV sigma),
+5.27 mV from IA/IB (0.328 %), 3.89 mV from IOUT/IA (0.392 %), 0.26 and 0.43 mV from the buffers and
+1.91 mV from the rest. The VCM sigma is 11.85 mV, and three sigma plus its offset from 1.65 V is
+35.9 mV.
+
