@@ -389,7 +389,7 @@ def command_settle(args):
     print_figures([(args.name, 1e3 * max(worst))])
 
 
-def check_dc_operating_point(path):
+def check_dc_operating_point(path, expected="Doing analysis", what="analysis"):
     """Refuse a simulator log whose operating point came from ngspice's transient op."""
     try:
         with open(path) as handle:
@@ -399,8 +399,8 @@ def check_dc_operating_point(path):
     if "Transient op started" in text:
         raise MeasureError(f"{path}: the operating point came from the transient op, which leaves "
                            "each pnp's currents and conductances at their last time step")
-    if "Doing analysis" not in text:
-        raise MeasureError(f"{path}: holds no analysis")
+    if expected.lower() not in text.lower():
+        raise MeasureError(f"{path}: holds no {what}")
 
 
 def command_psrr(args):

@@ -3,8 +3,9 @@
 
 import argparse
 import math
-import os
 import sys
+
+from measure import MeasureError, check_dc_operating_point, run_folder_path
 
 TOTAL = "onoise_total"
 
@@ -91,16 +92,9 @@ def device_names(names):
 def check_operating_point(path):
     """Refuse a log whose operating point came from ngspice's transient op."""
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise BudgetError(f"cannot read {path}: {error.strerror}")
-    if "Transient op started" in text:
-        raise BudgetError(f"{path}: the operating point came from the transient op, which "
-                          "leaves each pnp's currents and conductances at their last time step "
-                          "for .noise to read")
-    if "noise" not in text.lower():
-        raise BudgetError(f"{path}: holds no noise analysis")
+        check_dc_operating_point(path, expected="noise", what="noise analysis")
+    except MeasureError as error:
+        raise BudgetError(str(error))
 
 
 # group by block
@@ -153,12 +147,6 @@ def ranked(values):
 
 
 # command line
-
-def run_folder_path(name):
-    if os.path.isabs(name):
-        return name
-    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
