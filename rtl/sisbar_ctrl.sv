@@ -7,6 +7,8 @@ module sisbar_ctrl (
     input  logic       RST_N,
     output logic [6:0] SEL,
     output logic [6:0] SELB,
+    output logic [5:0] TRIM,
+    output logic [5:0] TRIMB,
     output logic       TDO
 );
 
@@ -16,18 +18,24 @@ module sisbar_ctrl (
     localparam logic [2:0] CODE_VREFN = 3'd4;
     localparam logic [2:0] CODE_RM    = 3'd5;
 
+    localparam logic [7:0] UNLOCK_KEY = 8'h5A;
+    localparam logic [5:0] TRIM_RESET = 6'd32;
+
     logic [7:0] shift_word;
-    // Bits [7:3] are reserved for a later trim and are held but never decoded.
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [7:0] control;
-    /* verilator lint_on UNUSEDSIGNAL */
+    logic       register_word;
     logic       request;
     logic       acknowledge;
+    logic       loaded;
+    logic       channel_request;
+    logic       channel_acknowledge;
+    logic       channel_loaded;
+    logic       key_loaded;
+    logic       unlocked;
     logic       precharge_high;
     logic       precharge_low;
     logic [2:0] code;
     logic [4:0] channel;
-    logic       loaded;
+    logic [5:0] trim_change;
     logic       window_n;
 
     // Shift in LSB first while TLATCH is low
@@ -40,11 +48,15 @@ module sisbar_ctrl (
 
     assign TDO = shift_word[0];
 
+    // Tell register words from channel words
+    // The shift register holds still from TLATCH rising to TLATCH falling, so the
+    // word's type is known for the whole window without waiting for TCK.
+    assign register_word = shift_word[7] | (shift_word == UNLOCK_KEY);
+
     // Open a latch window on TLATCH rising
-    // Every window starts unloaded, so a window without a TCK edge ends with no
-    // channel rather than the previous one. TLATCH clocks this flop and its
-    // output crosses to TCK unsynchronised, which is safe because the tester
-    // gives the first TCK edge at least 200 ns after TLATCH rises.
+    // TLATCH clocks this flop and the two below, and their outputs cross to TCK
+    // unsynchronised, which is safe because the tester gives the first TCK edge
+    // at least 200 ns after TLATCH rises.
     always_ff @(posedge TLATCH or negedge RST_N) begin
         if (!RST_N)
             request <= 1'b0;
@@ -54,18 +66,67 @@ module sisbar_ctrl (
 
     assign loaded = (acknowledge == request);
 
+    // Break the channel on TLATCH rising, for channel words only
+    // A channel word's window without a TCK edge ends with no channel rather
+    // than the previous one. A register word leaves this flop alone, so the
+    // channel stays made through its window and after it.
+    always_ff @(posedge TLATCH or negedge RST_N) begin
+        if (!RST_N)
+            channel_request <= 1'b0;
+        else if (!register_word)
+            channel_request <= ~channel_acknowledge;
+    end
+
+    assign channel_loaded = (channel_acknowledge == channel_request);
+
     // Load the word on the first TCK edge of the window
     always_ff @(posedge TCK or negedge RST_N) begin
         if (!RST_N) begin
-            control     <= '0;
             acknowledge <= 1'b0;
+            key_loaded  <= 1'b0;
         end else if (TLATCH && !loaded) begin
-            control     <= shift_word;
             acknowledge <= request;
+            key_loaded  <= (shift_word == UNLOCK_KEY);
         end
     end
 
-    // Precharge only inside the window
+    // Load the channel from a channel word
+    always_ff @(posedge TCK or negedge RST_N) begin
+        if (!RST_N) begin
+            code                <= '0;
+            channel_acknowledge <= 1'b0;
+        end else if (TLATCH && !loaded && !register_word) begin
+            code                <= shift_word[2:0];
+            channel_acknowledge <= channel_request;
+        end
+    end
+
+    // Unlock the trim for the window after the key
+    // Only a loaded window counts, so a window without a TCK edge clears the
+    // unlock as any other word does.
+    always_ff @(posedge TLATCH or negedge RST_N) begin
+        if (!RST_N)
+            unlocked <= 1'b0;
+        else
+            unlocked <= loaded & key_loaded;
+    end
+
+    // Load the trim from a trim word in an unlocked window
+    // The register holds the code's difference from the reset code, so every
+    // flop resets to 0. A simulator that starts its flops at 0 with RST_N
+    // already low sees no reset edge (Verilator in the d_cosim benches), and it
+    // still starts at the reset code.
+    always_ff @(posedge TCK or negedge RST_N) begin
+        if (!RST_N)
+            trim_change <= '0;
+        else if (TLATCH && !loaded && shift_word[7] && unlocked)
+            trim_change <= shift_word[5:0] ^ TRIM_RESET;
+    end
+
+    assign TRIM  = trim_change ^ TRIM_RESET;
+    assign TRIMB = ~TRIM;
+
+    // Precharge only inside the window of a channel word
     // Both flops are held cleared while TLATCH is low, which opens the precharge
     // switch at TLATCH falling without waiting for TCK.
     assign window_n = RST_N & TLATCH;
@@ -74,20 +135,18 @@ module sisbar_ctrl (
         if (!window_n) begin
             precharge_high <= 1'b0;
             precharge_low  <= 1'b0;
-        end else if (!loaded) begin
+        end else if (!loaded && !register_word) begin
             precharge_high <= (shift_word[2:0] == CODE_E1);
             precharge_low  <= (shift_word[2:0] == CODE_E2);
         end
     end
 
-    // Decode the channel, held off while TLATCH is high
+    // Decode the channel, held off while a channel word's window is open
     // The make also waits for both precharge flops to clear, to keep a channel
     // and its precharge from overlapping at TLATCH falling.
-    assign code = control[2:0];
-
     always_comb begin
         channel = '0;
-        if (!TLATCH && loaded && !precharge_high && !precharge_low) begin
+        if (!(TLATCH && !register_word) && channel_loaded && !precharge_high && !precharge_low) begin
             case (code)
                 CODE_E1:    channel[0] = 1'b1;
                 CODE_E2:    channel[1] = 1'b1;

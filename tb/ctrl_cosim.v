@@ -2,10 +2,11 @@
 
 // One input and one output vector, because vlnggen does not keep the order of
 // separate ports. A d_cosim instance lists each vector from its top bit down:
-// [rst_n tlatch tdi tck] and [tdo selb6 .. selb0 sel6 .. sel0].
+// [rst_n tlatch tdi tck] and
+// [trimb5 .. trimb0 trim5 .. trim0 tdo selb6 .. selb0 sel6 .. sel0].
 module ctrl_cosim (
     input  wire [3:0]  din,
-    output wire [14:0] dout
+    output wire [26:0] dout
 );
 
     sisbar_ctrl controller (
@@ -15,7 +16,9 @@ module ctrl_cosim (
         .RST_N  (din[3]),
         .SEL    (dout[6:0]),
         .SELB   (dout[13:7]),
-        .TDO    (dout[14])
+        .TDO    (dout[14]),
+        .TRIM   (dout[20:15]),
+        .TRIMB  (dout[26:21])
     );
 
 endmodule

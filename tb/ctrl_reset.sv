@@ -7,7 +7,7 @@ module ctrl_reset;
     localparam realtime GRID       = 0.5ns;
     localparam realtime SETTLE     = 1ps;
     localparam realtime TCK_HALF   = 50ns;
-    localparam int      OUTPUTS    = 15;
+    localparam int      OUTPUTS    = 27;
 
     logic       TCK    = 1'bx;
     logic       TDI    = 1'bx;
@@ -15,6 +15,8 @@ module ctrl_reset;
     logic       RST_N  = 1'bx;
     wire  [6:0] SEL;
     wire  [6:0] SELB;
+    wire  [5:0] TRIM;
+    wire  [5:0] TRIMB;
     wire        TDO;
 
     sisbar_ctrl dut (
@@ -24,6 +26,8 @@ module ctrl_reset;
         .RST_N  (RST_N),
         .SEL    (SEL),
         .SELB   (SELB),
+        .TRIM   (TRIM),
+        .TRIMB  (TRIMB),
         .TDO    (TDO)
     );
 
@@ -34,7 +38,7 @@ module ctrl_reset;
     // Record every output bit that is not 0 or 1
     task automatic sample(input string cause);
         logic [OUTPUTS-1:0] outputs;
-        outputs = {TDO, SELB, SEL};
+        outputs = {TRIMB, TRIM, TDO, SELB, SEL};
         samples++;
         for (int i = 0; i < OUTPUTS; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen_unknown[i]) begin
@@ -49,13 +53,17 @@ module ctrl_reset;
             return $sformatf("SEL[%0d]", index);
         if (index < 14)
             return $sformatf("SELB[%0d]", index - 7);
-        return "TDO";
+        if (index == 14)
+            return "TDO";
+        if (index < 21)
+            return $sformatf("TRIM[%0d]", index - 15);
+        return $sformatf("TRIMB[%0d]", index - 21);
     endfunction
 
     // Sample each output change once its time step has settled
     // The controller has zero delays, so SELB follows SEL a delta later and
     // a sample taken inside the step would see a stale SELB.
-    always @(SEL or SELB or TDO)
+    always @(SEL or SELB or TRIM or TRIMB or TDO)
         if (armed)
             fork
                 begin
@@ -152,17 +160,33 @@ module ctrl_reset;
         release_reset();
         $display("first reset released at %0t, %0d samples", $realtime, samples);
 
-        // Run E1, E2 and VREFP, with precharge and channels on
+        // Run E1, E2 and VREFP, with precharge and channels on, then write a trim
         program_word(8'd1);
         program_word(8'd2);
-        program_word(8'hfb);
-        $display("three words latched by %0t, %0d samples", $realtime, samples);
+        program_word(8'h7b);
+        program_word(8'h5a);
+        program_word(8'h95);
+        $display("three channel words and a trim write latched by %0t, %0d samples", $realtime, samples);
 
-        // Reset again with a channel on and the inputs unknown
+        // Reset again with a channel on, a trim written and the inputs unknown
         hold_reset_unknown();
         release_reset();
         program_word(8'd5);
-        $display("second reset released and RM latched by %0t, %0d samples", $realtime, samples);
+        program_word(8'h5a);
+        program_word(8'hbf);
+        $display("second reset released, RM latched and a trim written by %0t, %0d samples",
+                 $realtime, samples);
+
+        // Reset a third time in the window after the key
+        program_word(8'h5a);
+        for (int i = 0; i < 8; i++)
+            shift_bit(i < 6 || i == 7);
+        TLATCH = 1'b1;
+        #100ns;
+        hold_reset_unknown();
+        release_reset();
+        program_word(8'd3);
+        $display("third reset released in a trim word's window by %0t, %0d samples", $realtime, samples);
 
         unknown_outputs = $countones(seen_unknown);
         $display("ctrl_reset: %0d samples from %0s", samples, "the assertion of reset on");

@@ -13,12 +13,18 @@ module ctrl_tb;
 
     localparam int MESSAGE_LIMIT = 40;
 
+    // Register words
+    localparam logic [7:0] UNLOCK_KEY = 8'h5A;
+    localparam logic [5:0] TRIM_RESET = 6'd32;
+
     logic       TCK    = 1'b0;
     logic       TDI    = 1'b0;
     logic       TLATCH = 1'b0;
     logic       RST_N  = 1'b0;
     logic [6:0] SEL;
     logic [6:0] SELB;
+    logic [5:0] TRIM;
+    logic [5:0] TRIMB;
     logic       TDO;
 
     sisbar_ctrl dut (
@@ -28,6 +34,8 @@ module ctrl_tb;
         .RST_N  (RST_N),
         .SEL    (SEL),
         .SELB   (SELB),
+        .TRIM   (TRIM),
+        .TRIMB  (TRIMB),
         .TDO    (TDO)
     );
 
@@ -40,8 +48,8 @@ module ctrl_tb;
         if (!passed) begin
             failures++;
             if (failures <= MESSAGE_LIMIT)
-                $display("FAIL at %0t: %s (SEL %b, SELB %b, TDO %b, TLATCH %b, RST_N %b)",
-                         $realtime, what, SEL, SELB, TDO, TLATCH, RST_N);
+                $display("FAIL at %0t: %s (SEL %b, SELB %b, TRIM %b, TRIMB %b, TDO %b, TLATCH %b, RST_N %b)",
+                         $realtime, what, SEL, SELB, TRIM, TRIMB, TDO, TLATCH, RST_N);
             else if (failures == MESSAGE_LIMIT + 1)
                 $display("further failure messages suppressed");
         end
@@ -65,7 +73,16 @@ module ctrl_tb;
     bit         model_latch;
     bit         model_window;
     bit         model_loaded;
+    bit         model_register;
+    bit         model_unlocked;
+    bit         model_key_window;
     logic [6:0] model_sel;
+    logic [5:0] model_trim;
+
+    // The key and every word with bit 7 set write a register, not the channel
+    function automatic bit is_register(input logic [7:0] word);
+        return word[7] || word == UNLOCK_KEY;
+    endfunction
 
     function automatic logic [6:0] channel_select(input logic [2:0] code);
         case (code)
@@ -97,14 +114,19 @@ module ctrl_tb;
         endcase
     endfunction
 
-    // Reset clears the word, the code and every select, and closes any window
+    // Reset clears the word, the code, every select and the unlock, sets the
+    // trim to its reset code, and closes any window
     function automatic void model_reset_assert();
-        model_reset  = 1'b1;
-        model_shift  = '0;
-        model_code   = NONE;
-        model_window = 1'b0;
-        model_loaded = 1'b0;
-        model_sel    = '0;
+        model_reset      = 1'b1;
+        model_shift      = '0;
+        model_code       = NONE;
+        model_window     = 1'b0;
+        model_loaded     = 1'b0;
+        model_register   = 1'b0;
+        model_unlocked   = 1'b0;
+        model_key_window = 1'b0;
+        model_sel        = '0;
+        model_trim       = TRIM_RESET;
     endfunction
 
     function automatic void model_reset_release();
@@ -112,39 +134,61 @@ module ctrl_tb;
     endfunction
 
     // A TCK rising edge shifts while TLATCH is low and loads once per window
+    // A trim word loads only in the window right after the one that loaded the key.
     function automatic void model_clock(input logic data);
         if (model_reset)
             return;
         if (!model_latch) begin
             model_shift = {data, model_shift[7:1]};
         end else if (model_window && !model_loaded) begin
-            model_code   = model_shift[2:0];
             model_loaded = 1'b1;
-            model_sel    = precharge_select(model_code);
+            if (!model_register) begin
+                model_code = model_shift[2:0];
+                model_sel  = precharge_select(model_code);
+            end else if (model_shift == UNLOCK_KEY) begin
+                model_key_window = 1'b1;
+            end else if (model_unlocked) begin
+                model_trim = model_shift[5:0];
+            end
         end
     endfunction
 
-    // TLATCH rising breaks every channel and opens a window
+    // TLATCH rising opens a window, and breaks every channel for a channel word
     function automatic void model_latch_rise();
         model_latch = 1'b1;
         if (model_reset)
             return;
-        model_window = 1'b1;
-        model_loaded = 1'b0;
-        model_sel    = '0;
+        model_window     = 1'b1;
+        model_loaded     = 1'b0;
+        model_register   = is_register(model_shift);
+        model_unlocked   = model_key_window;
+        model_key_window = 1'b0;
+        if (!model_register)
+            model_sel = '0;
     endfunction
 
     // TLATCH falling ends the precharge and makes the loaded channel
+    // A channel word's window without a TCK edge leaves no channel, and a
+    // register word's window leaves the channel as it was.
     function automatic void model_latch_fall();
         model_latch = 1'b0;
         if (model_reset)
             return;
-        model_sel    = (model_window && model_loaded) ? channel_select(model_code) : '0;
+        if (model_window && !model_register) begin
+            if (!model_loaded)
+                model_code = NONE;
+            model_sel = channel_select(model_code);
+        end
         model_window = 1'b0;
     endfunction
 
-    logic [4:0] last_channel = '0;
-    bit         break_seen   = 1'b0;
+    logic [4:0] last_channel   = '0;
+    bit         break_seen     = 1'b0;
+    int         select_changes = 0;
+
+    // Count every change of the selects, glitches included
+    always @(SEL or SELB)
+        select_changes++;
 
     // Check the rules that SEL holds on its own, at every change
     always @(SEL) begin
@@ -160,7 +204,7 @@ module ctrl_tb;
     // to another, so no change is missed.
     initial begin
         forever begin
-            @(SEL or SELB or TDO or TLATCH or RST_N or TCK or TDI);
+            @(SEL or SELB or TRIM or TRIMB or TDO or TLATCH or RST_N or TCK or TDI);
             #1ps;
             check_settled();
         end
@@ -173,24 +217,29 @@ module ctrl_tb;
         check(SELB === ~SEL, "SELB is not the complement of SEL");
         check(SEL === model_sel,
               $sformatf("SEL differs from the model's %b", model_sel));
+        check(TRIMB === ~TRIM, "TRIMB is not the complement of TRIM");
+        check(TRIM === model_trim,
+              $sformatf("TRIM differs from the model's %0d", model_trim));
         check(TDO === model_shift[0],
               $sformatf("TDO differs from the model's %b", model_shift[0]));
 
         // Precharge
         if (SEL[PRH_BIT]) begin
             check(TLATCH === 1'b1, "PRH on outside the TLATCH window");
+            check(!model_register, "PRH on in a register word's window");
             check(model_loaded && model_code == E1,
                   $sformatf("PRH on before %s", code_name(model_code)));
         end
         if (SEL[PRL_BIT]) begin
             check(TLATCH === 1'b1, "PRL on outside the TLATCH window");
+            check(!model_register, "PRL on in a register word's window");
             check(model_loaded && model_code == E2,
                   $sformatf("PRL on before %s", code_name(model_code)));
         end
 
         // Break before make
-        if (TLATCH === 1'b1) begin
-            check(channel == 0, "channel on inside the TLATCH window");
+        if (TLATCH === 1'b1 && !model_register) begin
+            check(channel == 0, "channel on inside a channel word's window");
             if (channel == 0)
                 break_seen = 1'b1;
         end
@@ -260,12 +309,21 @@ module ctrl_tb;
         model_latch_fall();
     endtask
 
+    // Check the selects after the first edge of a window
+    // A channel word's window precharges before E1 and E2 with every channel
+    // off, and a register word's window keeps the channel that was made.
     function automatic void check_precharge_in_window();
-        check(SEL[PRH_BIT] === (model_code == E1),
+        bit channel_window;
+        channel_window = !model_register;
+        check(SEL[PRH_BIT] === (channel_window && model_code == E1),
               $sformatf("PRH is %b in the window before %s", SEL[PRH_BIT], code_name(model_code)));
-        check(SEL[PRL_BIT] === (model_code == E2),
+        check(SEL[PRL_BIT] === (channel_window && model_code == E2),
               $sformatf("PRL is %b in the window before %s", SEL[PRL_BIT], code_name(model_code)));
-        check(SEL[4:0] == 0, "channel on in the window");
+        if (channel_window)
+            check(SEL[4:0] == 0, "channel on in the window");
+        else
+            check(SEL[4:0] === channel_select(model_code)[4:0],
+                  $sformatf("channel %s not held in a register word's window", code_name(model_code)));
     endfunction
 
     // Check the channel after a make
@@ -275,22 +333,72 @@ module ctrl_tb;
               $sformatf("%s: SEL %b after the make, expected %s", step, SEL, code_name(code)));
     endtask
 
+    // Check the trim and its complement
+    function automatic void expect_trim(input logic [5:0] code, input string step);
+        check(TRIM === code && TRIMB === ~code,
+              $sformatf("%s: TRIM %0d, TRIMB %b, expected %0d", step, TRIM, TRIMB, code));
+    endfunction
+
     // Shift a word, latch it with two pulses, and check the make
+    // A register word keeps the channel that was made before it.
     task automatic program_word(input logic [7:0] word,
                            input realtime first_edge = FIRST_EDGE_MIN,
                            input int pulses = 2);
+        logic [2:0] expected;
+        expected = is_register(word) ? model_code : word[2:0];
         shift_bits({8'h00, word}, 8);
         latch(pulses, first_edge);
-        expect_channel(word[2:0], $sformatf("word %b", word));
+        expect_channel(expected, $sformatf("word %b", word));
     endtask
 
-    task automatic reset_pulse();
+    // Write a trim code: the key, then the trim word
+    task automatic write_trim(input logic [5:0] code, input logic reserved = 1'b0,
+                              input realtime first_edge = FIRST_EDGE_MIN,
+                              input int pulses = 2);
+        program_word(UNLOCK_KEY, first_edge, pulses);
+        program_word({1'b1, reserved, code}, first_edge, pulses);
+    endtask
+
+    // Give one TCK pulse
+    task automatic tck_pulse();
+        TCK = 1'b1;
+        model_clock(TDI);
+        #(tck_half);
+        TCK = 1'b0;
+        #(tck_half);
+    endtask
+
+    // Shift a word, raise TLATCH and give the window's first TCK edge
+    task automatic open_window(input logic [7:0] word);
+        shift_bits({8'h00, word}, 8);
+        TLATCH = 1'b1;
+        model_latch_rise();
+        #(FIRST_EDGE_MIN);
+        tck_pulse();
+    endtask
+
+    task automatic close_window();
+        #(LATCH_HIGH_MIN);
+        TLATCH = 1'b0;
+        model_latch_fall();
+    endtask
+
+    task automatic assert_reset();
         RST_N = 1'b0;
         model_reset_assert();
         #(RESET_HOLD);
         check(SEL === '0 && SELB === '1 && TDO === 1'b0, "outputs not cleared by reset");
+        expect_trim(TRIM_RESET, "reset");
+    endtask
+
+    task automatic release_reset();
         RST_N = 1'b1;
         model_reset_release();
+    endtask
+
+    task automatic reset_pulse();
+        assert_reset();
+        release_reset();
         #(tck_half);
     endtask
 
@@ -312,6 +420,7 @@ module ctrl_tb;
         // Power-up reset
         #(RESET_HOLD);
         check(SEL === '0 && SELB === '1 && TDO === 1'b0, "outputs not cleared at power-up");
+        expect_trim(TRIM_RESET, "power-up");
         RST_N = 1'b1;
         model_reset_release();
         #(tck_half);
@@ -337,8 +446,12 @@ module ctrl_tb;
         progress("all 256 words");
 
         // First edge at 500 ns, so TLATCH falls 500 ns after it and 1 us after rising
-        for (int code = 0; code < 8; code++)
-            program_word({5'b10101, 3'(code)}, AFTER_EDGE_MIN);
+        for (int code = 0; code < 8; code++) begin
+            program_word({5'b00101, 3'(code)}, AFTER_EDGE_MIN);
+            write_trim({3'b101, 3'(code)}, 1'b0, AFTER_EDGE_MIN);
+            expect_trim({3'b101, 3'(code)}, "trim with the first edge at 500 ns");
+        end
+        write_trim(TRIM_RESET);
         progress("first edge 500 ns after TLATCH");
 
         // One pulse and five pulses in the window
@@ -346,7 +459,12 @@ module ctrl_tb;
         for (int code = 0; code < 8; code++) begin
             program_word(8'(code), FIRST_EDGE_MIN, 1);
             program_word(8'(7 - code), FIRST_EDGE_MIN, 5);
+            write_trim(6'(code * 7), 1'b0, FIRST_EDGE_MIN, 1);
+            expect_trim(6'(code * 7), "trim with one pulse");
+            write_trim(6'(code * 5 + 9), 1'b0, FIRST_EDGE_MIN, 5);
+            expect_trim(6'(code * 5 + 9), "trim with five pulses");
         end
+        write_trim(TRIM_RESET);
         progress("one and five pulses in the window");
 
         // Window without a TCK edge leaves no channel
@@ -374,17 +492,25 @@ module ctrl_tb;
         progress("TLATCH raised away from a TCK edge");
 
         // Longer words keep the last 8 bits
-        shift_bits(16'b0000_1010_1011_1100, 12);
+        shift_bits(16'b0000_0010_1011_1100, 12);
         latch();
         expect_channel(VREFP, "12-bit word");
-        shift_bits(16'b1111_1100_0000_0101, 16);
+        shift_bits(16'b0111_1100_0000_0101, 16);
         latch();
         expect_channel(VREFN, "16-bit word");
+        shift_bits({4'b0000, UNLOCK_KEY, 4'b1111}, 12);
+        latch();
+        shift_bits(16'b1001_1011_0101_1010, 16);
+        latch();
+        expect_channel(VREFN, "key and trim words of 12 and 16 bits");
+        expect_trim(6'd27, "trim word of 16 bits after a key of 12");
+        write_trim(TRIM_RESET);
         progress("words longer than 8 bits");
 
         // Reset in the middle of a shift
         // The bits shifted before the reset code VREFP, so a shift register
         // that survived reset would show VREFP after four more bits.
+        write_trim(6'd3);
         program_word(8'(RM));
         shift_bits(16'b011, 3);
         TDI = 1'b1;
@@ -435,6 +561,140 @@ module ctrl_tb;
         end
         progress("reset with a channel or precharge on");
 
+        // Every trim code, with the reserved bit 6 clear and set
+        for (int code = 0; code < 64; code++) begin
+            write_trim(6'(code));
+            expect_trim(6'(code), "trim code read back");
+            write_trim(6'(63 - code), 1'b1);
+            expect_trim(6'(63 - code), "trim code with bit 6 set");
+        end
+        write_trim(TRIM_RESET);
+        progress("trim codes 0 to 63");
+
+        // Trim words that must not load
+        // A channel word after the key, a trim word without the key, a second
+        // trim word after a load and a window without a TCK edge each clear the
+        // unlock. Windows of both kinds without a TCK edge are tried.
+        for (int code = 0; code < 8; code++) begin
+            write_trim(6'd17);
+            program_word(UNLOCK_KEY);
+            program_word(8'(code));
+            program_word(8'h80 | 8'(code + 40));
+            expect_trim(6'd17, $sformatf("trim word after the key and channel word %0d", code));
+        end
+        program_word(8'h80 | 8'd5);
+        expect_trim(6'd17, "trim word without the key");
+        write_trim(6'd44);
+        program_word(8'h80 | 8'd45);
+        expect_trim(6'd44, "second trim word after a load");
+        program_word(UNLOCK_KEY);
+        shift_bits(16'(E1), 8);
+        latch(0);
+        program_word(8'h80 | 8'd46);
+        expect_trim(6'd44, "trim word after the key and an empty channel window");
+        program_word(UNLOCK_KEY);
+        shift_bits({8'h00, 8'h80 | 8'd47}, 8);
+        latch(0);
+        #(LATCH_HIGH_MIN);
+        latch(2);
+        expect_trim(6'd44, "trim word after the key and an empty trim window");
+        program_word(UNLOCK_KEY);
+        #(LATCH_HIGH_MIN);
+        latch(0);
+        #(LATCH_HIGH_MIN);
+        latch(2);
+        expect_trim(6'd44, "trim word after an empty window that held the key");
+        progress("trim words without an unlock");
+
+        // The key arms the window after it, and a second key re-arms it
+        program_word(UNLOCK_KEY);
+        program_word(UNLOCK_KEY);
+        program_word(8'h80 | 8'd21);
+        expect_trim(6'd21, "trim word after two keys");
+        program_word(UNLOCK_KEY);
+        program_word(UNLOCK_KEY);
+        program_word(UNLOCK_KEY);
+        program_word(8'h80 | 8'd50);
+        expect_trim(6'd50, "trim word after three keys");
+        write_trim(TRIM_RESET);
+        progress("key written twice");
+
+        // Every word with reserved bits set, right after a channel word
+        // Bit 7 clear decodes bits [2:0] as in rev. 1; bit 7 set is a trim word
+        // without the key and keeps the channel. The trim sits at a second code
+        // here, so that a load of any code shows in one of the two passes.
+        write_trim(6'd13);
+        for (int value = 8; value < 256; value++) begin
+            program_word(8'(value % 6));
+            program_word(8'(value));
+            expect_trim(6'd13, $sformatf("word %b after a channel word", 8'(value)));
+        end
+        write_trim(TRIM_RESET);
+        progress("reserved words after a channel word");
+
+        // Register words while each channel is made
+        // SEL and SELB must not move at any time from the key's window to the
+        // end of the trim word's, and no precharge may start.
+        for (int code = 1; code < 6; code++) begin
+            int changes;
+            program_word(8'(code));
+            changes = select_changes;
+            write_trim(6'(code * 11));
+            expect_trim(6'(code * 11), $sformatf("trim written while %s is made", code_name(3'(code))));
+            write_trim(6'(code * 11 + 1), 1'b0, AFTER_EDGE_MIN, 5);
+            program_word(8'h80 | 8'd9);
+            program_word(UNLOCK_KEY);
+            shift_bits({8'h00, UNLOCK_KEY}, 8);
+            latch(0);
+            expect_trim(6'(code * 11 + 1), $sformatf("trim after register words while %s is made",
+                                                     code_name(3'(code))));
+            #(tck_half);
+            check(select_changes == changes,
+                  $sformatf("SEL or SELB changed %0d times in register words' windows while %s is made",
+                            select_changes - changes, code_name(3'(code))));
+            expect_channel(3'(code), "channel after register words");
+        end
+        program_word(8'(NONE));
+        write_trim(TRIM_RESET);
+        progress("register words with each channel made");
+
+        // Reset in the key's window, after its loading edge
+        // The trim goes back to its reset code and the key is forgotten, so the
+        // trim word after the reset does not load.
+        write_trim(6'd7);
+        open_window(UNLOCK_KEY);
+        assert_reset();
+        release_reset();
+        close_window();
+        program_word(8'h80 | 8'd7);
+        expect_trim(TRIM_RESET, "trim word after a reset in the key's window");
+
+        // Reset in the unlocked window, before and after the trim word loads
+        write_trim(6'd7);
+        program_word(UNLOCK_KEY);
+        shift_bits({8'h00, 8'h80 | 8'd9}, 8);
+        TLATCH = 1'b1;
+        model_latch_rise();
+        #(FIRST_EDGE_MIN / 2);
+        assert_reset();
+        release_reset();
+        #(FIRST_EDGE_MIN);
+        tck_pulse();
+        close_window();
+        expect_trim(TRIM_RESET, "reset in the unlocked window before its edge");
+        write_trim(6'd7);
+        program_word(UNLOCK_KEY);
+        open_window(8'h80 | 8'd9);
+        expect_trim(6'd9, "trim word loaded before the reset");
+        assert_reset();
+        release_reset();
+        tck_pulse();
+        close_window();
+        expect_trim(TRIM_RESET, "reset in the trim word's window after its edge");
+        program_word(8'h80 | 8'd9);
+        expect_trim(TRIM_RESET, "trim word after a reset in the trim word's window");
+        progress("reset in register words' windows");
+
         // Random sequences inside the timing limits
         void'($urandom(7));
         for (int step = 0; step < 400; step++) begin
@@ -442,7 +702,7 @@ module ctrl_tb;
             int pulses;
             realtime first_edge;
 
-            action = $urandom_range(0, 9);
+            action = $urandom_range(0, 10);
             tck_half = (action < 5) ? TCK_HALF : realtime'($urandom_range(50, 400)) * 1ns;
             word = 8'($urandom);
             pulses = $urandom_range(1, 4);
@@ -450,9 +710,11 @@ module ctrl_tb;
 
             case (action)
                 7: begin
+                    logic [2:0] expected;
+                    expected = is_register(word) ? model_code : NONE;
                     shift_bits({8'h00, word}, 8);
                     latch(0);
-                    expect_channel(NONE, "random empty window");
+                    expect_channel(expected, "random empty window");
                 end
                 8: begin
                     shift_bits({8'h00, word}, $urandom_range(1, 7));
@@ -460,10 +722,17 @@ module ctrl_tb;
                     reset_pulse();
                     program_word(word);
                 end
+                9: begin
+                    program_word(UNLOCK_KEY, first_edge, pulses);
+                    program_word({1'b1, word[6:0]}, first_edge, pulses);
+                    expect_trim(word[5:0], "random trim");
+                end
                 default: begin
+                    logic [2:0] expected;
+                    expected = is_register(word) ? model_code : word[2:0];
                     shift_bits({8'h00, word}, 8);
                     latch(pulses, first_edge, realtime'($urandom_range(0, 300)) * 1ns);
-                    expect_channel(word[2:0], "random word");
+                    expect_channel(expected, "random word");
                 end
             endcase
         end
