@@ -4,8 +4,9 @@ current_design sisbar_ctrl
 source /opt/signoff/sdc.tcl
 
 # Clocks
-# TLATCH clocks the request flop and, through window_n, clears the precharge flops. Its period is
-# a stand-in for the tester's window of at least 1 us high and a whole 8-bit shift low.
+# TLATCH clocks the request, channel request and unlock flops and, through window_n, clears the
+# precharge flops. Its period is a stand-in for the tester's window of at least 1 us high and a
+# whole 8-bit shift low.
 create_clock -name TCK -period 100 [get_ports TCK]
 create_clock -name TLATCH -period 2000 -waveform {0 1000} [get_ports TLATCH]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -30,10 +31,12 @@ set_input_delay {*}$tck -min 40 [get_ports {TDI RST_N}]
 set_output_delay {*}$tck -max 20 [get_ports TDO]
 set_output_delay {*}$tck -min 0 [get_ports TDO]
 
-# Selects into the level shifters
-# The tmux level shifters take the selects with no clock, so they get half a TCK period.
+# Selects and trim into the level shifters
+# The tmux and trim level shifters take their inputs with no clock, so they get half a TCK period.
 set_output_delay {*}$tck -max 50 [get_ports {SEL[*] SELB[*]}]
 set_output_delay {*}$tck -min 0 [get_ports {SEL[*] SELB[*]}]
+set_output_delay {*}$tck -max 50 [get_ports {TRIM[*] TRIMB[*]}]
+set_output_delay {*}$tck -min 0 [get_ports {TRIM[*] TRIMB[*]}]
 
 # Crossings between TLATCH and TCK
 # The tester gives the first TCK edge at least 200 ns after TLATCH rises and moves TLATCH only
@@ -41,7 +44,8 @@ set_output_delay {*}$tck -min 0 [get_ports {SEL[*] SELB[*]}]
 # window_n clear) is bounded at 200 ns and has no hold check.
 set_max_delay 200 -ignore_clock_latency -from [get_clocks TLATCH] -to [get_clocks TCK]
 set_false_path -hold -from [get_clocks TLATCH] -to [get_clocks TCK]
-# acknowledge and RST_N change at least 500 ns before TLATCH rises again (TLATCH stays high that
-# long after the loading edge, then low for a whole shift), so the way back is bounded at 500 ns.
-set_max_delay 500 -ignore_clock_latency -from [get_clocks TCK] -to [get_clocks TLATCH]
+# The channel request flop takes the word's type from the shift register, whose last shift edge
+# can come half a TCK period (50 ns) before TLATCH rises, so the way back is bounded at 50 ns.
+# acknowledge, key_loaded and RST_N change long before that.
+set_max_delay 50 -ignore_clock_latency -from [get_clocks TCK] -to [get_clocks TLATCH]
 set_false_path -hold -from [get_clocks TCK] -to [get_clocks TLATCH]
