@@ -46,6 +46,8 @@ set_max_delay 200 -ignore_clock_latency -from [get_clocks TLATCH] -to [get_clock
 set_false_path -hold -from [get_clocks TLATCH] -to [get_clocks TCK]
 # The channel request flop takes the word's type from the shift register, whose last shift edge
 # can come half a TCK period (50 ns) before TLATCH rises, so the way back is bounded at 50 ns.
-# acknowledge, key_loaded and RST_N change long before that.
+# RST_N is released at least 500 ns before TLATCH rises again (TLATCH stays high that long after
+# the loading edge, then low for a whole shift), so its bound stays at 500 ns.
 set_max_delay 50 -ignore_clock_latency -from [get_clocks TCK] -to [get_clocks TLATCH]
+set_max_delay 500 -ignore_clock_latency -from [get_ports RST_N] -to [get_clocks TLATCH]
 set_false_path -hold -from [get_clocks TCK] -to [get_clocks TLATCH]

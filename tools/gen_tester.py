@@ -15,10 +15,14 @@ LATCH_DELAY = 50e-9       # TLATCH rises this long after the last shift edge
 # E2 needs 30 us: its make throws Vref up by up to 240 mV, and R2 with the capacitance on RP
 # and RN takes about 2 us a time constant to bring it back.
 CODES = {"none": 0, "E1": 1, "E2": 2, "VREFP": 3, "VREFN": 4, "RM": 5}
+
+# Register words: the key arms the next window, and a word with bit 7 set then loads TRIM[5:0]
+UNLOCK_KEY = 0x5A
+TRIM_WORD = 0x80
 WINDOWS = {"none": 10e-6, "E1": 20e-6, "E2": 30e-6, "VREFP": 10e-6, "VREFN": 10e-6, "RM": 40e-6}
 NODES = {"E1": "xana.va", "E2": "xana.e2", "VREFP": "vrefp", "VREFN": "vrefn", "RM": "xana.rm"}
 
-# Steps of the top bench: (channel or "force", window, note)
+# Steps of the top bench: (channel, "force" or "trim", window, note), and a trim step's code last
 STEPS = [
     ("E1", WINDOWS["E1"], "E1"),
     ("E2", WINDOWS["E2"], "E2"),
@@ -32,6 +36,10 @@ STEPS = [
     ("E2", WINDOWS["E2"], "E2 from TPIN at VREFP"),
     ("none", 10e-6, "none again"),
 ]
+
+# Controller outputs in the order of ctrl_cosim's output vector, bit 0 first
+CONTROLLER_OUTPUTS = ([f"sel{k}" for k in range(7)] + [f"selb{k}" for k in range(7)] + ["tdo"]
+                      + [f"trim{k}" for k in range(6)] + [f"trimb{k}" for k in range(6)])
 
 # The recorded run holds test mode off this long at its end, for the reference
 PAIRS_REFERENCE = 20e-6
@@ -79,32 +87,45 @@ def tester(steps, stop_after=1e-6):
     time = FIRST_WORD
     schedule = []
 
-    for channel, window, note in steps:
-        if channel == "force":
-            force.set(time, 1)
-            force.set(time + window, 0)
-            schedule.append((time, time, time + window, channel, note))
-            time += window + 200e-9
-            continue
-        code = CODES[channel]
-
-        # shift the word LSB first, TDI changing on the falling edge
+    def send(word, time):
+        """Shift a word LSB first and latch it; return TLATCH's rise and fall."""
         for bit in range(8):
-            tdi.set(time, (code >> bit) & 1)
+            tdi.set(time, (word >> bit) & 1)
             tck.set(time + PERIOD / 2, 1)
             tck.set(time + PERIOD, 0)
             time += PERIOD
         tdi.set(time, 0)
 
         # latch with two TCK pulses
-        broken = time + LATCH_DELAY
-        tlatch.set(broken, 1)
-        first = broken + LATCH_TO_TCK
+        rise = time + LATCH_DELAY
+        tlatch.set(rise, 1)
+        first = rise + LATCH_TO_TCK
         for pulse in range(2):
             tck.set(first + pulse * 2 * PERIOD, 1)
             tck.set(first + pulse * 2 * PERIOD + PERIOD / 2, 0)
-        made = broken + LATCH_HIGH
-        tlatch.set(made, 0)
+        fall = rise + LATCH_HIGH
+        tlatch.set(fall, 0)
+        return rise, fall
+
+    for channel, window, note, *code in steps:
+        if channel == "force":
+            force.set(time, 1)
+            force.set(time + window, 0)
+            schedule.append((time, time, time + window, channel, note))
+            time += window + 200e-9
+            continue
+
+        # a trim write is the key and the trim word in the next window; no channel breaks
+        if channel == "trim":
+            if len(code) != 1 or not 0 <= code[0] < 64:
+                raise ValueError(f"trim step {note!r} needs one code from 0 to 63")
+            first_rise, fall = send(UNLOCK_KEY, time)
+            rise, loaded = send(TRIM_WORD | code[0], fall)
+            schedule.append((first_rise, loaded, loaded + window, channel, note))
+            time = loaded + window
+            continue
+
+        broken, made = send(CODES[channel], time)
         schedule.append((broken, made, made + window, channel, note))
         time = made + window
 
@@ -123,14 +144,14 @@ def tester(steps, stop_after=1e-6):
         "* controller in d_cosim",
         "Aadc_pins [rst_n tlatch tdi tck] [d_rst_n d_tlatch d_tdi d_tck] pin_bridge",
         ".model pin_bridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}",
-        "Actrl [d_rst_n d_tlatch d_tdi d_tck] [d_tdo d_selb6 d_selb5 d_selb4 d_selb3 d_selb2 d_selb1 d_selb0"
-        " d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] ctrl",
+        "Actrl [d_rst_n d_tlatch d_tdi d_tck] [" + " ".join(f"d_{name}" for name in reversed(CONTROLLER_OUTPUTS))
+        + "] ctrl",
         '.model ctrl d_cosim simulation="$ROOT/build/cosim/ctrl_cosim.so"',
         "",
-        "* select drivers, VDDD buffers after the bridges",
+        "* select and trim drivers, VDDD buffers after the bridges",
         ".model select_bridge dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n",
     ]
-    names = [f"sel{k}" for k in range(7)] + [f"selb{k}" for k in range(7)] + ["tdo"]
+    names = CONTROLLER_OUTPUTS
     lines.append("Adac_ctrl [" + " ".join(f"d_{n}" for n in names) + "] [" + " ".join(f"b_{n}" for n in names) + "] select_bridge")
     for n in names:
         lines += [
