@@ -10,7 +10,7 @@ Vgnd VSS 0 0
 Vlogic VDDD 0 {vddd}
 
 * bandgap core, broken between the op-amp output and the mirror gates
-XARRAY VA VB E2 RP RMA RN VSS sisbar_array
+XARRAY VA VB E2 RP RMA RN VSS TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 sisbar_array
 XOPAMP VB VA VGO ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
 Vpcore VGO VG dc 0 ac {v_core}
 Ipcore 0 VGO dc 0 ac {i_core}
@@ -34,6 +34,22 @@ Ipbufn 0 VREFN dc 0 ac {i_bufn}
 XTMUX VA E2 VREFP VREFN RMA TPIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 VDD VSS sisbar_tmux
 Ctester TPIN VSS 10p
+
+* R3 trim at the reset code
+XTRIM TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 VDD VSS sisbar_trim
+Rtrim0 TRIM0 VSS 1k
+Rtrim1 TRIM1 VSS 1k
+Rtrim2 TRIM2 VSS 1k
+Rtrim3 TRIM3 VSS 1k
+Rtrim4 TRIM4 VSS 1k
+Rtrim5 TRIM5 VDDD 1k
+Rtrimb0 TRIMB0 VDDD 1k
+Rtrimb1 TRIMB1 VDDD 1k
+Rtrimb2 TRIMB2 VDDD 1k
+Rtrimb3 TRIMB3 VDDD 1k
+Rtrimb4 TRIMB4 VDDD 1k
+Rtrimb5 TRIMB5 VSS 1k
 
 * ADC reservoir
 Cres VREFP VREFN {c_reservoir}

@@ -1,13 +1,18 @@
 * SISBAR analog top
 
 .subckt sisbar_analog VDD VSS VREFP VREFN TPIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
-+ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6
++ SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5
 
 * bandgap core
-XARRAY VA VB E2 RP RM RN VSS sisbar_array
+XARRAY VA VB E2 RP RM RN VSS TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 sisbar_array
 XOPAMP VB VA VG ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
 XMIRROR VG VC VA VB ITAIL ISINK ICASC RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
 XSTARTUP VG ISU VDD VSS sisbar_startup
+
+* R3 trim, one code for both branches
+XTRIM TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 VDD VSS sisbar_trim
 
 * floating R2 output with common-mode control
 XOUTSTAGE RP RM RN ICM ICMA VDD VSS sisbar_outstage
