@@ -92,8 +92,9 @@ set wr_vecnames
 option numdgt=10
 
 * operating point sanity: the core must be in its working state
-* reach the operating point through a transient ramp: Newton and its stepping fail at ss_cold
-optran 0 0 0 100n 300u 0
+* Step gmin and the sources before the transient op. A transient op leaves each pnp's
+* currents and conductances at its last time step, and the AC runs read them from there.
+optran 0 1 1 100n 300u 0
 op
 let vref_op = v(VREFP) - v(VREFN)
 echo "vref_op_v = $&vref_op"
