@@ -66,3 +66,16 @@ def test_every_undrawn_block_reads():
     for cell in device_area.BLOCKS:
         line = [line for line in result.stdout.splitlines() if line.startswith(cell + " ")]
         assert line and float(line[0].split()[-1]) > 0
+
+
+def test_shared_leaf_counts_inside_each_user():
+    areas, devices = device_area.cell_area("area_shared_user", CASES,
+                                           shared_cells=("area_shared_leaf",))
+    assert areas["MOS gate"] == pytest.approx(2 * 8)
+    assert areas["res_high_po"] == pytest.approx(3)
+    assert devices == 3
+
+
+def test_missing_shared_leaf_fails():
+    with pytest.raises(AreaError, match="unknown device model"):
+        device_area.cell_area("area_shared_user", CASES, shared_cells=())

@@ -40,6 +40,13 @@ def test_test_mux_nmos_switches_are_left_out_even_when_negative_or_nan():
     assert shares["tmux"] == 0.0
 
 
+def test_trim_switches_are_left_out_and_their_listing_bounded():
+    shares, included, excluded = shares_of("band_trim_switch.txt")
+    assert [name.split(".")[3] for name in excluded if "xtrim" in name] == ["xma0"]
+    assert shares["trim"] == 0.0
+    assert shares["opamp"] == pytest.approx(40.0)
+
+
 def test_blocks_follow_the_instance_path():
     assert noise_budget.block_of("m.xana.xbufp.xm1.msky130_fd_pr__nfet_g5v0d10v5") == "bufp"
     assert noise_budget.block_of("r.xana.xarray.x12.x0.rbody") == "array_res"
@@ -77,6 +84,7 @@ def test_command_prints_every_block_in_percent(tmp_path):
     ("band_silent_resistors.txt", "resistors contribute no noise"),
     ("band_total_only.txt", "no device contributions"),
     ("band_short.txt", "add up to"),
+    ("band_trim_switch_large.txt", "NMOS switches left out list -2.06 % of the total"),
     ("band_missing.txt", "cannot read"),
 ])
 def test_bad_device_list_fails(case, message):

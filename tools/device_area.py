@@ -6,7 +6,10 @@ import sys
 from pathlib import Path
 
 BLOCKS = ("sisbar_opamp", "sisbar_mirror", "sisbar_outstage", "sisbar_bufp", "sisbar_bufn",
-          "sisbar_startup", "sisbar_tmux")
+          "sisbar_startup", "sisbar_tmux", "sisbar_trim")
+
+# leaf cells that other blocks instantiate, counted inside each block that uses them
+SHARED = ("sisbar_shifter",)
 
 MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 RESISTORS = ("sky130_fd_pr__res_high_po",)
@@ -201,13 +204,20 @@ def block_area(subcircuits, name, path, stack=()):
     return areas, devices, wire_loads
 
 
-def cell_area(cell, folder="spice"):
+def cell_area(cell, folder="spice", shared_cells=SHARED):
     path = Path(folder) / f"{cell}.spice"
     if not path.exists():
         raise AreaError(f"missing netlist {path}")
     subcircuits = read_subcircuits(path)
     if cell not in subcircuits:
         raise AreaError(f"{path}: no .subckt {cell}")
+
+    # add the shared leaf cells that the netlist names
+    text = path.read_text().lower()
+    for shared in shared_cells:
+        shared_path = Path(folder) / f"{shared}.spice"
+        if shared != cell and shared not in subcircuits and shared in text:
+            subcircuits.update(read_subcircuits(shared_path))
     areas, devices, wire_loads = block_area(subcircuits, cell, path)
     if devices == 0:
         raise AreaError(f"{path}: {cell} holds no device")

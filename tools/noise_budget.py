@@ -11,12 +11,14 @@ TOTAL = "onoise_total"
 
 # every block's share is printed, even at zero, so that a figure never goes missing
 BLOCKS = ("opamp", "mirror", "array_pnp", "array_res", "outstage", "bufp", "bufn",
-          "startup", "tmux", "bench")
+          "startup", "tmux", "trim", "bench")
 
 # The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and NaN at ss_cold
-# with no drain-source voltage, so the test mux's NMOS switches are left out of the shares.
-EXCLUDED_BLOCK = "tmux"
+# with no drain-source voltage, so the NMOS of the test mux and of the trim switches are
+# left out of the shares. Their listed noise stays in ngspice's total, so it is bounded.
+EXCLUDED_BLOCKS = ("tmux", "trim")
 EXCLUDED_MODEL = "nfet"
+EXCLUDED_LIMIT = 0.01
 
 # device contributions must add up to the analysis total within this fraction
 SUM_TOLERANCE = 0.01
@@ -111,7 +113,16 @@ def block_of(device):
 
 
 def is_excluded(device):
-    return block_of(device) == EXCLUDED_BLOCK and EXCLUDED_MODEL in device.split(".")[-1]
+    return block_of(device) in EXCLUDED_BLOCKS and EXCLUDED_MODEL in device.split(".")[-1]
+
+
+def excluded_power(total, contributions, excluded):
+    """Signed sum of the excluded devices' finite listed noise, refused above the limit."""
+    listed = sum(contributions[name] for name in excluded if math.isfinite(contributions[name]))
+    if abs(listed) > EXCLUDED_LIMIT * total:
+        raise BudgetError(f"the NMOS switches left out list {100.0 * listed / total:.3g} % of the "
+                          f"total, more than the {100.0 * EXCLUDED_LIMIT:g} % the total can carry")
+    return listed
 
 
 def budget(total, contributions):
@@ -119,6 +130,7 @@ def budget(total, contributions):
     devices = device_names(contributions)
     included = {name: contributions[name] for name in devices if not is_excluded(name)}
     excluded = [name for name in devices if is_excluded(name)]
+    excluded_power(total, contributions, excluded)
 
     # refuse a contribution that cannot be a power
     for name, value in included.items():
@@ -169,8 +181,13 @@ def main(argv=None):
         return 1
 
     # name the largest blocks and devices
+    listed = excluded_power(total, contributions, excluded)
     log(f"{args.band}: {math.sqrt(total) * 1e6:.2f} uV rms from {len(included)} devices; "
-        f"{len(excluded)} test-mux NMOS switches left out of the shares")
+        f"{len(excluded)} NMOS of the test mux and the trim left out of the shares, listing "
+        f"{100.0 * listed / total:+.4f} % of the total together")
+    for name in excluded:
+        if block_of(name) == "trim" and abs(contributions[name]) > 1e-7 * total:
+            log(f"{args.band} left out {name}: {100.0 * contributions[name] / total:+.5f} %")
     log(f"{args.band} by block: " + ", ".join(f"{block} {share:.1f} %"
                                                for block, share in ranked(shares) if share > 0))
     for name, value in ranked(included)[:args.top]:
