@@ -8,11 +8,27 @@ Vgnd VSS 0 0
 Vlogic VDDD 0 {vddd}
 
 * bandgap core with the source at the op-amp input
-XARRAY VA VB E2 RP RM RN VSS sisbar_array
+XARRAY VA VB E2 RP RM RN VSS TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 sisbar_array
 Vin VBIN VB dc 0 ac 1
-XOPAMP VBIN VA VG ITAIL VDD VSS N2 sisbar_opamp
-XMIRROR VG VA VB ITAIL RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP N2 ISU VDD VSS sisbar_startup
+XOPAMP VBIN VA VG ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
+XMIRROR VG VC VA VB ITAIL ISINK ICASC RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
+XSTARTUP VG ISU VDD VSS sisbar_startup
+
+* R3 trim at the reset code
+XTRIM TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 VDD VSS sisbar_trim
+Rtrim0 TRIM0 VSS 1k
+Rtrim1 TRIM1 VSS 1k
+Rtrim2 TRIM2 VSS 1k
+Rtrim3 TRIM3 VSS 1k
+Rtrim4 TRIM4 VSS 1k
+Rtrim5 TRIM5 VDDD 1k
+Rtrimb0 TRIMB0 VDDD 1k
+Rtrimb1 TRIMB1 VDDD 1k
+Rtrimb2 TRIMB2 VDDD 1k
+Rtrimb3 TRIMB3 VDDD 1k
+Rtrimb4 TRIMB4 VDDD 1k
+Rtrimb5 TRIMB5 VSS 1k
 
 * output stage and buffers
 XOUTSTAGE RP RM RN ICM ICMA VDD VSS sisbar_outstage
@@ -42,7 +58,7 @@ Ctester TPIN VSS 10p
 Cres VREFP VREFN 200p
 
 * wire load estimate, as in the analog top
-Cw_vg VG VDD 150f
+Cw_vg VG VSS 10f
 Cw_va VA VSS 60f
 Cw_vb VB VSS 60f
 Cw_rp RP VSS 80f
