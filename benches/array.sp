@@ -13,7 +13,12 @@ Vrn srn 0 0
 Rrn srn RN 100
 Vgnd VSS 0 0
 
-Xarray VA VB E2 RP RM RN VSS sisbar_array
+* Reset code 32: the trim switches are not part of the array, so TA4 and TB4 are tied to VSS here,
+* which shorts segments 0 to 4 as the switch bank does and leaves segment 5 in R3a and R3b.
+Vta4 TA4 VSS 0
+Vtb4 TB4 VSS 0
+
+Xarray VA VB E2 RP RM RN VSS TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 sisbar_array
 
 .control
 op

@@ -22,13 +22,31 @@ HEAD = 2.08
 SLOT = 2.0
 TRACK = 0.6
 TRACK_WIDTH = 0.3
-CHANNEL = 3.0
+CHANNEL = 3.6
 COLUMN = 0.8
 RING_GAP = 1.55
 RING_WIDTH = 0.5
-CHAINS = [("R1", plan.R1_UNITS, "VB", "E2"), ("R3A", plan.R3_UNITS, "VA", "VSS"),
-          ("R3B", plan.R3_UNITS, "VB", "VSS"), ("R2A", plan.R2A_UNITS, "RP", "RM"),
-          ("R2B", plan.R2B_UNITS, "RN", "RM")]
+
+
+def chain_plan():
+    """Series paths as (name, first net, last net, items, taps); an item is a count of parallel units."""
+    chains = [(f"R1_{string}", "VB", "E2", [1] * plan.R1_STRING_UNITS, {})
+              for string in range(plan.R1_STRINGS)]
+    for branch, top in (("A", "VA"), ("B", "VB")):
+        items, taps = [1] * plan.R3_BASE_UNITS, {}
+        for bit in reversed(range(plan.TRIM_BITS)):
+            series, parallel = plan.TRIM_SEGMENTS[bit]
+            if series > 1 and parallel > 1:
+                sys.exit(f"trim segment {bit} is both series and parallel, which the layout cannot draw")
+            taps[len(items)] = plan.tap(branch, bit)
+            items += [parallel] * series
+        chains.append((f"R3{branch}", top, "VSS", items, taps))
+    chains.append(("R2A", "RP", "RM", [1] * plan.R2A_UNITS, {}))
+    chains.append(("R2B", "RN", "RM", [1] * plan.R2B_UNITS, {}))
+    return chains
+
+
+CHAINS = chain_plan()
 
 # port columns from the pnp field toward the resistors; VA and E2 come first so that their
 # met3 runs from the pnp cross no other column
@@ -118,24 +136,41 @@ def resistor(drawing, x, y):
 
 
 def row_plan():
-    """Interleave the chains along one serpentine path, then cut it into rows."""
-    total = sum(count for _, count, _, _ in CHAINS)
-    placed = [0] * len(CHAINS)
+    """Interleave the chains along one serpentine path, then cut it into rows between items."""
+    if plan.RES_ROWS % 2:
+        sys.exit("RES_ROWS must be even, so that every chain ends at the port side of the field")
+    sizes = [sum(items) for _, _, _, items, _ in CHAINS]
+    total = sum(sizes)
+    placed, next_item = [0] * len(CHAINS), [0] * len(CHAINS)
     sequence = []
-    for step in range(total):
-        deficit = [count * (step + 1) / total - placed[k] for k, (_, count, _, _) in enumerate(CHAINS)]
-        best = max(range(len(CHAINS)), key=lambda k: (deficit[k], -k))
-        placed[best] += 1
-        sequence.append(best)
-    rows, start = [], 0
-    for r in range(plan.RES_ROWS):
-        size = total // plan.RES_ROWS + (1 if r < total % plan.RES_ROWS else 0)
-        rows.append(sequence[start:start + size])
-        start += size
+    while len(sequence) < sum(len(chain[3]) for chain in CHAINS):
+        step = sum(placed) + 1
+        open_chains = [k for k in range(len(CHAINS)) if next_item[k] < len(CHAINS[k][3])]
+        best = max(open_chains, key=lambda k: (sizes[k] * step / total - placed[k], -k))
+        width = CHAINS[best][3][next_item[best]]
+        sequence.append((best, next_item[best], width))
+        placed[best] += width
+        next_item[best] += 1
+
+    # Cut at the item boundary nearest each row's share, never inside a parallel group. A trim item
+    # of R3A is always followed by its twin in R3B, and no cut falls between them, so that both
+    # branches' segments are drawn alike.
+    rows, row, filled = [], [], 0
+    for k, item, width in sequence:
+        goal = round(total * (len(rows) + 1) / plan.RES_ROWS)
+        twin = row and CHAINS[row[-1][0]][0] == "R3A" and row[-1][1] >= plan.R3_BASE_UNITS
+        if row and not twin and len(rows) < plan.RES_ROWS - 1 and filled + width / 2 > goal:
+            rows.append(row)
+            row = []
+        row.append((k, item, width))
+        filled += width
+    rows.append(row)
     for r, row in enumerate(rows):
-        for k, (name, _, _, _) in enumerate(CHAINS):
-            if k not in row:
-                sys.exit(f"row {r} holds no unit of {name}: lower RES_ROWS")
+        if sum(width for _, _, width in row) > plan.ROW_SLOTS - 2:
+            sys.exit(f"row {r} holds more than {plan.ROW_SLOTS - 2} units: raise ROW_SLOTS")
+        for k, chain in enumerate(CHAINS):
+            if not any(entry[0] == k for entry in row):
+                sys.exit(f"row {r} holds no unit of {chain[0]}: lower RES_ROWS")
     return rows
 
 
@@ -151,8 +186,8 @@ def draw_resistors(drawing, x0, y0):
     left_column = x0 - 2.4
     right_column = field_right + 1.8
     dummies = 0
-    ends = {}
-    entry = {}
+    nodes = {}
+    taps = []
 
     def track_y(r, side, k):
         base = y0 + r * row_pitch
@@ -166,10 +201,36 @@ def draw_resistors(drawing, x0, y0):
     for r, row in enumerate(rows):
         base = y0 + r * row_pitch
         poly_y = base + CHANNEL + 0.5
+        direction = 1 if r % 2 == 0 else -1
 
-        # slot of every active unit; the rest are dummies
-        order = [1 + i for i in range(len(row))] if r % 2 == 0 else [slots - 2 - i for i in range(len(row))]
-        used = set(order)
+        # Place the items in path order; every chain enters a row on its lower track and each item
+        # turns it to the other side, so one track a chain on each side of the row is enough.
+        slot = 1 if direction > 0 else slots - 2
+        used = set()
+        side = [0] * len(CHAINS)
+        for k, item, count in row:
+            xs = []
+            for _ in range(count):
+                used.add(slot)
+                xs.append(x0 + slot * SLOT + width / 2)
+                slot += direction
+            for node, node_side in ((item, side[k]), (item + 1, 1 - side[k])):
+                nodes.setdefault((k, node), {}).setdefault(r, (node_side, []))[1].extend(xs)
+
+            # A tap sits on its node's track 1.5 um back from the unit, which keeps the taps of
+            # adjacent rows at least 1 um apart, so that their met3 can run past each other.
+            if item in CHAINS[k][4]:
+                taps.append((CHAINS[k][4][item], xs[0] - direction * 1.5, track_y(r, side[k], k)))
+            side[k] = 1 - side[k]
+
+            # both heads of every unit down to the chain's tracks
+            for xc in xs:
+                for head_side in (0, 1):
+                    y = track_y(r, head_side, k)
+                    head = poly_y if head_side == 0 else poly_y + body
+                    drawing.box("m1", xc - 0.16, y - 0.16, xc + 0.16, head + (0.5 if head_side == 0 else -0.5))
+                    drawing.via1(xc, y)
+
         for s in range(slots):
             x = x0 + s * SLOT
             resistor(drawing, x, poly_y)
@@ -182,52 +243,51 @@ def draw_resistors(drawing, x0, y0):
                     drawing.box("li", min(x, edge), bottom + 0.5, max(x + width, edge + 0.5), upper - 0.5)
 
         # implants over the whole row
-        drawing.box("rpm", x0 - 0.2, poly_y - 0.2, field_right - SLOT + width + 0.2, poly_y + body + 0.2)
-        drawing.box("psdm", x0 - 0.11, poly_y - 0.11, field_right - SLOT + width + 0.11, poly_y + body + 0.11)
-        drawing.box("npc", x0 - 0.095, poly_y - 0.095, field_right - SLOT + width + 0.095,
-                    poly_y + body + 0.095)
-
-        # Each chain enters a row on its lower track and leaves on whichever track its last unit
-        # frees, so every row end needs one met3 column a chain.
-        for k in range(len(CHAINS)):
-            units = [order[i] for i, chain in enumerate(row) if chain == k]
-            side = 0
-            previous = None
-            for slot in units:
-                xc = x0 + slot * SLOT + width / 2
-                for head_side in (0, 1):
-                    y = track_y(r, head_side, k)
-                    head = poly_y if head_side == 0 else poly_y + body
-                    drawing.box("m1", xc - 0.16, y - 0.16, xc + 0.16, head + (0.5 if head_side == 0 else -0.5))
-                    drawing.via1(xc, y)
-                if previous is None:
-                    entry[(r, k)] = (xc, track_y(r, side, k))
-                else:
-                    y = track_y(r, side, k)
-                    drawing.box("m2", previous - 0.16, y - TRACK_WIDTH / 2, xc + 0.16, y + TRACK_WIDTH / 2)
-                side = 1 - side
-                previous = xc
-            ends[(r, k)] = (previous, track_y(r, side, k))
-
-    # row to row on met3 at alternate edges
-    for r in range(plan.RES_ROWS - 1):
-        edge = "right" if r % 2 == 0 else "left"
-        for k in range(len(CHAINS)):
-            x = column_x(edge, k)
-            (xa, ya), (xb, yb) = ends[(r, k)], entry[(r + 1, k)]
-            for (xu, yu) in ((xa, ya), (xb, yb)):
-                drawing.box("m2", xu, yu - TRACK_WIDTH / 2, x, yu + TRACK_WIDTH / 2)
-                drawing.via2(x, yu)
-            drawing.box("m3", x - 0.2, ya - 0.2, x + 0.2, yb + 0.2)
+        for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+            drawing.box(layer, x0 - margin, poly_y - margin, field_right - SLOT + width + margin,
+                        poly_y + body + margin)
 
     if dummies != plan.DUMMY_UNITS:
         sys.exit(f"drew {dummies} dummy resistors, the schematic lists {plan.DUMMY_UNITS}")
 
-    # chain ends that leave the field as ports
-    starts = {k: entry[(0, k)] for k in range(len(CHAINS))}
-    finishes = {k: ends[(plan.RES_ROWS - 1, k)] for k in range(len(CHAINS))}
+    # join each node along its track, and across a row end on met3 at alternate edges
+    ports = []
+    for (k, node), spans in nodes.items():
+        for r, (side, xs) in spans.items():
+            y = track_y(r, side, k)
+            drawing.box("m2", min(xs) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
+        if len(spans) == 2:
+            r = min(spans)
+            edge = "right" if r % 2 == 0 else "left"
+            x = column_x(edge, k)
+            ends = [(spans[row][1], track_y(row, spans[row][0], k)) for row in (r, r + 1)]
+            for xs, y in ends:
+                drawing.box("m2", max(xs) if edge == "right" else min(xs), y - TRACK_WIDTH / 2, x,
+                            y + TRACK_WIDTH / 2)
+                drawing.via2(x, y)
+            drawing.box("m3", x - 0.2, ends[0][1] - 0.2, x + 0.2, ends[1][1] + 0.2)
+
+        # chain ends leave the field at its left edge, in the first and the last row
+        name, first, last, items, _ = CHAINS[k]
+        if node in (0, len(items)):
+            (r, (side, xs)), = spans.items()
+            ports.append((first if node == 0 else last, min(xs), track_y(r, side, k)))
+
     top = y0 + (plan.RES_ROWS - 1) * row_pitch + row_height
-    return starts, finishes, field_right, top
+    return ports, taps, field_right, top
+
+
+def draw_taps(drawing, taps, bottom, top):
+    """Trim taps straight up or down on met3 over the field, each to its own label."""
+    for name, x, y in taps:
+        above = [other for other in taps if other[2] > y and abs(other[1] - x) < 1.0]
+        below = [other for other in taps if other[2] < y and abs(other[1] - x) < 1.0]
+        if above and below:
+            sys.exit(f"tap {name} is boxed in on met3 by {above[0][0]} and {below[0][0]}")
+        end = bottom if above else top
+        drawing.via2(x, y)
+        drawing.box("m3", x - 0.2, min(y, end) - 0.2, x + 0.2, max(y, end) + 0.2)
+        drawing.label(name, x, end)
 
 
 def draw_pnp(drawing, kit, x0, y0):
@@ -285,8 +345,10 @@ def main():
     field_x = 5 * PNP_PITCH + columns_width + 6.0
     print(f"sisbar_array: {plan.RES_ROWS} rows of {plan.ROW_SLOTS} resistor slots, "
           f"{plan.DUMMY_UNITS} dummies")
-    starts, finishes, field_right, field_top = draw_resistors(drawing, field_x, 0.0)
+    ports, taps, field_right, field_top = draw_resistors(drawing, field_x, 0.0)
     drawing.tap_ring(field_x - RING_GAP, -1.2, field_right + RING_GAP, field_top + 1.2)
+    draw_taps(drawing, taps, -3.0, field_top + 3.0)
+    print("trim taps at " + ", ".join(f"{name} ({x:.2f}, {y:.2f})" for name, x, y in sorted(taps)))
 
     # pnp field, centred on the resistor field's height
     pnp_y = snap((field_top - 5 * PNP_PITCH) / 2)
@@ -298,11 +360,10 @@ def main():
     pads = {"VA": q1[1], "E2": q2[1], "VB": -3.0, "RP": -4.2, "RN": -5.4, "RM": field_top + 3.0,
             "VSS": field_top + 4.2}
     reach = {net: [pads[net]] for net in PORT_ORDER}
-    for k, (_, _, first, last) in enumerate(CHAINS):
-        for net, (x, y) in ((first, starts[k]), (last, finishes[k])):
-            drawing.box("m2", port_x[net], y - TRACK_WIDTH / 2, x, y + TRACK_WIDTH / 2)
-            drawing.via2(port_x[net], y)
-            reach[net].append(y)
+    for net, x, y in ports:
+        drawing.box("m2", port_x[net], y - TRACK_WIDTH / 2, x, y + TRACK_WIDTH / 2)
+        drawing.via2(port_x[net], y)
+        reach[net].append(y)
     for net, ys in reach.items():
         x = port_x[net]
         drawing.box("m3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
