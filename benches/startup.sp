@@ -18,6 +18,7 @@ Rtp tpsrc TPIN 1k
 
 .control
 save VREFP VREFN VDD i(Vtp)
+save xana.xtrim.gate0 xana.xtrim.gate1 xana.xtrim.gate2 xana.xtrim.gate3 xana.xtrim.gate4 xana.xtrim.gate5
 set wr_singlescale
 set wr_vecnames
 let worst_pct = 0
@@ -45,6 +46,19 @@ foreach present 1 0
   echo "vref_settled_v_vddd$present = $&final"
   echo "err_pct_vddd$present = $&err_run"
   echo "tpin_leak_na_vddd$present = $&leak_run"
+
+  * read the trim code back from the switch gates: a low gate leaves its segment in
+  meas tran vdd_end find v(VDD) at=300u
+  let code = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5
+    meas tran gate_end find v(xana.xtrim.gate$bit) at=300u
+    if gate_end < vdd_end / 2
+      let code = code + weight
+    end
+    let weight = weight * 2
+  end
+  echo "trim_code_vddd$present = $&code"
   if err_run > worst_pct
     let worst_pct = err_run
   end

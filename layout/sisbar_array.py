@@ -41,8 +41,7 @@ def chain_plan():
             taps[len(items)] = plan.tap(branch, bit)
             items += [parallel] * series
         chains.append((f"R3{branch}", top, "VSS", items, taps))
-    chains.append(("R2A", "RP", "RM", [1] * plan.R2A_UNITS, {}))
-    chains.append(("R2B", "RN", "RM", [1] * plan.R2B_UNITS, {}))
+    chains += [("R2A", "RP", "RM", [1] * plan.R2A_UNITS, {}), ("R2B", "RN", "RM", [1] * plan.R2B_UNITS, {})]
     return chains
 
 
@@ -139,18 +138,16 @@ def row_plan():
     """Interleave the chains along one serpentine path, then cut it into rows between items."""
     if plan.RES_ROWS % 2:
         sys.exit("RES_ROWS must be even, so that every chain ends at the port side of the field")
-    sizes = [sum(items) for _, _, _, items, _ in CHAINS]
+    sizes = [sum(chain[3]) for chain in CHAINS]
     total = sum(sizes)
-    placed, next_item = [0] * len(CHAINS), [0] * len(CHAINS)
-    sequence = []
-    while len(sequence) < sum(len(chain[3]) for chain in CHAINS):
-        step = sum(placed) + 1
-        open_chains = [k for k in range(len(CHAINS)) if next_item[k] < len(CHAINS[k][3])]
-        best = max(open_chains, key=lambda k: (sizes[k] * step / total - placed[k], -k))
-        width = CHAINS[best][3][next_item[best]]
-        sequence.append((best, next_item[best], width))
+    queues = [list(enumerate(chain[3])) for chain in CHAINS]
+    placed, sequence = [0] * len(CHAINS), []
+    while any(queues):
+        best = max((k for k in range(len(CHAINS)) if queues[k]),
+                   key=lambda k: (sizes[k] * (sum(placed) + 1) / total - placed[k], -k))
+        item, width = queues[best].pop(0)
+        sequence.append((best, item, width))
         placed[best] += width
-        next_item[best] += 1
 
     # Cut at the item boundary nearest each row's share, never inside a parallel group. A trim item
     # of R3A is always followed by its twin in R3B, and no cut falls between them, so that both
@@ -166,11 +163,9 @@ def row_plan():
         filled += width
     rows.append(row)
     for r, row in enumerate(rows):
-        if sum(width for _, _, width in row) > plan.ROW_SLOTS - 2:
-            sys.exit(f"row {r} holds more than {plan.ROW_SLOTS - 2} units: raise ROW_SLOTS")
-        for k, chain in enumerate(CHAINS):
-            if not any(entry[0] == k for entry in row):
-                sys.exit(f"row {r} holds no unit of {chain[0]}: lower RES_ROWS")
+        units, chains = sum(entry[2] for entry in row), len({entry[0] for entry in row})
+        if units > plan.ROW_SLOTS - 2 or chains < len(CHAINS):
+            sys.exit(f"row {r} holds {units} units of {chains} chains: change RES_ROWS or ROW_SLOTS")
     return rows
 
 
@@ -194,9 +189,6 @@ def draw_resistors(drawing, x0, y0):
         if side == 0:
             return base + CHANNEL - TRACK / 2 - k * TRACK
         return base + row_height - CHANNEL + TRACK / 2 + k * TRACK
-
-    def column_x(side, k):
-        return right_column + k * COLUMN if side == "right" else left_column - k * COLUMN
 
     for r, row in enumerate(rows):
         base = y0 + r * row_pitch
@@ -258,36 +250,31 @@ def draw_resistors(drawing, x0, y0):
             drawing.box("m2", min(xs) - 0.16, y - TRACK_WIDTH / 2, max(xs) + 0.16, y + TRACK_WIDTH / 2)
         if len(spans) == 2:
             r = min(spans)
-            edge = "right" if r % 2 == 0 else "left"
-            x = column_x(edge, k)
+            right = r % 2 == 0
+            x = right_column + k * COLUMN if right else left_column - k * COLUMN
             ends = [(spans[row][1], track_y(row, spans[row][0], k)) for row in (r, r + 1)]
             for xs, y in ends:
-                drawing.box("m2", max(xs) if edge == "right" else min(xs), y - TRACK_WIDTH / 2, x,
-                            y + TRACK_WIDTH / 2)
+                drawing.box("m2", max(xs) if right else min(xs), y - TRACK_WIDTH / 2, x, y + TRACK_WIDTH / 2)
                 drawing.via2(x, y)
             drawing.box("m3", x - 0.2, ends[0][1] - 0.2, x + 0.2, ends[1][1] + 0.2)
 
         # chain ends leave the field at its left edge, in the first and the last row
-        name, first, last, items, _ = CHAINS[k]
-        if node in (0, len(items)):
+        if node in (0, len(CHAINS[k][3])):
             (r, (side, xs)), = spans.items()
-            ports.append((first if node == 0 else last, min(xs), track_y(r, side, k)))
+            ports.append((CHAINS[k][1 if node == 0 else 2], min(xs), track_y(r, side, k)))
 
     top = y0 + (plan.RES_ROWS - 1) * row_pitch + row_height
     return ports, taps, field_right, top
 
 
-def draw_taps(drawing, taps, bottom, top):
-    """Trim taps straight up or down on met3 over the field, each to its own label."""
+def draw_taps(drawing, taps, top):
+    """Trim taps straight up on met3 over the field, each to its own label above the field."""
     for name, x, y in taps:
-        above = [other for other in taps if other[2] > y and abs(other[1] - x) < 1.0]
-        below = [other for other in taps if other[2] < y and abs(other[1] - x) < 1.0]
-        if above and below:
-            sys.exit(f"tap {name} is boxed in on met3 by {above[0][0]} and {below[0][0]}")
-        end = bottom if above else top
+        if any(other[2] > y and abs(other[1] - x) < 1.0 for other in taps):
+            sys.exit(f"tap {name} has another tap above it in its met3 run")
         drawing.via2(x, y)
-        drawing.box("m3", x - 0.2, min(y, end) - 0.2, x + 0.2, max(y, end) + 0.2)
-        drawing.label(name, x, end)
+        drawing.box("m3", x - 0.2, y - 0.2, x + 0.2, top + 0.2)
+        drawing.label(name, x, top)
 
 
 def draw_pnp(drawing, kit, x0, y0):
@@ -347,7 +334,7 @@ def main():
           f"{plan.DUMMY_UNITS} dummies")
     ports, taps, field_right, field_top = draw_resistors(drawing, field_x, 0.0)
     drawing.tap_ring(field_x - RING_GAP, -1.2, field_right + RING_GAP, field_top + 1.2)
-    draw_taps(drawing, taps, -3.0, field_top + 3.0)
+    draw_taps(drawing, taps, field_top + 3.0)
     print("trim taps at " + ", ".join(f"{name} ({x:.2f}, {y:.2f})" for name, x, y in sorted(taps)))
 
     # pnp field, centred on the resistor field's height
