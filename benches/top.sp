@@ -1,4 +1,4 @@
-SISBAR whole circuit with the tester stepping every channel
+SISBAR whole circuit with the tester stepping every channel and writing the trim
 
 * supplies through their source impedance; VDDD settles before the tester releases RST_N
 Vsup vsup 0 pwl(0 0 10u {vdd})
@@ -11,7 +11,8 @@ Rlogic vlogic vddd 50
 .include benches/include/tester.inc
 
 XANA VDD VSS VREFP VREFN tpin sel0 sel1 sel2 sel3 sel4 sel5 sel6
-+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 sisbar_analog
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 trim0 trim1 trim2 trim3 trim4 trim5
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 sisbar_analog
 
 * ADC reservoir and tester load
 Cres VREFP VREFN 200p
@@ -20,23 +21,27 @@ Ctester tpin VSS 10p
 .include spice/sisbar_analog.spice
 
 .control
-save VREFP VREFN tpin xana.va xana.e2 xana.rm
+save VREFP VREFN VDD tpin xana.va xana.e2 xana.rm
 save @m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]
-tran 20n 257.7u
+save xana.xtrim.gate0 xana.xtrim.gate1 xana.xtrim.gate2 xana.xtrim.gate3 xana.xtrim.gate4 xana.xtrim.gate5
+tran 20n 352.5u
 let vref = v(VREFP) - v(VREFN)
 let vmid = (v(VREFP) + v(VREFN)) / 2
+
+* core current: branch A, two units
+let ia = abs(@m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 2e6
 
 * break, make and end of each settling window, from the schedule in benches/include/tester.inc
 set names = ( e1 e2 vrefp vrefn rm e1_from_vss vrefp_again e2_from_vrefp )
 set nodes = ( xana.va xana.e2 vrefp vrefn xana.rm xana.va vrefp xana.e2 )
-set breaks = ( 50.85u 72.70u 104.55u 116.40u 128.25u 180.15u 202.00u 213.85u )
-set makes = ( 51.85u 73.70u 105.55u 117.40u 129.25u 181.15u 203.00u 214.85u )
-set starts = ( 70.85u 102.70u 114.55u 126.40u 168.25u 200.15u 212.00u 243.85u )
-set ends = ( 71.85u 103.70u 115.55u 127.40u 169.25u 201.15u 213.00u 244.85u )
+set breaks = ( 50.85u 120.10u 199.35u 211.20u 223.05u 274.95u 296.80u 308.65u )
+set makes = ( 51.85u 121.10u 200.35u 212.20u 224.05u 275.95u 297.80u 309.65u )
+set starts = ( 70.85u 150.10u 209.35u 221.20u 263.05u 294.95u 306.80u 338.65u )
+set ends = ( 71.85u 151.10u 210.35u 222.20u 264.05u 295.95u 307.80u 339.65u )
 
-* test mode off after the pass through every channel, the reference for the shift
-meas tran vref_v avg vref from=255.7u to=256.7u
-meas tran vcm_v avg vmid from=255.7u to=256.7u
+* test mode off at the reset code after the pass through every channel, the reference for the shift
+meas tran vref_v avg vref from=350.5u to=351.5u
+meas tran vcm_v avg vmid from=350.5u to=351.5u
 let vref_off = vref_v
 
 * each channel, settled over the last microsecond of its window
@@ -82,13 +87,87 @@ foreach k 1 2 3 4 5 6 7 8
   end
   echo "tmode_recovery_us_{$name} = $&recovery"
 end
+
+* trim writes while E1 and E2 are observed, from the schedule in benches/include/tester.inc
+* Each moves the code from the reset code to one unit of R3 more, settles, and returns. The
+* channel's own window is the reference; TPIN must follow its node and, back at the reset code,
+* Vref must return to its test-mode value.
+set trim_names = ( e1 e2 )
+set trim_nodes = ( xana.va xana.e2 )
+set trim_refs = ( 70.85u 150.10u )
+set trim_ref_ends = ( 71.85u 151.10u )
+set trim_starts = ( 94.55u 173.80u )
+set trim_ends = ( 95.55u 174.80u )
+set back_starts = ( 118.25u 197.50u )
+set back_ends = ( 119.25u 198.50u )
+foreach k 1 2
+  set name = $trim_names[$k]
+  set node = $trim_nodes[$k]
+  set ref = $trim_refs[$k]
+  set ref_end = $trim_ref_ends[$k]
+  set start = $trim_starts[$k]
+  set end = $trim_ends[$k]
+  set back_start = $back_starts[$k]
+  set back_end = $back_ends[$k]
+  meas tran vref_ref avg vref from=$ref to=$ref_end
+  meas tran icore_ref avg ia from=$ref to=$ref_end
+  meas tran vref_trim avg vref from=$start to=$end
+  meas tran icore_trim avg ia from=$start to=$end
+  meas tran vref_back avg vref from=$back_start to=$back_end
+  let vref_move = (vref_trim - vref_ref) * 1e3
+  let icore_move = (icore_trim - icore_ref) / icore_ref * 100
+  let back = abs(vref_back - vref_off) * 1e3
+  echo "trim_vref_move_mv_{$name} = $&vref_move"
+  echo "trim_icore_move_pct_{$name} = $&icore_move"
+  echo "tmode_shift_mv_{$name}_after_trim = $&back"
+  if back > shift_worst
+    let shift_worst = back
+  end
+
+  * read the written code back from the switch gates: a low gate leaves its segment in
+  let code = 0
+  let weight = 1
+  foreach bit 0 1 2 3 4 5
+    meas tran vdd_end find v(VDD) at=$end
+    meas tran gate_end find v(xana.xtrim.gate$bit) at=$end
+    if gate_end < vdd_end / 2
+      let code = code + weight
+    end
+    let weight = weight * 2
+  end
+  echo "trim_code_{$name} = $&code"
+
+  let tpin_error = abs(v(tpin) - v($node)) * 1e3
+  meas tran tpin_trim avg tpin_error from=$start to=$end
+  meas tran tpin_back avg tpin_error from=$back_start to=$back_end
+  echo "tpin_err_mv_{$name}_trim = $&tpin_trim"
+  echo "tpin_err_mv_{$name}_after_trim = $&tpin_back"
+  if tpin_trim > tpin_worst
+    let tpin_worst = tpin_trim
+  end
+  if tpin_back > tpin_worst
+    let tpin_worst = tpin_back
+  end
+end
 echo "tpin_err_mv = $&tpin_worst"
 echo "tmode_shift_mv = $&shift_worst"
 
-* core current through every channel change (DR8): branch A, two units
-let ia = abs(@m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 2e6
-meas tran icore_ua avg ia from=255.7u to=256.7u
-meas tran icore_min_ua min ia from=17u to=256.7u
+* trim code at the reference, the reset code
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5
+  meas tran vdd_end find v(VDD) at=351.5u
+  meas tran gate_end find v(xana.xtrim.gate$bit) at=351.5u
+  if gate_end < vdd_end / 2
+    let code = code + weight
+  end
+  let weight = weight * 2
+end
+echo "trim_code_end = $&code"
+
+* core current through every channel change and trim write (DR8)
+meas tran icore_ua avg ia from=350.5u to=351.5u
+meas tran icore_min_ua min ia from=17u to=351.5u
 let ratio = icore_min_ua / icore_ua
 echo "icore_min_ratio = $&ratio"
 .endc

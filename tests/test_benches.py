@@ -27,7 +27,7 @@ def microseconds(word):
 
 def test_every_channel_window_is_measured_at_its_end():
     channel_ends = [end for note, start, end in schedule()
-                    if not note.startswith(("none", "tester"))]
+                    if not note.startswith(("none", "tester", "trim"))]
     ends = [microseconds(word) for word in top_list("ends")]
     print(f"schedule ends {channel_ends}, bench ends {ends}")
     assert ends == channel_ends
@@ -35,7 +35,7 @@ def test_every_channel_window_is_measured_at_its_end():
 
 def test_each_measurement_window_lies_inside_its_channel_window():
     windows = [(start, end) for note, start, end in schedule()
-               if not note.startswith(("none", "tester"))]
+               if not note.startswith(("none", "tester", "trim"))]
     starts = [microseconds(word) for word in top_list("starts")]
     assert len(starts) == len(windows)
     for (window_start, window_end), start in zip(windows, starts):
@@ -44,12 +44,40 @@ def test_each_measurement_window_lies_inside_its_channel_window():
 
 def test_each_peak_window_opens_at_the_break_of_its_channel():
     windows = [(start, end) for note, start, end in schedule()
-               if not note.startswith(("none", "tester"))]
+               if not note.startswith(("none", "tester", "trim"))]
     makes = [microseconds(word) for word in top_list("makes")]
     breaks = [microseconds(word) for word in top_list("breaks")]
     print(f"schedule makes {[start for start, end in windows]}, bench makes {makes}")
     assert makes == [start for start, end in windows]
     assert breaks == [round(make - 1.0, 2) for make in makes]
+
+
+def test_each_trim_window_is_measured_at_its_end():
+    # each observed channel gets a write away from the reset code, then one back to it
+    writes = [re.match(r"trim (\d+) while (\w+) is observed$", note) for note, start, end in schedule()
+              if note.startswith("trim")]
+    assert writes and all(writes), "trim windows without a code and channel in their notes"
+    ends = [end for note, start, end in schedule() if note.startswith("trim")]
+    away, back = ends[0::2], ends[1::2]
+    channels = [match.group(2).lower() for match in writes[0::2]]
+    assert [match.group(2).lower() for match in writes[1::2]] == channels
+    assert top_list("trim_names") == channels
+    assert [microseconds(word) for word in top_list("trim_ends")] == away
+    assert [microseconds(word) for word in top_list("back_ends")] == back
+    assert [microseconds(word) for word in top_list("trim_starts")] == [round(end - 1.0, 2) for end in away]
+    assert [microseconds(word) for word in top_list("back_starts")] == [round(end - 1.0, 2) for end in back]
+
+
+def test_each_trim_reference_is_its_channel_window_just_before():
+    notes = schedule()
+    references = []
+    for index, (note, start, end) in enumerate(notes):
+        if note.startswith("trim") and not notes[index - 1][0].startswith("trim"):
+            before = notes[index - 1]
+            assert note.endswith(f"while {before[0]} is observed"), (note, before[0])
+            references.append(before[2])
+    assert [microseconds(word) for word in top_list("trim_ref_ends")] == references
+    assert [microseconds(word) for word in top_list("trim_refs")] == [round(end - 1.0, 2) for end in references]
 
 
 def test_reference_window_is_the_last_none_window():

@@ -11,7 +11,7 @@ LATCH_TO_TCK = 200e-9     # first TCK edge after TLATCH rises, the 200 ns minimu
 LATCH_HIGH = 1.0e-6       # TLATCH high time, the 1 us minimum
 LATCH_DELAY = 50e-9       # TLATCH rises this long after the last shift edge
 
-# Settling window of each channel after TLATCH falls
+# Settling window of each channel after TLATCH falls, and of the core after a trim write
 # E2 needs 30 us: its make throws Vref up by up to 240 mV, and R2 with the capacitance on RP
 # and RN takes about 2 us a time constant to bring it back.
 CODES = {"none": 0, "E1": 1, "E2": 2, "VREFP": 3, "VREFN": 4, "RM": 5}
@@ -19,13 +19,20 @@ CODES = {"none": 0, "E1": 1, "E2": 2, "VREFP": 3, "VREFN": 4, "RM": 5}
 # Register words: the key arms the next window, and a word with bit 7 set then loads TRIM[5:0]
 UNLOCK_KEY = 0x5A
 TRIM_WORD = 0x80
-WINDOWS = {"none": 10e-6, "E1": 20e-6, "E2": 30e-6, "VREFP": 10e-6, "VREFN": 10e-6, "RM": 40e-6}
+TRIM_RESET = 32
+TRIM_UNIT = 8             # one unit resistor in R3a and R3b
+WINDOWS = {"none": 10e-6, "E1": 20e-6, "E2": 30e-6, "VREFP": 10e-6, "VREFN": 10e-6, "RM": 40e-6,
+           "trim": 20e-6}
 NODES = {"E1": "xana.va", "E2": "xana.e2", "VREFP": "vrefp", "VREFN": "vrefn", "RM": "xana.rm"}
 
 # Steps of the top bench: (channel, "force" or "trim", window, note), and a trim step's code last
 STEPS = [
     ("E1", WINDOWS["E1"], "E1"),
+    ("trim", WINDOWS["trim"], f"trim {TRIM_RESET + TRIM_UNIT} while E1 is observed", TRIM_RESET + TRIM_UNIT),
+    ("trim", WINDOWS["trim"], f"trim {TRIM_RESET} while E1 is observed", TRIM_RESET),
     ("E2", WINDOWS["E2"], "E2"),
+    ("trim", WINDOWS["trim"], f"trim {TRIM_RESET + TRIM_UNIT} while E2 is observed", TRIM_RESET + TRIM_UNIT),
+    ("trim", WINDOWS["trim"], f"trim {TRIM_RESET} while E2 is observed", TRIM_RESET),
     ("VREFP", WINDOWS["VREFP"], "VREFP"),
     ("VREFN", WINDOWS["VREFN"], "VREFN"),
     ("RM", WINDOWS["RM"], "RM"),
@@ -208,7 +215,8 @@ def pairs_deck():
     ] + lines + [
         "",
         "XANA VDD VSS VREFP VREFN tpin sel0 sel1 sel2 sel3 sel4 sel5 sel6",
-        "+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 sisbar_analog",
+        "+ selb0 selb1 selb2 selb3 selb4 selb5 selb6 trim0 trim1 trim2 trim3 trim4 trim5",
+        "+ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 sisbar_analog",
         "",
         "* ADC reservoir and tester load",
         "Cres VREFP VREFN 200p",
