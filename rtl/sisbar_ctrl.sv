@@ -54,9 +54,9 @@ module sisbar_ctrl (
     assign register_word = shift_word[7] | (shift_word == UNLOCK_KEY);
 
     // Open a latch window on TLATCH rising
-    // TLATCH clocks this flop and the two below, and their outputs cross to TCK
-    // unsynchronised, which is safe because the tester gives the first TCK edge
-    // at least 200 ns after TLATCH rises.
+    // TLATCH clocks this flop, the channel request and the unlock, and their
+    // outputs cross to TCK unsynchronised, which is safe because the tester gives
+    // the first TCK edge at least 200 ns after TLATCH rises.
     always_ff @(posedge TLATCH or negedge RST_N) begin
         if (!RST_N)
             request <= 1'b0;
@@ -66,10 +66,12 @@ module sisbar_ctrl (
 
     assign loaded = (acknowledge == request);
 
-    // Break the channel on TLATCH rising, for channel words only
+    // Request a new channel on TLATCH rising, for channel words only
     // A channel word's window without a TCK edge ends with no channel rather
     // than the previous one. A register word leaves this flop alone, so the
-    // channel stays made through its window and after it.
+    // channel stays made through its window and after it. The word's type comes
+    // from the shift register, whose last edge is half a TCK period before
+    // TLATCH rises at the least.
     always_ff @(posedge TLATCH or negedge RST_N) begin
         if (!RST_N)
             channel_request <= 1'b0;
