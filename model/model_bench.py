@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
+import gen_array  # noqa: E402
 from measure import MeasureError, printed_figures, read_wrdata  # noqa: E402
 import fit  # noqa: E402
 
@@ -19,10 +20,15 @@ SWEEP_TEMPS = [-40.0 + 5.0 * step for step in range(26)]
 CHECK_TEMPS = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0]
 CHECK_SUPPLIES = [3.0, 3.6]
 
-# drawn unit counts of the array
-N_R1 = 13
-N_R3 = 125
-N_R2 = 204
+# drawn unit counts of the array and its trim segments
+N_R1 = gen_array.R1_UNITS
+N_R3_BASE = gen_array.R3_BASE_UNITS
+N_R2 = gen_array.R2A_UNITS + gen_array.R2B_UNITS
+TRIM_WEIGHTS = [gen_array.segment_weight(bit) for bit in range(gen_array.TRIM_BITS)]
+TRIM_RESET = gen_array.TRIM_RESET
+
+# the model is also compared with the transistors one code step of a unit away from reset
+CHECK_CODE = TRIM_RESET + 8
 
 # average current of the load step: 0.5 pF charged to Vref at each 500 kHz edge
 LOAD_STEP_CURRENT = 0.5e-12 * 1.0 * 500e3
@@ -68,7 +74,6 @@ class Simulator:
         source = (ROOT / "benches" / "model" / deck).read_text()
         title, _, body = source.partition("\n")
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
-        lines += [f".param {key}={value:.9g}" for key, value in params.items()]
         lines += [".control", "set num_threads=1"]
         if temp is not None:
             lines += [f"option temp = {temp:g}"]
@@ -76,7 +81,14 @@ class Simulator:
             values = " ".join(f"{temp:g}" for temp in temps)
             lines += [f"set temps = ( {values} )"]
         lines += [".endc"]
-        text = "\n".join(lines) + "\n" + absolute_includes(body)
+        # Overrides go after the body, because a deck's own .param (an include's trim_code) would
+        # otherwise win over them.
+        body = absolute_includes(body).rstrip()
+        if not body.lower().endswith("\n.end"):
+            raise BenchError(f"benches/model/{deck} does not end in .end")
+        body = body[:-len(".end")]
+        overrides = [f".param {key}={value:.9g}" for key, value in params.items()]
+        text = "\n".join(lines + [body] + overrides + [".end"]) + "\n"
         path = self.run_dir / f"{name}.sp"
         path.write_text(text)
         log(f"ngspice {path.name}")
@@ -106,19 +118,31 @@ class Simulator:
             raise BenchError(str(error))
 
 
-def characterise(sim, vdd):
+def characterise(sim, vdd, vddd):
     """Block simulations and the fit of every model parameter."""
-    params = {"T_NOM": T_NOMINAL, "VDD_NOM": vdd, "N_R1": N_R1, "N_R3": N_R3, "N_R2": N_R2}
+    params = {"T_NOM": T_NOMINAL, "VDD_NOM": vdd, "N_R1": N_R1, "N_R3_BASE": N_R3_BASE,
+              "N_R2": N_R2}
+    params.update({f"TRIM_W{bit}": weight for bit, weight in enumerate(TRIM_WEIGHTS)})
 
     # unit resistor from the array's R2
-    sim.run("array.sp", "array", {})
+    sim.run("array.sp", "array", {"vdd": vdd, "vddd": vddd})
     array = sim.table("array.dat")
-    r_unit, tc1, tc2 = fit.relative_quadratic(array["temp-sweep"], array["r2"] / N_R2, T_NOMINAL,
-                                              "unit resistor")
+    sweep = array["temp-sweep"]
+    r_unit, tc1, tc2 = fit.relative_quadratic(sweep, array["r2"] / N_R2, T_NOMINAL, "unit resistor")
     params.update(R_UNIT=r_unit, R_TC1=tc1, R_TC2=tc2)
 
-    # core across temperature at the corner's supply
-    sim.run("core.sp", "core", {"vdd": vdd}, FIT_TEMPS)
+    # closed trim switch, from R3 with every switch closed against R3 with none
+    r3_unit = array["r3_open"] / (N_R3_BASE + sum(TRIM_WEIGHTS))
+    switch = (array["r3_short"] - N_R3_BASE * r3_unit) / len(TRIM_WEIGHTS)
+    if np.any(switch <= 0) or np.any(switch > 0.1 * r3_unit):
+        raise BenchError(f"trim switch of {switch.min():.4g} to {switch.max():.4g} Ohm, "
+                         "the trim block did not switch")
+    r_switch, r_switch_tc1, _ = fit.relative_quadratic(sweep, switch, T_NOMINAL, "trim switch")
+    params.update(R_SWITCH=r_switch, R_SWITCH_TC1=r_switch_tc1)
+    log(f"trim switch {r_switch:.2f} Ohm at {T_NOMINAL:g} C")
+
+    # core across temperature at the corner's supply, at the reset code
+    sim.run("core.sp", "core", {"vdd": vdd, "vddd": vddd, "trim_code": TRIM_RESET}, FIT_TEMPS)
     (sim.run_dir / "core.dat").rename(sim.run_dir / "core_temps.dat")
     core = sim.table("core_temps.dat")
     temps = core["temp"]
@@ -142,7 +166,8 @@ def characterise(sim, vdd):
     supply_rows = {}
     for supply in supplies:
         name = f"core_{supply:.2f}V"
-        sim.run("core.sp", name, {"vdd": supply}, [T_NOMINAL])
+        sim.run("core.sp", name, {"vdd": supply, "vddd": vddd, "trim_code": TRIM_RESET},
+                [T_NOMINAL])
         (sim.run_dir / "core.dat").rename(sim.run_dir / f"{name}.dat")
         supply_rows[supply] = sim.table(f"{name}.dat")
     offsets = [float(supply_rows[s]["va"][0] - supply_rows[s]["vb"][0]) for s in supplies]
@@ -205,27 +230,30 @@ def characterise(sim, vdd):
 
 def whole_circuit(sim, vdd, vddd):
     """Vref and VCM of the whole circuit at every comparison point."""
-    cases = [("main", vdd, 0.0, SWEEP_TEMPS)]
-    cases += [(f"supply_{supply:.1f}", supply, 0.0, CHECK_TEMPS) for supply in CHECK_SUPPLIES]
-    cases += [("load", vdd, LOAD_STEP_CURRENT, CHECK_TEMPS)]
+    cases = [("main", vdd, 0.0, TRIM_RESET, SWEEP_TEMPS)]
+    cases += [(f"supply_{supply:.1f}", supply, 0.0, TRIM_RESET, CHECK_TEMPS)
+              for supply in CHECK_SUPPLIES]
+    cases += [("load", vdd, LOAD_STEP_CURRENT, TRIM_RESET, CHECK_TEMPS)]
+    cases += [("code", vdd, 0.0, CHECK_CODE, CHECK_TEMPS)]
     results = {}
-    for name, supply, load, temps in cases:
-        sim.run("circuit.sp", f"circuit_{name}", {"vdd": supply, "vddd": vddd, "iload": load}, temps)
+    for name, supply, load, code, temps in cases:
+        sim.run("circuit.sp", f"circuit_{name}",
+                {"vdd": supply, "vddd": vddd, "iload": load, "trim_code": code}, temps)
         table_name = f"circuit_{name}.dat"
         (sim.run_dir / "circuit.dat").rename(sim.run_dir / table_name)
         table = sim.table(table_name)
         if not np.allclose(table["temp"], temps):
             raise BenchError(f"{table_name} does not hold its temperatures")
-        results[name] = (supply, load, table)
+        results[name] = (supply, load, code, table)
     return results
 
 
 def run_model(run_dir, params, points):
-    """Evaluate the SystemVerilog model at each (temp, vdd, iload) point in Icarus."""
+    """Evaluate the SystemVerilog model at each (temp, vdd, iload, code) point in Icarus."""
     lines = [f"    .{name}({value:.12g})" for name, value in params.items()]
     (run_dir / "sisbar_vref_params.svh").write_text(",\n".join(lines) + "\n")
     (run_dir / "points.txt").write_text(
-        "".join(f"{temp:g} {vdd:g} {load:.6e}\n" for temp, vdd, load in points))
+        "".join(f"{temp:g} {vdd:g} {load:.6e} {code:d}\n" for temp, vdd, load, code in points))
     compiled = run_dir / "sisbar_vref.vvp"
     log("iverilog sisbar_vref_tb")
     build = subprocess.run(["iverilog", "-g2012", "-I", str(run_dir), "-o", str(compiled),
@@ -252,8 +280,8 @@ def compare(run_dir, circuit, model):
     figures = {}
     start = 0
     labels = {"main": "err_mv", "supply_3.0": "err_3v0_mv", "supply_3.6": "err_3v6_mv",
-              "load": "err_load_mv"}
-    for name, (supply, load, table) in circuit.items():
+              "load": "err_load_mv", "code": "err_code_mv"}
+    for name, (supply, load, code, table) in circuit.items():
         count = table["vref"].size
         model_vref = model["vref"][start:start + count]
         model_vcm = model["vcm"][start:start + count]
@@ -261,7 +289,8 @@ def compare(run_dir, circuit, model):
             raise BenchError(f"model points out of step with circuit_{name}")
         error, index = fit.worst_difference(model_vref, table["vref"], name)
         figures[labels[name]] = error * 1e3
-        log(f"{name}: {supply:g} V, {load * 1e6:g} uA, worst Vref difference {error * 1e3:.3f} mV "
+        log(f"{name}: {supply:g} V, {load * 1e6:g} uA, code {code}, worst Vref difference "
+            f"{error * 1e3:.3f} mV "
             f"at {table['temp'][index]:g} C")
         if name == "main":
             vcm_error, _ = fit.worst_difference(model_vcm, table["vcm"], "vcm")
@@ -282,14 +311,14 @@ def main():
         vddd = float(environment("SIGNOFF_VDDD"))
 
         # fit the model to the blocks
-        params = characterise(sim, vdd)
+        params = characterise(sim, vdd, vddd)
         (run_dir / "model_params.txt").write_text(
             "".join(f"{name} {value:.9g}\n" for name, value in params.items()))
         log("parameters written to model_params.txt")
 
         # compare with the whole circuit
         circuit = whole_circuit(sim, vdd, vddd)
-        points = [(temp, supply, load) for supply, load, table in circuit.values()
+        points = [(temp, supply, load, code) for supply, load, code, table in circuit.values()
                   for temp in table["temp"]]
         model = run_model(run_dir, params, points)
         figures = compare(run_dir, circuit, model)

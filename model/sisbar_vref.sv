@@ -7,11 +7,21 @@ module sisbar_vref #(
 
     // resistor array: drawn unit counts, unit value and its temperature coefficients
     parameter real N_R1      = 13.0,
-    parameter real N_R3      = 125.0,
+    parameter real N_R3_BASE = 120.0,
     parameter real N_R2      = 204.0,
     parameter real R_UNIT    = 1602.2,    // Ohm at T_NOM
     parameter real R_TC1     = 0.0,       // 1/C
     parameter real R_TC2     = 0.0,       // 1/C^2
+
+    // R3 trim: units of each segment, bit 0 first, and one closed switch
+    parameter real TRIM_W0   = 0.125,
+    parameter real TRIM_W1   = 0.25,
+    parameter real TRIM_W2   = 0.5,
+    parameter real TRIM_W3   = 1.0,
+    parameter real TRIM_W4   = 2.0,
+    parameter real TRIM_W5   = 4.0,
+    parameter real R_SWITCH  = 0.0,       // Ohm at T_NOM
+    parameter real R_SWITCH_TC1 = 0.0,    // 1/C
 
     // Q1 base-emitter voltage at the core current
     parameter real VG0       = 1.2,       // V, extrapolated to 0 K
@@ -59,6 +69,7 @@ module sisbar_vref #(
     input  real temp,                     // C
     input  real vdd,                      // V
     input  real iload,                    // A, drawn from VREFP into VREFN
+    input  logic [5:0] trim,              // TRIM[k] = 1 leaves segment k in R3
     output real vrefp,
     output real vrefn,
     output real vref,
@@ -71,6 +82,8 @@ module sisbar_vref #(
 
     real dt, dv, tk, vt;
     real r_unit, r1, r3, r2, r_cm;
+    real n_r3, r_switch;
+    integer closed;
     real vbe1, dvbe, vos_core;
     real i_ptat, i_ctat, i_core;
     real k_out, i_out, v_r2, v_rm;
@@ -85,7 +98,12 @@ module sisbar_vref #(
         // unit resistor and the chains
         r_unit = R_UNIT * (1.0 + R_TC1 * dt + R_TC2 * dt * dt);
         r1 = N_R1 * r_unit;
-        r3 = N_R3 * r_unit;
+        n_r3 = N_R3_BASE + (trim[0] ? TRIM_W0 : 0.0) + (trim[1] ? TRIM_W1 : 0.0)
+             + (trim[2] ? TRIM_W2 : 0.0) + (trim[3] ? TRIM_W3 : 0.0)
+             + (trim[4] ? TRIM_W4 : 0.0) + (trim[5] ? TRIM_W5 : 0.0);
+        closed = 6 - $countones(trim);
+        r_switch = R_SWITCH * (1.0 + R_SWITCH_TC1 * dt);
+        r3 = n_r3 * r_unit + closed * r_switch;
         r2 = N_R2 * r_unit;
 
         // CTAT and PTAT voltages of the pair

@@ -127,17 +127,41 @@ def test_relative_includes_become_absolute():
 def test_model_equations(tmp_path):
     params = {"T_NOM": 27.0, "VDD_NOM": 3.3, "R_UNIT": 1600.0, "VG0": 1.15, "VBE_NOM": 0.70,
               "ETA": 3.5, "K": 0.5, "K_CM": 0.5, "R_CM": 550e3, "VOS_P": 1e-3, "VOS_N": -2e-3,
-              "ROUT_P": 1000.0, "ROUT_N": 2000.0, "VOS": 1e-4, "K_VDD": 0.01}
-    points = [(27.0, 3.3, 0.0), (85.0, 3.3, 0.0), (27.0, 3.6, 1e-6)]
+              "ROUT_P": 1000.0, "ROUT_N": 2000.0, "VOS": 1e-4, "K_VDD": 0.01, "R_SWITCH": 15.0}
+    points = [(27.0, 3.3, 0.0, 40), (85.0, 3.3, 0.0, 40), (27.0, 3.6, 1e-6, 40), (27.0, 3.3, 0.0, 32),
+              (27.0, 3.3, 0.0, 63), (27.0, 3.3, 0.0, 0)]
     table = model_bench.run_model(tmp_path, params, points)
 
-    # same equations, by hand
-    for (temp, vdd, load), vref in zip(points, table["vref"]):
+    # same equations, by hand: code 40 leaves 1 + 4 units in R3 and closes four switches
+    r3_units = {40: (125.0, 4), 32: (124.0, 5), 63: (127.875, 0), 0: (120.0, 6)}
+    for (temp, vdd, load, code), vref in zip(points, table["vref"]):
         r_unit = 1600.0
+        units, closed = r3_units[code]
         vt = fit.thermal_voltage(temp)
         vbe = fit.base_emitter_value(temp, 1.15, 0.70, 3.5, 27.0)
-        current = (vt * math.log(8) - 1e-4) / (13 * r_unit) + (vbe - 1e-4) / (125 * r_unit)
+        r3 = units * r_unit + closed * 15.0
+        current = (vt * math.log(8) - 1e-4) / (13 * r_unit) + (vbe - 1e-4) / r3
         k = 0.5 * (1 + 0.01 * (vdd - 3.3))
         expected = k * current * 204 * r_unit + 1e-3 + 2e-3 - 3000.0 * load
         assert vref == pytest.approx(expected, abs=1e-8)
     assert table["vref"][0] == pytest.approx(1.0, abs=0.05)
+
+    # a larger code puts more R3 in and lowers Vref
+    by_code = dict(zip([point[3] for point in points[3:]], table["vref"][3:]))
+    assert by_code[0] > by_code[32] > by_code[63]
+
+
+def test_model_rejects_a_code_out_of_range(tmp_path):
+    params = {"R_UNIT": 1600.0}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_model(tmp_path, params, [(27.0, 3.3, 0.0, 64)])
+
+
+def test_bench_reads_the_counts_from_the_array_generator():
+    sys.path.insert(0, str(ROOT / "tools"))
+    import gen_array
+    assert model_bench.N_R1 == gen_array.R1_STRING_UNITS / gen_array.R1_STRINGS
+    assert model_bench.N_R3_BASE == gen_array.R3_BASE_UNITS
+    assert model_bench.N_R2 == gen_array.R2A_UNITS + gen_array.R2B_UNITS
+    assert model_bench.TRIM_WEIGHTS[3] == 1.0
+    assert model_bench.CHECK_CODE != model_bench.TRIM_RESET

@@ -6,7 +6,7 @@ Rsup vsup VDD 2
 Vgnd VSS 0 0
 
 * array, op-amp, mirror and start-up as in the analog top
-XARRAY VA VB E2 VSS VSS VSS VSS sisbar_array
+XARRAY VA VB E2 VSS VSS VSS VSS TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 sisbar_array
 XOPAMP VB VA VG ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
 XMIRROR VG VC MA MB ITAIL ISINK ICASC IOUT ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
 XSTARTUP VG ISU VDD VSS sisbar_startup
@@ -15,6 +15,29 @@ Vbranch_b MB VB 0
 Cw_vg VG VSS 10f
 Cw_va VA VSS 60f
 Cw_vb VB VSS 60f
+
+* R3 trim at the code under test, its pins ramped with the supply
+.param trim_code=32
+.param trim_b0={floor(trim_code/1) - 2*floor(trim_code/2)}
+.param trim_b1={floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_b2={floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_b3={floor(trim_code/8) - 2*floor(trim_code/16)}
+.param trim_b4={floor(trim_code/16) - 2*floor(trim_code/32)}
+.param trim_b5={floor(trim_code/32) - 2*floor(trim_code/64)}
+XTRIM TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 VDD VSS sisbar_trim
+Vtrim0 TRIM0 VSS pwl(0 0 10u {vddd*trim_b0})
+Vtrim1 TRIM1 VSS pwl(0 0 10u {vddd*trim_b1})
+Vtrim2 TRIM2 VSS pwl(0 0 10u {vddd*trim_b2})
+Vtrim3 TRIM3 VSS pwl(0 0 10u {vddd*trim_b3})
+Vtrim4 TRIM4 VSS pwl(0 0 10u {vddd*trim_b4})
+Vtrim5 TRIM5 VSS pwl(0 0 10u {vddd*trim_b5})
+Vtrimb0 TRIMB0 VSS pwl(0 0 10u {vddd*(1-trim_b0)})
+Vtrimb1 TRIMB1 VSS pwl(0 0 10u {vddd*(1-trim_b1)})
+Vtrimb2 TRIMB2 VSS pwl(0 0 10u {vddd*(1-trim_b2)})
+Vtrimb3 TRIMB3 VSS pwl(0 0 10u {vddd*(1-trim_b3)})
+Vtrimb4 TRIMB4 VSS pwl(0 0 10u {vddd*(1-trim_b4)})
+Vtrimb5 TRIMB5 VSS pwl(0 0 10u {vddd*(1-trim_b5)})
 
 * hold each mirror output at its level in the whole circuit
 Viout IOUT VSS 2.15

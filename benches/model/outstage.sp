@@ -7,7 +7,7 @@ Vgnd VSS 0 0
 
 * output stage and the array's R2, the bipolar ports grounded
 XOUTSTAGE RP RM RN VCM ICMA VDD VSS sisbar_outstage
-XARRAY VSS VSS VSS RP RM RN VSS sisbar_array
+XARRAY VSS VSS VSS RP RM RN VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS sisbar_array
 Cw_rp RP VSS 80f
 Cw_rn RN VSS 80f
 Cw_rm RM VSS 80f
