@@ -72,6 +72,35 @@ def test_larger_dvbe_needs_less_ptat():
     assert high == pytest.approx(low * 0.050 / 0.060, rel=1e-6)
 
 
+def test_dvbe_drift_known_answer():
+    # With ETA = 0, a drift tc makes the PTAT slope at 27 C dVbe (1/T0 + tc), so the
+    # ratio that nulls the slope there is (VG0 - Vbe1) / T0 / (dVbe (1/T0 + tc)).
+    tc = 3e-5
+    kelvin = 27.0 + trim.KELVIN
+    expected = (1.20 - 0.70) / kelvin / (0.05 * (1.0 / kelvin + tc))
+    ratio = trim.optimum_ratio(0.70, 0.05, 27.0, 1.20, 0.0, tc)
+    print(f"ratio {ratio:.5f}, slope-null ratio {expected:.5f}")
+    assert ratio == pytest.approx(expected, rel=2e-3)
+    assert ratio < 10.0 * (1 - 0.005)
+
+
+def test_dvbe_drift_agrees_with_a_scan():
+    ratios = np.linspace(9.0, 13.0, 4001)
+    tcs = [trim.ratio_tc_ppm(ratio, **READING, dvbe_tc=2.4e-5) for ratio in ratios]
+    scanned = ratios[int(np.argmin(tcs))]
+    assert trim.optimum_ratio(**READING, dvbe_tc=2.4e-5) == pytest.approx(scanned, abs=2e-3)
+
+
+def test_dvbe_drift_is_referred_to_27_degrees():
+    # the same pair read at -40 C must ask for the same ratio
+    tc = 2.4e-5
+    dvbe_cold = float(trim.delta_vbe(-40.0, 0.0538, 27.0, tc))
+    vbe_cold = float(trim.base_emitter(-40.0, 0.70, 27.0, 1.20, 3.5))
+    warm = trim.optimum_ratio(0.70, 0.0538, 27.0, 1.20, 3.5, tc)
+    cold = trim.optimum_ratio(vbe_cold, dvbe_cold, -40.0, 1.20, 3.5, tc)
+    assert cold == pytest.approx(warm, rel=1e-6)
+
+
 # codes
 def test_reset_ratio_gives_the_reset_code():
     target = gen_array.R3_UNITS
@@ -161,7 +190,8 @@ def test_two_temperature_clamps():
 # garbled or missing inputs
 @pytest.mark.parametrize("field, value", [
     ("vbe1", None), ("vbe1", "0.7x"), ("vbe1", math.nan), ("dvbe", -0.05), ("dvbe", 0.0),
-    ("vg0", 0.5), ("eta", math.inf), ("t0", None), ("vbe1", True)])
+    ("vg0", 0.5), ("eta", math.inf), ("t0", None), ("vbe1", True), ("dvbe_tc", "2e-5x"),
+    ("dvbe_tc", None)])
 def test_bad_reading_raises(field, value):
     reading = dict(READING, **{field: value})
     with pytest.raises(trim.ProcedureError):

@@ -62,36 +62,41 @@ def base_emitter(temps, vbe1, t0, vg0, eta):
     return vg0 - (vg0 - vbe1) * ratio - eta * thermal_voltage(temps) * np.log(ratio)
 
 
-def delta_vbe(temps, dvbe, t0):
-    return dvbe * (np.asarray(temps, dtype=float) + KELVIN) / (t0 + KELVIN)
+def delta_vbe(temps, dvbe, t0, dvbe_tc=0.0):
+    """dVbe(T) in proportion to T, times the pair's own drift (1 + dvbe_tc (T - 27 C))."""
+    temps = np.asarray(temps, dtype=float)
+    drift = (1.0 + dvbe_tc * (temps - T_NOMINAL)) / (1.0 + dvbe_tc * (t0 - T_NOMINAL))
+    return dvbe * (temps + KELVIN) / (t0 + KELVIN) * drift
 
 
-def check_reading(vbe1, dvbe, t0, vg0, eta):
+def check_reading(vbe1, dvbe, t0, vg0, eta, dvbe_tc=0.0):
     vbe1 = _number(vbe1, "Vbe1", 0.2, 1.1)
     dvbe = _number(dvbe, "dVbe", 0.0, 0.2)
     t0 = _number(t0, "T0", -60.0, 150.0)
     vg0 = _number(vg0, "VG0", vbe1, 2.0)
     eta = _number(eta, "ETA", -2.0, 10.0)
-    return vbe1, dvbe, t0, vg0, eta
+    dvbe_tc = _number(dvbe_tc, "dVbe drift", -1e-3, 1e-3)
+    return vbe1, dvbe, t0, vg0, eta, dvbe_tc
 
 
-def ratio_tc_ppm(ratio, vbe1, dvbe, t0, vg0, eta):
+def ratio_tc_ppm(ratio, vbe1, dvbe, t0, vg0, eta, dvbe_tc=0.0):
     """Box TC of Vbe1(T) + ratio dVbe(T), which Vref follows times k R2 / R3."""
-    shape = base_emitter(GRID, vbe1, t0, vg0, eta) + ratio * delta_vbe(GRID, dvbe, t0)
+    shape = base_emitter(GRID, vbe1, t0, vg0, eta) + ratio * delta_vbe(GRID, dvbe, t0, dvbe_tc)
     try:
         return box_tc_ppm(GRID, shape, t_nominal=T_NOMINAL, min_points=len(GRID))
     except MeasureError as error:
         raise ProcedureError(str(error))
 
 
-def optimum_ratio(vbe1, dvbe, t0, vg0, eta):
+def optimum_ratio(vbe1, dvbe, t0, vg0, eta, dvbe_tc=0.0):
     """R3/R1 that gives Vref the lowest box TC over -40 to 85 C."""
-    vbe1, dvbe, t0, vg0, eta = check_reading(vbe1, dvbe, t0, vg0, eta)
+    reading = check_reading(vbe1, dvbe, t0, vg0, eta, dvbe_tc)
+    vbe1, dvbe, t0, vg0, eta, dvbe_tc = reading
 
     # bracket around the ratio that nulls the slope at T0
     kelvin = t0 + KELVIN
     slope_vbe = -(vg0 - vbe1) / kelvin - eta * BOLTZMANN / CHARGE
-    slope_dvbe = dvbe / kelvin
+    slope_dvbe = dvbe / kelvin + dvbe * dvbe_tc / (1.0 + dvbe_tc * (t0 - T_NOMINAL))
     centre = -slope_vbe / slope_dvbe
     low, high = 0.5 * centre, 1.5 * centre
 
@@ -99,23 +104,23 @@ def optimum_ratio(vbe1, dvbe, t0, vg0, eta):
     golden = (math.sqrt(5.0) - 1.0) / 2.0
     inner_low = high - golden * (high - low)
     inner_high = low + golden * (high - low)
-    tc_low = ratio_tc_ppm(inner_low, vbe1, dvbe, t0, vg0, eta)
-    tc_high = ratio_tc_ppm(inner_high, vbe1, dvbe, t0, vg0, eta)
+    tc_low = ratio_tc_ppm(inner_low, *reading)
+    tc_high = ratio_tc_ppm(inner_high, *reading)
     for _ in range(SEARCH_STEPS):
         if tc_low < tc_high:
             high, inner_high, tc_high = inner_high, inner_low, tc_low
             inner_low = high - golden * (high - low)
-            tc_low = ratio_tc_ppm(inner_low, vbe1, dvbe, t0, vg0, eta)
+            tc_low = ratio_tc_ppm(inner_low, *reading)
         else:
             low, inner_low, tc_low = inner_low, inner_high, tc_high
             inner_high = low + golden * (high - low)
-            tc_high = ratio_tc_ppm(inner_high, vbe1, dvbe, t0, vg0, eta)
+            tc_high = ratio_tc_ppm(inner_high, *reading)
     return 0.5 * (low + high)
 
 
-def zero_slope_temp(ratio, vbe1, dvbe, t0, vg0, eta):
+def zero_slope_temp(ratio, vbe1, dvbe, t0, vg0, eta, dvbe_tc=0.0):
     """Temperature where Vbe1(T) + ratio dVbe(T) is flat, from the grid."""
-    shape = base_emitter(GRID, vbe1, t0, vg0, eta) + ratio * delta_vbe(GRID, dvbe, t0)
+    shape = base_emitter(GRID, vbe1, t0, vg0, eta) + ratio * delta_vbe(GRID, dvbe, t0, dvbe_tc)
     return float(GRID[int(np.argmax(shape))])
 
 
@@ -147,12 +152,12 @@ def code_for_r3(target, base=None, weights=None, switch_units=0.0):
     return TrimCode(code, ideal, clamped)
 
 
-def one_temperature_code(vbe1, dvbe, t0, vg0, eta, r1_units=None, base=None, weights=None,
-                         switch_units=0.0):
+def one_temperature_code(vbe1, dvbe, t0, vg0, eta, dvbe_tc=0.0, r1_units=None, base=None,
+                         weights=None, switch_units=0.0):
     """Code from E1 and E1 - E2 read at T0; returns the code and the R3/R1 it aims at."""
     r1_units = gen_array.R1_UNITS if r1_units is None else r1_units
     r1_units = _number(r1_units, "R1 units", 0.0)
-    ratio = optimum_ratio(vbe1, dvbe, t0, vg0, eta)
+    ratio = optimum_ratio(vbe1, dvbe, t0, vg0, eta, dvbe_tc)
     return code_for_r3(ratio * r1_units, base, weights, switch_units), ratio
 
 
@@ -183,11 +188,14 @@ def main(argv):
     parser.add_argument("--t0", default="27", help="reading temperature in C")
     parser.add_argument("--vg0", required=True, help="pnp VG0 in V")
     parser.add_argument("--eta", required=True, help="pnp ETA")
+    parser.add_argument("--dvbe-tc", default="0", help="drift of dVbe / T in 1/C")
+    parser.add_argument("--switch", default="0", help="closed trim switch in units")
     args = parser.parse_args(argv)
     try:
         e1 = _number(args.e1, "E1")
         e2 = _number(args.e2, "E2")
-        result, ratio = one_temperature_code(e1, e1 - e2, args.t0, args.vg0, args.eta)
+        result, ratio = one_temperature_code(e1, e1 - e2, args.t0, args.vg0, args.eta,
+                                             args.dvbe_tc, switch_units=args.switch)
     except ProcedureError as error:
         print(f"trim_procedure: {error}", file=sys.stderr)
         return 1
