@@ -64,14 +64,19 @@ def absolute_includes(text):
 
 
 class Simulator:
-    def __init__(self, run_dir, header, netlist):
+    def __init__(self, run_dir, header, netlist, label="model"):
         self.run_dir = run_dir
         self.header = header
         self.netlist = netlist
+        self.label = label
 
     def run(self, deck, name, params, temps=None, temp=None):
         """Run benches/model/DECK with .param overrides at one temperature or a list; return its log."""
         source = (ROOT / "benches" / "model" / deck).read_text()
+        return self.run_text(source, name, params, temps, temp, f"benches/model/{deck}")
+
+    def run_text(self, source, name, params, temps=None, temp=None, where="deck"):
+        """Run a deck's text in the run folder, as run() does."""
         title, _, body = source.partition("\n")
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         lines += [".control", "set num_threads=1"]
@@ -85,13 +90,13 @@ class Simulator:
         # otherwise win over them.
         body = absolute_includes(body).rstrip()
         if not body.lower().endswith("\n.end"):
-            raise BenchError(f"benches/model/{deck} does not end in .end")
+            raise BenchError(f"{where} does not end in .end")
         body = body[:-len(".end")]
         overrides = [f".param {key}={value:.9g}" for key, value in params.items()]
         text = "\n".join(lines + [body] + overrides + [".end"]) + "\n"
         path = self.run_dir / f"{name}.sp"
         path.write_text(text)
-        log(f"ngspice {path.name}")
+        print(f"{self.label}: ngspice {path.name}", file=sys.stderr, flush=True)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.run_dir,
                                 capture_output=True, text=True, timeout=900)
         output = result.stdout + result.stderr
