@@ -105,7 +105,8 @@ class Simulator:
             raise BenchError(f"ngspice {path.name} exited {result.returncode}")
         problems = [line for line in output.splitlines()
                     if line.startswith("Error") or "Timestep too small" in line
-                    or "aborted" in line.lower()]
+                    or "aborted" in line.lower() or "failed to load" in line
+                    or "Cannot open shared library" in line]
         if problems:
             raise BenchError(f"ngspice {path.name}: {problems[0].strip()}")
         return output

@@ -1,0 +1,325 @@
+#!/usr/bin/env python3
+# SISBAR trim bench
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "model"))
+import gen_array  # noqa: E402
+import gen_tester  # noqa: E402
+import trim_procedure as procedure  # noqa: E402
+from measure import MeasureError, box_tc_ppm  # noqa: E402
+from model_bench import BenchError, Simulator, environment  # noqa: E402
+
+# Procedure constants, fixed for every part: the model's fit at tt, from model_params.txt of
+# `signoff sim signoff/sisbar.toml model --corner tt --samples 0 --schematic` on the schematics.
+VG0 = 1.10358825
+ETA = 4.9661363
+DVBE_TC = 2.43567026e-05
+SWITCH_UNITS = 13.1265131 / 1602.15711
+
+SWEEP_TEMPS = [-40.0 + 5.0 * step for step in range(26)]
+RESET = gen_array.TRIM_RESET
+
+# The two-temperature procedure measures its slope per code at reset and this many codes above
+SLOPE_STEP = 8
+
+# Settled Vref is averaged over this span after each power-up
+SETTLE_FROM = 90e-6
+SETTLE_TO = 100e-6
+
+TRIM_PINS = " ".join(f"trim{bit} trimb{bit}" for bit in range(gen_array.TRIM_BITS))
+
+SUPPLIES = """\
+* supplies through their source impedance; VDDD settles before the tester releases RST_N
+Vsup vsup 0 pwl(0 0 10u {vdd})
+Rsup vsup VDD 2
+Vgnd VSS 0 0
+Vlogic vlogic 0 pwl(0 0 10u {vddd})
+Rlogic vlogic vddd 50
+"""
+
+ANALOG = """\
+XANA VDD VSS VREFP VREFN tpin sel0 sel1 sel2 sel3 sel4 sel5 sel6
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 trim0 trim1 trim2 trim3 trim4 trim5
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 sisbar_analog
+
+* ADC reservoir and tester load
+Cres VREFP VREFN 200p
+Ctester tpin VSS 10p
+
+.include spice/sisbar_analog.spice
+"""
+
+
+STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def log(message):
+    print(f"trim: {message}", file=sys.stderr, flush=True)
+
+
+def us(value):
+    return f"{value * 1e6:.3f}u"
+
+
+def trim_pins_check():
+    """Control lines that read the trim code back from the pins at the end of a run."""
+    lines = ["let code_seen = 0"]
+    for bit in range(gen_array.TRIM_BITS):
+        lines += [f"meas tran trim_level avg v(trim{bit}) from={us(SETTLE_FROM)} to={us(SETTLE_TO)}",
+                  f"meas tran trimb_level avg v(trimb{bit}) from={us(SETTLE_FROM)} to={us(SETTLE_TO)}",
+                  "if trim_level > trimb_level",
+                  f"  let code_seen = code_seen + {1 << bit}",
+                  "end"]
+    return lines
+
+
+def readout_deck():
+    """E1 then E2 through the test mux, each read on TPIN at the end of its window."""
+    steps = [("E1", gen_tester.WINDOWS["E1"], "E1"), ("E2", gen_tester.WINDOWS["E2"], "E2")]
+    stimulus, schedule, stop = gen_tester.tester(steps)
+    deck = ["SISBAR trim bench: E1 and E2 read on the test pin", "", SUPPLIES]
+    deck += ["* tester, controller in d_cosim, select and trim drivers"]
+    deck += [line.replace("$ROOT", str(ROOT)) for line in stimulus]
+    if not any(" trim0 " in line for line in stimulus):
+        deck += static_trim(RESET)
+    deck += ["", ANALOG, ".control", "save tpin VREFP VREFN xana.va xana.e2 " + TRIM_PINS,
+             f"tran 0.1u {us(stop)}", "let vref = v(VREFP) - v(VREFN)"]
+    for broken, made, end, channel, note in schedule:
+        name = channel.lower()
+        node = gen_tester.NODES[channel]
+        deck += [
+            f"meas tran {name}_v avg v(tpin) from={us(end - 1e-6)} to={us(end)}",
+            f"meas tran {name}_node_v avg v({node}) from={us(end - 1e-6)} to={us(end)}",
+            f"meas tran vref_{name}_v avg vref from={us(end - 1e-6)} to={us(end)}",
+        ]
+    deck += trim_pins_check()
+    deck += ['echo "code_seen = $&code_seen"', ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def standard_cells(deck_text, run_dir):
+    """Copy the kit's subcircuits of the logic cells a deck uses into the run folder."""
+    names = sorted(set(re.findall(r"\b(sky130_fd_sc_hd__\w+)", deck_text)))
+    if not names:
+        return None
+    library = Path(environment("PDK_ROOT")) / STANDARD_CELLS
+    text = library.read_text()
+    cells = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S | re.I)
+        if not match:
+            raise BenchError(f"{library} has no subcircuit {name}")
+        cells.append(match.group(0))
+    path = run_dir / "standard_cells.spice"
+    path.write_text("* logic cells from the kit\n" + "\n\n".join(cells) + "\n")
+    return path
+
+
+def with_cells(deck_text, run_dir):
+    """Include the logic cells a deck uses ahead of its .control block."""
+    path = standard_cells(deck_text, run_dir)
+    if path is None:
+        return deck_text
+    return deck_text.replace("\n.control\n", f"\n.include {path}\n.control\n", 1)
+
+
+def static_trim(code):
+    lines = ["* trim pins held at a code (until the controller drives them)"]
+    for bit in range(gen_array.TRIM_BITS):
+        level = (code >> bit) & 1
+        lines += [f"Rtrim{bit} trim{bit} {'vddd' if level else 'VSS'} 1k",
+                  f"Rtrimb{bit} trimb{bit} {'VSS' if level else 'vddd'} 1k"]
+    return lines
+
+
+def written_sweep_deck(code):
+    """Vref after each power-up, with the code written through the controller after reset."""
+    deck = ["SISBAR trim bench: Vref against temperature at the written code", "", SUPPLIES]
+    deck += static_trim(code) + [""]
+    deck += [f"Rsel{k} sel{k} VSS 1k" for k in range(7)] + [f"Rselb{k} selb{k} vddd 1k" for k in range(7)]
+    deck += ["", ANALOG, ".control"] + sweep_deck_loop("trimmed.dat") + [".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+def sweep_deck_loop(table):
+    """Control lines: power up at each temperature of $temps and write Vref to TABLE."""
+    return [
+        "save VREFP VREFN " + TRIM_PINS,
+        "let n = 0",
+        "foreach t $temps",
+        "  let n = n + 1",
+        "end",
+        "let temp_all = vector(n)",
+        "let vref_all = vector(n)",
+        "let code_all = vector(n)",
+        "let k = 0",
+        "foreach t $temps",
+        "  option temp = $t",
+        "  let temp_all[k] = $t",
+        f"  tran 0.5u {us(SETTLE_TO)}",
+        "  let vref_t = v(VREFP) - v(VREFN)",
+        f"  meas tran vref_settled avg vref_t from={us(SETTLE_FROM)} to={us(SETTLE_TO)}",
+        "  let vref_all[k] = vref_settled",
+    ] + ["  " + line for line in trim_pins_check()] + [
+        "  let code_all[k] = code_seen",
+        "  let k = k + 1",
+        "end",
+        "setplot new",
+        "let temp = temp_all",
+        "let vref = vref_all",
+        "let code = code_all",
+        "setscale temp",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=10",
+        f"wrdata {table} vref code",
+    ]
+
+
+class Bench:
+    def __init__(self, sim, vdd, vddd, t0):
+        self.sim = sim
+        self.vdd = vdd
+        self.vddd = vddd
+        self.t0 = t0
+
+    def read(self):
+        """Power up at T0 and read E1 and E2 on TPIN."""
+        deck = with_cells(readout_deck(), self.sim.run_dir)
+        output = self.sim.run_text(deck, "readout", {"vdd": self.vdd, "vddd": self.vddd},
+                                   temp=self.t0, where="readout deck")
+        values = self.sim.figures(output, ["e1_v", "e2_v", "e1_node_v", "e2_node_v", "code_seen"],
+                                  "readout deck")
+        if round(values["code_seen"]) != RESET:
+            raise BenchError(f"the trim pins read code {values['code_seen']:g} during the readout, "
+                             f"not the reset code {RESET}")
+        for name in ("e1", "e2"):
+            error = abs(values[f"{name}_v"] - values[f"{name}_node_v"])
+            log(f"{name.upper()} {values[f'{name}_v']:.6f} V on TPIN, {error * 1e3:.3f} mV from its node")
+        return values["e1_v"], values["e2_v"]
+
+    def fixed_sweep(self, code, temps, name):
+        """Vref at each temperature with the trim pins held at a code."""
+        params = {"vdd": self.vdd, "vddd": self.vddd, "iload": 0.0, "trim_code": code}
+        self.sim.run("circuit.sp", name, params, temps)
+        (self.sim.run_dir / "circuit.dat").rename(self.sim.run_dir / f"{name}.dat")
+        return self.table(f"{name}.dat", temps)
+
+    def written_sweep(self, code):
+        """Vref at each temperature with the code written through the controller."""
+        deck = with_cells(written_sweep_deck(code), self.sim.run_dir)
+        self.sim.run_text(deck, "trimmed", {"vdd": self.vdd, "vddd": self.vddd}, SWEEP_TEMPS,
+                          where="trimmed sweep deck")
+        table = self.table("trimmed.dat", SWEEP_TEMPS)
+        seen = np.round(table["code"]).astype(int)
+        if np.any(seen != code):
+            raise BenchError(f"the trim pins read codes {sorted(set(seen.tolist()))}, "
+                             f"not the written code {code}")
+        return table
+
+    def table(self, name, temps):
+        table = self.sim.table(name)
+        if not np.allclose(table["temp"], temps):
+            raise BenchError(f"{name} does not hold its temperatures")
+        if np.any(table["vref"] < 0.5):
+            raise BenchError(f"{name}: Vref of {table['vref'].min():.3f} V, the core did not start")
+        return table
+
+
+def tc_ppm(table):
+    try:
+        return box_tc_ppm(table["temp"], table["vref"])
+    except MeasureError as error:
+        raise BenchError(str(error))
+
+
+def at_temp(table, temp):
+    """Vref at a temperature of the sweep, or between two of its points."""
+    temps = table["temp"]
+    if not temps.min() <= temp <= temps.max():
+        raise BenchError(f"{temp:g} C lies outside the sweep")
+    return float(np.interp(temp, temps, table["vref"]))
+
+
+def run(bench):
+    figures = {}
+
+    # one-temperature procedure: E1 and E2 at T0, the code from the pnp's equations
+    e1, e2 = bench.read()
+    result, ratio = procedure.one_temperature_code(e1, e1 - e2, bench.t0, VG0, ETA, DVBE_TC,
+                                                   switch_units=SWITCH_UNITS)
+    if result.clamped:
+        log(f"one-temperature code clamped to {result.code} (ideal {result.ideal:.2f})")
+    log(f"R3/R1 {ratio:.5f}, code {result.code} (ideal {result.ideal:.2f})")
+    figures.update(vbe1_v=e1, dvbe_mv=(e1 - e2) * 1e3, trim_code=result.code,
+                   trim_code_ideal=result.ideal, trim_clamped=int(result.clamped))
+
+    # untrimmed sweep at the reset code
+    untrimmed = bench.fixed_sweep(RESET, SWEEP_TEMPS, "untrimmed")
+    figures.update(tc_untrimmed_ppm=tc_ppm(untrimmed), vref_untrimmed_v=at_temp(untrimmed, 27.0))
+
+    # trimmed sweep, the code written through the controller at every power-up
+    trimmed = bench.written_sweep(result.code)
+    figures.update(tc_trimmed_ppm=tc_ppm(trimmed), vref_trimmed_v=at_temp(trimmed, 27.0),
+                   vref_trimmed_min_v=float(trimmed["vref"].min()),
+                   vref_trimmed_max_v=float(trimmed["vref"].max()))
+
+    # two-temperature procedure: both ends at reset, the slope per code from SLOPE_STEP codes above
+    ends = [procedure.BOX_LOW, procedure.BOX_HIGH]
+    stepped = bench.fixed_sweep(RESET + SLOPE_STEP, ends, "slope_step")
+    span = procedure.BOX_HIGH - procedure.BOX_LOW
+    slope_reset = (at_temp(untrimmed, ends[1]) - at_temp(untrimmed, ends[0])) / span
+    slope_step = (at_temp(stepped, ends[1]) - at_temp(stepped, ends[0])) / span
+    per_code = (slope_step - slope_reset) / SLOPE_STEP
+    two_temp = procedure.two_temperature_code(at_temp(untrimmed, ends[0]), at_temp(untrimmed, ends[1]),
+                                              per_code, RESET)
+    if two_temp.clamped:
+        log(f"two-temperature code clamped to {two_temp.code} (ideal {two_temp.ideal:.2f})")
+    log(f"two-temperature code {two_temp.code} (ideal {two_temp.ideal:.2f}), "
+        f"{per_code * 1e6:.3f} uV/C a code")
+    figures.update(trim_code_two_temp=two_temp.code, slope_per_code_uv=per_code * 1e6)
+
+    # two-temperature code's sweep, unless another sweep already ran at it
+    if two_temp.code == result.code:
+        two_temp_sweep = trimmed
+    elif two_temp.code == RESET:
+        two_temp_sweep = untrimmed
+    else:
+        two_temp_sweep = bench.fixed_sweep(two_temp.code, SWEEP_TEMPS, "two_temp")
+    figures.update(tc_two_temp_ppm=tc_ppm(two_temp_sweep),
+                   vref_two_temp_v=at_temp(two_temp_sweep, 27.0))
+    return figures
+
+
+def main():
+    try:
+        run_dir = Path(environment("SIGNOFF_DIR"))
+        sim = Simulator(run_dir, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
+                        label="trim")
+        bench = Bench(sim, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDD")),
+                      float(environment("SIGNOFF_TEMP")))
+        figures = run(bench)
+    except (BenchError, procedure.ProcedureError, MeasureError, OSError, KeyError, ValueError,
+            subprocess.TimeoutExpired) as error:
+        print(f"trim: failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            print(f"trim: failed: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
