@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import gen_array  # noqa: E402
 import gen_tester  # noqa: E402
 import trim_procedure as procedure  # noqa: E402
-from measure import MeasureError, box_tc_ppm  # noqa: E402
+from measure import MeasureError, box_tc_ppm, temperature_label  # noqa: E402
 from model_bench import BenchError, Simulator, environment  # noqa: E402
 
 # Procedure constants, fixed for every part: the model's fit at tt, from model_params.txt of
@@ -30,9 +30,16 @@ RESET = gen_array.TRIM_RESET
 # The two-temperature procedure measures its slope per code at reset and this many codes above
 SLOPE_STEP = 8
 
-# Settled Vref is averaged over this span after each power-up
+# Settled Vref is averaged over this span after each power-up, and compared with the span before
+# it to show that it has settled
 SETTLE_FROM = 90e-6
 SETTLE_TO = 100e-6
+SETTLE_BEFORE = 80e-6
+SETTLE_LIMIT = 100e-6
+
+# The trim write starts at the tester's first word and ends this long before the average starts
+WRITE_WINDOW = 1e-6
+SETTLE_AFTER_WRITE = 20e-6
 
 TRIM_PINS = " ".join(f"trim{bit} trimb{bit}" for bit in range(gen_array.TRIM_BITS))
 
@@ -140,48 +147,26 @@ def static_trim(code):
     return lines
 
 
-def written_sweep_deck(code):
-    """Vref after each power-up, with the code written through the controller after reset."""
-    deck = ["SISBAR trim bench: Vref against temperature at the written code", "", SUPPLIES]
-    deck += static_trim(code) + [""]
-    deck += [f"Rsel{k} sel{k} VSS 1k" for k in range(7)] + [f"Rselb{k} selb{k} vddd 1k" for k in range(7)]
-    deck += ["", ANALOG, ".control"] + sweep_deck_loop("trimmed.dat") + [".endc", ".end"]
+def written_deck(code):
+    """One power-up, the code written through the controller after reset, and Vref settled."""
+    stimulus, schedule, stop = gen_tester.tester([("trim", WRITE_WINDOW, "trim write", code)])
+    loaded = schedule[0][1]
+    if stop > SETTLE_FROM - SETTLE_AFTER_WRITE:
+        raise BenchError(f"the trim write ends at {stop * 1e6:.1f} us, too late to settle")
+    deck = ["SISBAR trim bench: Vref at the code written through the controller", "", SUPPLIES]
+    deck += ["* tester, controller in d_cosim, select and trim drivers",
+             f"* trim code {code} loaded at {loaded * 1e6:.3f} us"]
+    deck += [line.replace("$ROOT", str(ROOT)) for line in stimulus]
+    deck += ["", ANALOG, ".control", "save VREFP VREFN " + TRIM_PINS,
+             f"tran 0.5u {us(SETTLE_TO)}",
+             "let vref_t = v(VREFP) - v(VREFN)",
+             f"meas tran vref_v avg vref_t from={us(SETTLE_FROM)} to={us(SETTLE_TO)}",
+             f"meas tran vref_before avg vref_t from={us(SETTLE_BEFORE)} to={us(SETTLE_FROM)}",
+             "let drift = vref_v - vref_before",
+             'echo "drift_v = $&drift"']
+    deck += trim_pins_check()
+    deck += ['echo "code_seen = $&code_seen"', ".endc", ".end"]
     return "\n".join(deck) + "\n"
-
-
-def sweep_deck_loop(table):
-    """Control lines: power up at each temperature of $temps and write Vref to TABLE."""
-    return [
-        "save VREFP VREFN " + TRIM_PINS,
-        "let n = 0",
-        "foreach t $temps",
-        "  let n = n + 1",
-        "end",
-        "let temp_all = vector(n)",
-        "let vref_all = vector(n)",
-        "let code_all = vector(n)",
-        "let k = 0",
-        "foreach t $temps",
-        "  option temp = $t",
-        "  let temp_all[k] = $t",
-        f"  tran 0.5u {us(SETTLE_TO)}",
-        "  let vref_t = v(VREFP) - v(VREFN)",
-        f"  meas tran vref_settled avg vref_t from={us(SETTLE_FROM)} to={us(SETTLE_TO)}",
-        "  let vref_all[k] = vref_settled",
-    ] + ["  " + line for line in trim_pins_check()] + [
-        "  let code_all[k] = code_seen",
-        "  let k = k + 1",
-        "end",
-        "setplot new",
-        "let temp = temp_all",
-        "let vref = vref_all",
-        "let code = code_all",
-        "setscale temp",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
-        f"wrdata {table} vref code",
-    ]
 
 
 class Bench:
@@ -215,20 +200,38 @@ class Bench:
 
     def written_sweep(self, code):
         """Vref at each temperature with the code written through the controller."""
-        deck = with_cells(written_sweep_deck(code), self.sim.run_dir)
-        self.sim.run_text(deck, "trimmed", {"vdd": self.vdd, "vddd": self.vddd}, SWEEP_TEMPS,
-                          where="trimmed sweep deck")
-        table = self.table("trimmed.dat", SWEEP_TEMPS)
-        seen = np.round(table["code"]).astype(int)
-        if np.any(seen != code):
-            raise BenchError(f"the trim pins read codes {sorted(set(seen.tolist()))}, "
-                             f"not the written code {code}")
-        return table
+        # One ngspice run a temperature: d_cosim's controller does not start afresh in a second
+        # tran of the same run (it kept a stale trim code when tried).
+        deck = with_cells(written_deck(code), self.sim.run_dir)
+        params = {"vdd": self.vdd, "vddd": self.vddd}
+        names = ["vref_v", "drift_v", "code_seen"]
+        rows = []
+        for temp in SWEEP_TEMPS:
+            name = f"trimmed_{temperature_label(temp)}c"
+            output = self.sim.run_text(deck, name, params, temp=temp, where=f"{name}.sp")
+            values = self.sim.figures(output, names, f"{name}.sp")
+            if round(values["code_seen"]) != code:
+                raise BenchError(f"{name}: the trim pins read code {values['code_seen']:g}, "
+                                 f"not the written code {code}")
+            if abs(values["drift_v"]) > SETTLE_LIMIT:
+                raise BenchError(f"{name}: Vref still moves {values['drift_v'] * 1e3:.3f} mV "
+                                 "at the end of its run")
+            rows.append((temp, values["vref_v"], values["drift_v"]))
+        table = {"temp": np.array([row[0] for row in rows]), "vref": np.array([row[1] for row in rows])}
+        drift = max(abs(row[2]) for row in rows)
+        log(f"trimmed Vref moved at most {drift * 1e6:.1f} uV between its last two 10 us spans")
+        (self.sim.run_dir / "trimmed.dat").write_text(
+            "temp vref\n" + "".join(f"{temp:g} {vref:.9f}\n" for temp, vref, _ in rows))
+        return self.check_table(table, "trimmed sweep")
 
     def table(self, name, temps):
         table = self.sim.table(name)
         if not np.allclose(table["temp"], temps):
             raise BenchError(f"{name} does not hold its temperatures")
+        return self.check_table(table, name)
+
+    @staticmethod
+    def check_table(table, name):
         if np.any(table["vref"] < 0.5):
             raise BenchError(f"{name}: Vref of {table['vref'].min():.3f} V, the core did not start")
         return table
