@@ -64,7 +64,6 @@ Ctester tpin VSS 10p
 .include spice/sisbar_analog.spice
 """
 
-
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -95,8 +94,6 @@ def readout_deck():
     deck = ["SISBAR trim bench: E1 and E2 read on the test pin", "", SUPPLIES]
     deck += ["* tester, controller in d_cosim, select and trim drivers"]
     deck += [line.replace("$ROOT", str(ROOT)) for line in stimulus]
-    if not any(" trim0 " in line for line in stimulus):
-        deck += static_trim(RESET)
     deck += ["", ANALOG, ".control", "save tpin VREFP VREFN xana.va xana.e2 " + TRIM_PINS,
              f"tran 0.1u {us(stop)}", "let vref = v(VREFP) - v(VREFN)"]
     for broken, made, end, channel, note in schedule:
@@ -136,15 +133,6 @@ def with_cells(deck_text, run_dir):
     if path is None:
         return deck_text
     return deck_text.replace("\n.control\n", f"\n.include {path}\n.control\n", 1)
-
-
-def static_trim(code):
-    lines = ["* trim pins held at a code (until the controller drives them)"]
-    for bit in range(gen_array.TRIM_BITS):
-        level = (code >> bit) & 1
-        lines += [f"Rtrim{bit} trim{bit} {'vddd' if level else 'VSS'} 1k",
-                  f"Rtrimb{bit} trimb{bit} {'VSS' if level else 'vddd'} 1k"]
-    return lines
 
 
 def written_deck(code):
