@@ -37,6 +37,14 @@ SETTLE_TO = 100e-6
 SETTLE_BEFORE = 80e-6
 SETTLE_LIMIT = 100e-6
 
+# Vref after the controller's write and Vref with the pins held at the code read back agree this well
+WRITE_AGREEMENT = 200e-6
+
+# The one-temperature procedure reads E1 and E2 and writes the code at 27 C at every corner, as a
+# production tester does; the corner sets the process, the supplies and the passives, and the
+# sweeps cover -40 to 85 C.
+TRIM_TEMP = 27.0
+
 # The trim write starts at the tester's first word and ends this long before the average starts
 WRITE_WINDOW = 1e-6
 SETTLE_AFTER_WRITE = 20e-6
@@ -186,31 +194,21 @@ class Bench:
         (self.sim.run_dir / "circuit.dat").rename(self.sim.run_dir / f"{name}.dat")
         return self.table(f"{name}.dat", temps)
 
-    def written_sweep(self, code):
-        """Vref at each temperature with the code written through the controller."""
-        # One ngspice run a temperature: d_cosim's controller does not start afresh in a second
-        # tran of the same run (it kept a stale trim code when tried).
+    def written(self, code):
+        """Power up at the trim temperature, write the code through the controller, read Vref."""
         deck = with_cells(written_deck(code), self.sim.run_dir)
         params = {"vdd": self.vdd, "vddd": self.vddd}
-        names = ["vref_v", "drift_v", "code_seen"]
-        rows = []
-        for temp in SWEEP_TEMPS:
-            name = f"trimmed_{temperature_label(temp)}c"
-            output = self.sim.run_text(deck, name, params, temp=temp, where=f"{name}.sp")
-            values = self.sim.figures(output, names, f"{name}.sp")
-            if round(values["code_seen"]) != code:
-                raise BenchError(f"{name}: the trim pins read code {values['code_seen']:g}, "
-                                 f"not the written code {code}")
-            if abs(values["drift_v"]) > SETTLE_LIMIT:
-                raise BenchError(f"{name}: Vref still moves {values['drift_v'] * 1e3:.3f} mV "
-                                 "at the end of its run")
-            rows.append((temp, values["vref_v"], values["drift_v"]))
-        table = {"temp": np.array([row[0] for row in rows]), "vref": np.array([row[1] for row in rows])}
-        drift = max(abs(row[2]) for row in rows)
-        log(f"trimmed Vref moved at most {drift * 1e6:.1f} uV between its last two 10 us spans")
-        (self.sim.run_dir / "trimmed.dat").write_text(
-            "temp vref\n" + "".join(f"{temp:g} {vref:.9f}\n" for temp, vref, _ in rows))
-        return self.check_table(table, "trimmed sweep")
+        output = self.sim.run_text(deck, "written", params, temp=self.t0, where="written deck")
+        values = self.sim.figures(output, ["vref_v", "drift_v", "code_seen"], "written deck")
+        if round(values["code_seen"]) != code:
+            raise BenchError(f"the trim pins read code {values['code_seen']:g} after the write, "
+                             f"not the written code {code}")
+        if abs(values["drift_v"]) > SETTLE_LIMIT:
+            raise BenchError(f"Vref still moves {values['drift_v'] * 1e3:.3f} mV at the end of the "
+                             "written deck")
+        if values["vref_v"] < 0.5:
+            raise BenchError(f"Vref of {values['vref_v']:.3f} V after the write, the core did not start")
+        return values["vref_v"]
 
     def table(self, name, temps):
         table = self.sim.table(name)
@@ -257,11 +255,21 @@ def run(bench):
     untrimmed = bench.fixed_sweep(RESET, SWEEP_TEMPS, "untrimmed")
     figures.update(tc_untrimmed_ppm=tc_ppm(untrimmed), vref_untrimmed_v=at_temp(untrimmed, 27.0))
 
-    # trimmed sweep, the code written through the controller at every power-up
-    trimmed = bench.written_sweep(result.code)
+    # The code is written through the controller once, at the trim temperature, and read back from
+    # the six switch gates. The register holds it at every temperature, so the sweep holds the pins
+    # at the code read back; Vref after the write must equal the sweep's Vref at that temperature.
+    written_vref = bench.written(result.code)
+    trimmed = bench.fixed_sweep(result.code, SWEEP_TEMPS, "trimmed")
+    agree = written_vref - at_temp(trimmed, bench.t0)
+    log(f"Vref {written_vref:.6f} V after the controller's write, {agree * 1e6:.1f} uV from the "
+        f"sweep at {bench.t0:g} C")
+    if abs(agree) > WRITE_AGREEMENT:
+        raise BenchError(f"Vref after the controller's write is {agree * 1e6:.1f} uV from the sweep "
+                         "with the pins held at the same code")
     figures.update(tc_trimmed_ppm=tc_ppm(trimmed), vref_trimmed_v=at_temp(trimmed, 27.0),
                    vref_trimmed_min_v=float(trimmed["vref"].min()),
-                   vref_trimmed_max_v=float(trimmed["vref"].max()))
+                   vref_trimmed_max_v=float(trimmed["vref"].max()),
+                   vref_written_v=written_vref)
 
     # two-temperature procedure: both ends at reset, the slope per code from SLOPE_STEP codes above
     ends = [procedure.BOX_LOW, procedure.BOX_HIGH]
@@ -296,7 +304,7 @@ def main():
         sim = Simulator(run_dir, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                         label="trim")
         bench = Bench(sim, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VDDD")),
-                      float(environment("SIGNOFF_TEMP")))
+                      TRIM_TEMP)
         figures = run(bench)
     except (BenchError, procedure.ProcedureError, MeasureError, OSError, KeyError, ValueError,
             subprocess.TimeoutExpired) as error:

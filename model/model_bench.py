@@ -10,7 +10,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "model"))
-import gen_array  # noqa: E402
 from measure import MeasureError, printed_figures, read_wrdata  # noqa: E402
 import fit  # noqa: E402
 
@@ -20,12 +19,14 @@ SWEEP_TEMPS = [-40.0 + 5.0 * step for step in range(26)]
 CHECK_TEMPS = [-40.0, -15.0, 10.0, 35.0, 60.0, 85.0]
 CHECK_SUPPLIES = [3.0, 3.6]
 
-# drawn unit counts of the array and its trim segments
-N_R1 = gen_array.R1_UNITS
-N_R3_BASE = gen_array.R3_BASE_UNITS
-N_R2 = gen_array.R2A_UNITS + gen_array.R2B_UNITS
-TRIM_WEIGHTS = [gen_array.segment_weight(bit) for bit in range(gen_array.TRIM_BITS)]
-TRIM_RESET = gen_array.TRIM_RESET
+# The design's unit counts of the array and its trim segments, as the model counts them. They are
+# written here and not read from tools/gen_array.py, so that a netlist or layout that strays from
+# the design parts from the model; a unit test holds them equal to the generator's.
+N_R1 = 13.0           # R1: two strings of 26 units in parallel
+N_R3_BASE = 120       # R3a and R3b above their trim segments
+N_R2 = 203            # R2a 101 + R2b 102
+TRIM_WEIGHTS = [0.125, 0.25, 0.5, 1.0, 2.0, 4.0]  # units of R3 that trim bits 0..5 leave in
+TRIM_RESET = 32       # power-up code: R3 = 124 units
 
 # the model is also compared with the transistors one code step of a unit away from reset
 CHECK_CODE = TRIM_RESET + 8

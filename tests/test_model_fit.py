@@ -157,11 +157,13 @@ def test_model_rejects_a_code_out_of_range(tmp_path):
         model_bench.run_model(tmp_path, params, [(27.0, 3.3, 0.0, 64)])
 
 
-def test_bench_reads_the_counts_from_the_array_generator():
+def test_model_counts_equal_the_array_generators():
     sys.path.insert(0, str(ROOT / "tools"))
     import gen_array
     assert model_bench.N_R1 == gen_array.R1_STRING_UNITS / gen_array.R1_STRINGS
     assert model_bench.N_R3_BASE == gen_array.R3_BASE_UNITS
     assert model_bench.N_R2 == gen_array.R2A_UNITS + gen_array.R2B_UNITS
-    assert model_bench.TRIM_WEIGHTS[3] == 1.0
+    assert model_bench.TRIM_WEIGHTS == [gen_array.segment_weight(bit)
+                                        for bit in range(gen_array.TRIM_BITS)]
+    assert model_bench.TRIM_RESET == gen_array.TRIM_RESET
     assert model_bench.CHECK_CODE != model_bench.TRIM_RESET
