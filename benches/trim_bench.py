@@ -143,6 +143,62 @@ def with_cells(deck_text, run_dir):
     return deck_text.replace("\n.control\n", f"\n.include {path}\n.control\n", 1)
 
 
+def held_stimulus(code):
+    """The tester's stimulus with the controller replaced by its outputs held at a trim code.
+
+    Every deck of a sample must hold the same devices in the same order, because each device's
+    mismatch is drawn in turn from the sample's seed; this keeps the pads and drivers and holds
+    only the digital outputs, which draw nothing.
+    """
+    stimulus, _, _ = gen_tester.tester([])
+    lines = []
+    for line in stimulus:
+        if line.startswith(".model ctrl "):
+            continue
+        if not line.startswith("Actrl "):
+            lines.append(line)
+            continue
+        outputs = re.match(r"Actrl \[[^]]*\] \[([^]]*)\] ctrl$", line)
+        if not outputs:
+            raise BenchError(f"unparsed controller line: {line}")
+        names = outputs.group(1).split()
+        sources = []
+        for name in names:
+            pin = name[len("d_"):]
+            level = 0
+            if pin.startswith("selb"):
+                level = 1
+            elif pin.startswith("trimb"):
+                level = 1 - ((code >> int(pin[len("trimb"):])) & 1)
+            elif pin.startswith("trim"):
+                level = (code >> int(pin[len("trim"):])) & 1
+            sources.append(f"Vhold_{pin} hold_{pin} 0 {'{vddd}' if level else '0'}")
+        lines += [f"* controller outputs held at trim code {code}, test mode off"] + sources
+        lines.append("Ahold [" + " ".join(f"hold_{name[2:]}" for name in names) + "] ["
+                     + " ".join(names) + "] pin_bridge")
+    if not any(line.startswith("Ahold ") for line in lines):
+        raise BenchError("the tester's stimulus has no controller line to hold")
+    return lines
+
+
+def sweep_deck(code):
+    """Vref at each temperature of $temps with the controller's outputs held at a code."""
+    deck = ["SISBAR trim bench: Vref over temperature at a held trim code", "", SUPPLIES]
+    deck += [line.replace("$ROOT", str(ROOT)) for line in held_stimulus(code)]
+    deck += ["", ANALOG, ".control", "save VREFP VREFN",
+             "let n = 0", "foreach t $temps", "  let n = n + 1", "end",
+             "let temp_all = vector(n)", "let vref_all = vector(n)", "let k = 0",
+             "foreach t $temps", "  option temp = $t", "  let temp_all[k] = $t",
+             f"  tran 0.5u {us(SETTLE_TO)}",
+             "  let vref_t = v(VREFP) - v(VREFN)",
+             f"  meas tran vref_settled avg vref_t from={us(SETTLE_FROM)} to={us(SETTLE_TO)}",
+             "  let vref_all[k] = vref_settled", "  let k = k + 1", "end",
+             "setplot new", "let temp = temp_all", "let vref = vref_all", "setscale temp",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             "wrdata sweep.dat vref", ".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
 def written_deck(code):
     """One power-up, the code written through the controller after reset, and Vref settled."""
     stimulus, schedule, stop = gen_tester.tester([("trim", WRITE_WINDOW, "trim write", code)])
@@ -188,10 +244,11 @@ class Bench:
         return values["e1_v"], values["e2_v"]
 
     def fixed_sweep(self, code, temps, name):
-        """Vref at each temperature with the trim pins held at a code."""
-        params = {"vdd": self.vdd, "vddd": self.vddd, "iload": 0.0, "trim_code": code}
-        self.sim.run("circuit.sp", name, params, temps)
-        (self.sim.run_dir / "circuit.dat").rename(self.sim.run_dir / f"{name}.dat")
+        """Vref at each temperature with the controller's outputs held at a code."""
+        deck = with_cells(sweep_deck(code), self.sim.run_dir)
+        self.sim.run_text(deck, name, {"vdd": self.vdd, "vddd": self.vddd}, temps=temps,
+                          where=f"{name}.sp")
+        (self.sim.run_dir / "sweep.dat").rename(self.sim.run_dir / f"{name}.dat")
         return self.table(f"{name}.dat", temps)
 
     def written(self, code):
