@@ -12,7 +12,10 @@ unless a recorded run is named.
 Revision 2 of the plan (a core amplifier referenced to VDD, the R3/R1 trim, and the drawn op-amp
 and mirror) was reviewed in the same way, which added RV1 to RV5 and rv1 to rv3. A review of the
 built revision 1 circuit added M1 to M6. Revision 2 is built in three steps, and an entry whose
-fix belongs to a later step says so. The second table holds these entries.
+fix belongs to a later step says so. N1 to N4 are the datasheet's gaps against the sign-off
+configuration once the trim was built. The second table holds these entries, and each names the run
+that covers it and whether its figure comes from the model, the schematics with the array extracted
+(schematic below) or a routed layout.
 
 .. list-table::
    :header-rows: 1
@@ -208,17 +211,33 @@ Revision 2
      - A revision 1 tester word with reserved bit 7 set (0x83, VREFP) would become a trim write:
        TRIM = 3, Vref 17 mV up and a box TC near 45 ppm/C.
      - serious
-     - Planned with the trim: a trim word loads only in the window right after an unlock word, any
-       other word clears the unlock, and reserved bits are written as 0.
-     - Planned: ctrl_tb writes every revision 1 word with reserved bits set and checks that TRIM
-       does not move.
+     - A word with bit 7 set is a trim word, and it loads TRIM[5:0] only in the window right after
+       the unlock key 0x5A. A channel word, any other trim word and a window without a TCK edge
+       clear the unlock, and RST_N restores code 32. Reserved bits are written as 0
+       (the datasheet's section Trim). The planted fault fault_logic_unlock
+       (``tests/faults/ctrl_channel_word_keeps_unlock.patch``, a channel word that keeps the
+       unlock) must fail ctrl_bench.
+     - ctrl_tb (``make ctrl-tb``, main at d4e7c1d, RTL in Verilator): 0 failures over 225,671
+       checks. Its cases in ``tb/ctrl_tb.sv`` write every word with reserved bits set right after a
+       channel word, with the trim held at a second code so that a load of any code shows, and the
+       trim words that must not load (after a channel word, without the key, a second one after a
+       load, after windows without a TCK edge). ctrl_reset (RTL in Icarus): 0 unknown outputs over
+       70,949 samples. ctrl_flow (``bash flow/ctrl_flow.sh``, routed layout): 0 violations, setup
+       slack 38.521 ns, hold slack 0.3094 ns, 1610.29 um2. Covered now.
    * - RV2
      - Observing E1, a trim word with TRIM[2:0] = 2 would be decoded by the precharge flops as E2,
        pull TPIN to VSS and remake E1 onto 0 V.
      - serious
-     - Planned with the trim: a trim word neither breaks the channel nor precharges.
-     - Planned: ctrl_tb (no SEL change on a trim word) and top (a trim write while E1 and while E2
-       are observed, with icore_min_ratio and the tmode rows).
+     - The key and the trim word are register words. They leave the channel request alone and
+       never load the precharge flops, so the channel being observed stays made through both
+       windows and no precharge starts.
+     - ctrl_tb (main at d4e7c1d, RTL in Verilator) writes register words while each channel is
+       made and checks that SEL and SELB do not move from the key's window to the end of the trim
+       word's: 0 failures over 225,671 checks. top at tt (``signoff sim signoff/sisbar.toml top
+       --corner tt``, schematic, controller RTL in d_cosim) writes code 40 and then 32 while E1 and
+       while E2 are observed: Vref moved -4.59 mV at code 40 against 32, the core current -0.457 %,
+       the code read back from the switch gates was 32 at the end, and tmode_shift was 0.03 mV.
+       Covered now.
    * - RV3
      - At 100 kHz the core loop holds VG with only 19-68 uS, so 250 fF of VG wiring over the
        substrate would leave 0.23-0.83 % of the ripple on every mirror VSG (26-37 dB).
@@ -234,20 +253,38 @@ Revision 2
      - With R1 at 13 units, R3/R1 mismatch gives 4.2 ppm/C of slope sigma that a one-temperature
        trim cannot see, and 6-11 % of samples stay above 20 ppm/C after trim.
      - serious
-     - Planned with the trim: R1 from at least four times its area.
-     - Planned: the trim bench over fixed-seed mismatch samples, trimmed TC in every sample.
+     - R1 is two parallel strings of 26 units, 52 units worth 13, four times its revision 1 area
+       (``tools/gen_array.py``, drawn by ``layout/sisbar_array.py``).
+     - The trim bench at tt with 10 fixed-seed mismatch samples (signoff sim, main at 582d8dc,
+       schematic), row tc_trimmed_mismatch: trimmed box TC 16.6 to 42.1 ppm/C, above 20 ppm/C in
+       7 of 10 samples, so the row is missed. The two-temperature code of the same samples gave 15.0
+       to 20.0 ppm/C, so the spread can be trimmed out, but the code chosen from E1 and E2 does
+       not do it (the datasheet's section Trim). Open.
    * - RV5
      - Trimming through R3 moves Vref 0.39 mV per ppm/C corrected, so re-centring the revision 1
        slope would add 6.6 mV (1.0102 V at ss_cold).
      - serious
-     - Planned with the trim: R3 and R2 re-centred together at design time, and Vref held to
-       1.000 V +- 30 mV after trim at every corner and sample.
-     - Planned: the trim bench prints Vref at the chosen code; op and top at the reset code.
+     - R3 and R2 were re-centred together at design time: R3 is 120 units above the trim segments,
+       124 at the reset code 32 (from 125), and R2 is 203 units (from 204). The rows vref_trimmed
+       and vref_trimmed_mismatch hold Vref at the chosen code to 1.000 V +- 30 mV at every corner
+       and in every sample.
+     - The trim bench prints vref_trimmed_v (schematic). At tt (``signoff sim signoff/sisbar.toml
+       trim --corner tt``) 1.0002 V at code 34, at ss_cold 1.0022 V at code 32, and 0.9775 to
+       1.0162 V over the 10 samples of the mismatch run above. op and top at the reset code
+       (vref_27c, func): (CI). Covered now.
    * - rv1
      - With T ln T curvature the box optimum has zero slope near 20 C, not 22.5 C.
      - minor
-     - Planned with the trim: the procedure aims at the box optimum from the model's fit.
-     - Planned: the trim bench.
+     - The procedure (``tools/trim_procedure.py``) extrapolates E1 and E1 - E2 over -40 to 85 C with
+       VG0, ETA and the pair's drift from the model's fit at tt, and searches for the R3/R1 with the
+       lowest box TC, not for a zero slope at a fixed temperature.
+     - The trim bench (schematic): at tt code 34, box TC 17.663 ppm/C at code 32 and 17.423 ppm/C
+       trimmed, against the two-temperature code 33 at 16.909 ppm/C; at ss_cold code 32, 17.951
+       ppm/C both, against code 33 at 17.216 ppm/C. The model bench at tt (``signoff sim
+       signoff/sisbar.toml model --corner tt``, model against schematic): err_mv 0.054 mV at code 32
+       and err_code_mv 0.067 mV at code 40, one unit of R3 away. The planted fault
+       fault_trim_wiring (``tests/faults/trim_bits_swapped.patch``, TRIM4 and TRIM5 swapped in the
+       analog top) must fail tc_trimmed. Covered at the corners, see RV4 for the samples.
    * - rv2
      - At L = 20 um a sink's current mismatch stops shrinking with W, so with equal pair and branch
        currents the folded sinks would refer 0.35-0.41 mV to the input.
@@ -283,8 +320,9 @@ Revision 2
        attempts, the one that met it (8.2 pF across R2) left tmode_shift 16 % of margin and was not
        kept (the notes on supply rejection at 100 kHz and at 3.0 V and 85 C).
      - psrr_100k (stretch) 45.98 dB at worst (ff_hot); project row psrr_10k 61.0 dB at worst;
-       project row psrr_100k_crossing (3.0 and 3.6 V, -40 and 85 C) 43.3 dB at 85 C and 3.0 V,
-       missed and pending; pm_core 65.4 deg at worst (ss_low_rc, E2 observed).
+       psrr_100k_crossing (3.0 and 3.6 V, -40 and 85 C) 43.3 dB at 85 C and 3.0 V, now a stretch
+       row gated at 40 dB by psrr_100k_crossing_gate (N1); pm_core 65.4 deg at worst (ss_low_rc,
+       E2 observed).
    * - M3
      - With the schematic array Q1's base current read 0.95 uA, with the extracted array
        0.17 uA, at the same Vbe, and the 0.1-10 Hz noise differed by four times.
@@ -302,14 +340,19 @@ Revision 2
      - The noise bench and the project row noise_band (60 uV). The folded-cascode op-amp took its
        own share from 34 % to 9-14 %. Q1's flicker noise leads, and three output-stage filter
        attempts failed (the note on noise-band attempts).
-     - noise at every corner: 110.7-136.3 uV, missed and pending.
+     - noise at every corner: 110.7-136.3 uV. noise_band is now a stretch row gated at 150 uV by
+       noise_band_gate (N1).
    * - M5
      - The untrimmed box TC spreads from 15 to 41 ppm/C over 10 fixed-seed samples at each of tt,
        ss_cold and ff_hot.
      - serious
-     - Planned with the trim: the one-temperature R3/R1 trim, with R1 from four times its area
-       (RV4).
-     - Planned: the trim bench, trimmed TC in every sample.
+     - The one-temperature R3/R1 trim through the test port, with R1 at four times its area (RV4)
+       and the procedure of rv1.
+     - The trim bench at tt with 10 fixed-seed mismatch samples (signoff sim, main at 582d8dc,
+       schematic): box TC 17.8 to 39.6 ppm/C at code 32 and 16.6 to 42.1 ppm/C at the
+       one-temperature code, which raised it in 7 of the 10 samples. The two-temperature code gave
+       15.0 to 20.0 ppm/C. Not fixed: tc_trimmed_mismatch is missed, and the procedure must be
+       mended.
    * - M6
      - The samples' mean of VCM sat 13 mV below the value without mismatch at ss_cold.
      - minor
@@ -319,3 +362,38 @@ Revision 2
        recorded mismatch runs).
      - ``signoff sim signoff/sisbar.toml op --corner ss_cold,ff_hot --samples 0 --at
        temp=-40,27,85`` against ``make mismatch-recorded``.
+   * - N1
+     - The datasheet gave noise_band and psrr_100k_crossing as missed rows that stand open, while
+       the sign-off configuration prints them as stretch rows and gates the figures reached.
+     - minor
+     - The datasheet's section Goals beyond the specification gives each row's goal, its gating
+       row (noise_band_gate at 150 uV, psrr_100k_crossing_gate at 40 dB), the figure reached and
+       the reason the goal is out of reach.
+     - noise and psrr in the sign-off run (schematic): 136.3 uV at ff_high_rc and 43.3 dB at ff_hot,
+       3.0 V, 85 C. The gating rows: (CI).
+   * - N2
+     - The datasheet gave the rejection at the supply and temperature crossings only at DC and
+       100 kHz, and not the cause of the loss at 3.0 V and 85 C.
+     - minor
+     - A table of the rejection at DC, 1 kHz, 10 kHz and 100 kHz at 3.0 V and 85 C for each corner,
+       against the other crossings, with IOUT's cascode headroom as the cause and a supply sweep at
+       ff_hot and 85 C that shows it.
+     - psrr at the 20 crossing points (``signoff sim signoff/sisbar.toml psrr`` at the five corners,
+       schematic, the run recorded in the note on supply rejection at 3.0 V and 85 C): 43.3 to
+       44.6 dB at 100 kHz at 3.0 V and 85 C. The 1 kHz figures and most 10 kHz figures were not
+       recorded and are (CI).
+   * - N3
+     - The datasheet gave no common-mode sigma, although vcm_sigma prints 14.3 mV against a 10 mV
+       goal and three sigma of it takes most of func_cm's window.
+     - minor
+     - The datasheet gives the common-mode sigma, its sources (the op-amp offset and the mirror
+       ratios ICM/IA and IA/IB) and the window it leaves.
+     - op with 30 fixed-seed samples at tt (row vcm_sigma, schematic): 14.3 mV, mean 2.8 mV below
+       1.65 V, so three sigma plus the offset is 45.7 mV of func_cm's 50 mV. ``make
+       mismatch-budget-recorded`` (200 samples): 11.85 mV.
+   * - N4
+     - The datasheet's area table left out the trim switch bank and the level shifter leaf.
+     - minor
+     - The table lists sisbar_trim (1,062 um2) and sisbar_shifter (15 um2 each, counted inside
+       sisbar_tmux and sisbar_trim), and the total of the estimates is 84,810 um2.
+     - ``make area`` (sum of device areas from the schematics).

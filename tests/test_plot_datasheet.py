@@ -183,3 +183,91 @@ def test_noise_plot_draws_a_small_png(tmp_path):
     print(f"{path.name}: {width} x {height} px, {path.stat().st_size} bytes")
     assert (width, height) == (500, 320)
     assert path.stat().st_size < 60 * 1024
+
+
+# trim samples
+
+def trim_run(folder, pairs, listed=None, case="command.log"):
+    """Trim bench samples, each a command log with its (untrimmed, trimmed) TC, and values.csv."""
+    runs = folder / "spec"
+    text = (CASES / "trim" / case).read_text()
+    for number, (untrimmed, trimmed) in enumerate(pairs, 1):
+        sample = runs / "trim" / f"tt_sample_{number}"
+        sample.mkdir(parents=True)
+        log = text.replace("tc_untrimmed_ppm = 17.6635", f"tc_untrimmed_ppm = {untrimmed!r}")
+        log = log.replace("tc_trimmed_ppm = 17.4226", f"tc_trimmed_ppm = {trimmed!r}")
+        (sample / "command.log").write_text(log)
+        (sample / "cells.spice").write_text("* The cells of bench trim\n"
+                                            "* sisbar_array, extracted by the project\n.subckt a\n")
+    listed = [trimmed for _, trimmed in pairs] if listed is None else listed
+    (runs / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        + "".join(f"tc_trimmed_mismatch,tt sample {number},{value!r},ppm/C,schematic\n"
+                  for number, value in enumerate(listed, 1)))
+    return runs
+
+
+def test_trim_case_reads_its_figures(tmp_path):
+    runs = trim_run(tmp_path, [(17.6635, 17.4226)])
+    untrimmed, trimmed = plot_datasheet.load_trim(runs)
+    assert untrimmed == pytest.approx([17.6635], abs=1e-9)
+    assert trimmed == pytest.approx([17.4226], abs=1e-9)
+
+
+def test_trim_samples_read_in_numeric_order(tmp_path):
+    # sample 10 must follow sample 9, and untrimmed and trimmed must not swap
+    pairs = [(20.0 + number, 40.0 - number) for number in range(11)]
+    runs = trim_run(tmp_path, pairs)
+    untrimmed, trimmed = plot_datasheet.load_trim(runs)
+    print(f"untrimmed {untrimmed}, trimmed {trimmed}")
+    assert untrimmed == pytest.approx([pair[0] for pair in pairs], abs=1e-9)
+    assert trimmed == pytest.approx([pair[1] for pair in pairs], abs=1e-9)
+
+
+def test_trim_garbled_log_fails(tmp_path):
+    runs = trim_run(tmp_path, [(17.6635, 17.4226)], case="command_garbled.log")
+    with pytest.raises(PlotError, match="not a number"):
+        plot_datasheet.load_trim(runs)
+
+
+def test_trim_log_without_a_figure_fails(tmp_path):
+    runs = trim_run(tmp_path, [(17.6635, 17.4226)], case="command_no_untrimmed.log")
+    with pytest.raises(PlotError, match="0 values of tc_untrimmed_ppm"):
+        plot_datasheet.load_trim(runs)
+
+
+def test_trim_tc_as_a_fraction_fails(tmp_path):
+    runs = trim_run(tmp_path, [(17.6635e-6, 17.4226)])
+    with pytest.raises(PlotError, match="not a box TC in ppm/C"):
+        plot_datasheet.load_trim(runs)
+
+
+def test_trim_sample_missing_fails(tmp_path):
+    runs = trim_run(tmp_path, [(25.0, 18.0), (22.0, 16.0), (30.0, 21.0)],
+                    listed=[18.0, 16.0, 21.0, 19.0])
+    with pytest.raises(PlotError, match="folders hold 3 samples"):
+        plot_datasheet.load_trim(runs)
+
+
+def test_trim_values_disagreeing_fail(tmp_path):
+    runs = trim_run(tmp_path, [(25.0, 18.0), (22.0, 16.0)], listed=[25.0, 22.0])
+    with pytest.raises(PlotError, match="differ from the samples"):
+        plot_datasheet.load_trim(runs)
+
+
+def test_trim_without_samples_fails(tmp_path):
+    status = plot_datasheet.main(["--runs", str(tmp_path / "spec"), "--out", str(tmp_path),
+                                  "--only", "trim"])
+    assert status == 1
+    assert not (tmp_path / "trim_tc_histogram.png").exists()
+
+
+def test_trim_plot_draws_a_small_png(tmp_path):
+    runs = trim_run(tmp_path, [(25.2, 34.7), (22.7, 17.0), (17.8, 16.6)])
+    status = plot_datasheet.main(["--runs", str(runs), "--out", str(tmp_path), "--only", "trim"])
+    path = tmp_path / "trim_tc_histogram.png"
+    assert status == 0
+    width, height = png_size(path)
+    print(f"{path.name}: {width} x {height} px, {path.stat().st_size} bytes")
+    assert (width, height) == (500, 320)
+    assert path.stat().st_size < 60 * 1024

@@ -33,6 +33,11 @@ STARTUP_DEADLINE = 50e-6
 NOISE_FILES = (("noise_lf.dat", "vn_lf"), ("noise_band.dat", "vn_band"))
 NOISE_RANGE = (0.1, 1e5)
 
+TRIM_FIGURES = ("tc_untrimmed_ppm", "tc_trimmed_ppm")
+TRIM_ROW = "tc_trimmed_mismatch"
+TRIM_LIMIT = 20.0
+TRIM_RANGE = (0.1, 1000.0)
+
 
 class PlotError(Exception):
     pass
@@ -102,8 +107,8 @@ def corner_folders(runs, bench):
     return [Path(runs) / bench / corner for corner in CORNERS]
 
 
-def sample_folders(runs):
-    return sorted((Path(runs) / "op").glob("tt_sample_*"),
+def sample_folders(runs, bench="op"):
+    return sorted((Path(runs) / bench).glob("tt_sample_*"),
                   key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
 
 
@@ -245,6 +250,47 @@ def load_mismatch(runs):
     return values
 
 
+def load_trim(runs):
+    """Untrimmed and trimmed box TC of each trim bench sample at tt, checked against values.csv."""
+    folders = sample_folders(runs, "trim")
+    if not folders:
+        raise PlotError(f"no mismatch samples in {Path(runs) / 'trim'}")
+
+    # read both figures from each sample's command log
+    untrimmed, trimmed = [], []
+    for folder in folders:
+        log_path = folder / "command.log"
+        if not log_path.exists():
+            raise PlotError(f"missing {log_path}")
+        try:
+            figures = printed_figures(log_path.read_text(), TRIM_FIGURES, log_path)
+        except MeasureError as error:
+            raise PlotError(str(error))
+        for name, value in figures.items():
+            if not TRIM_RANGE[0] < value < TRIM_RANGE[1]:
+                raise PlotError(f"{log_path}: {name} = {value:g} is not a box TC in ppm/C")
+        untrimmed.append(figures["tc_untrimmed_ppm"])
+        trimmed.append(figures["tc_trimmed_ppm"])
+    untrimmed, trimmed = np.array(untrimmed), np.array(trimmed)
+
+    # The row holds every sample, so values.csv keeps one line a sample.
+    table = Path(runs) / "values.csv"
+    if not table.exists():
+        raise PlotError(f"missing {table}")
+    with open(table, newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if row.get("row") == TRIM_ROW]
+    if len(rows) != len(trimmed):
+        raise PlotError(f"{table}: {len(rows)} {TRIM_ROW} rows, the run folders hold "
+                        f"{len(trimmed)} samples")
+    try:
+        listed = sorted(float(row["value"]) for row in rows)
+    except (KeyError, TypeError, ValueError):
+        raise PlotError(f"{table}: a {TRIM_ROW} value is not a number")
+    if not np.allclose(listed, np.sort(trimmed), rtol=1e-4, atol=0.0):
+        raise PlotError(f"{table}: the {TRIM_ROW} values differ from the samples' tc_trimmed_ppm")
+    return untrimmed, trimmed
+
+
 # plots
 
 def new_figure(title, source, label):
@@ -381,9 +427,31 @@ def plot_noise(runs, out, label):
     return save(figure, out, "noise_density.png")
 
 
+def plot_trim(runs, out, label):
+    untrimmed, trimmed = load_trim(runs)
+    count = len(trimmed)
+    over = int(np.sum(trimmed > TRIM_LIMIT))
+    source = transistor_source(sample_folders(runs, "trim"))
+    figure, axes = new_figure(f"Box TC at tt, untrimmed and trimmed, bench trim, {count} samples",
+                              source, label)
+    samples = np.arange(1, count + 1)
+    axes.bar(samples - 0.2, untrimmed, width=0.4, color="0.65", label="code 32")
+    axes.bar(samples + 0.2, trimmed, width=0.4, color="tab:blue", label="one-temperature code")
+    axes.axhline(TRIM_LIMIT, color="tab:red", linewidth=1.0, linestyle="--",
+                 label=f"{TRIM_LIMIT:g} ppm/C")
+    axes.text(0.98, 0.95, f"{over} of {count} trimmed above {TRIM_LIMIT:g} ppm/C", fontsize=7,
+              transform=axes.transAxes, horizontalalignment="right", verticalalignment="top")
+    axes.set_xticks(samples)
+    axes.set_xlabel("mismatch sample", fontsize=8)
+    axes.set_ylabel("box TC, -40 to 85 C (ppm/C)", fontsize=8)
+    axes.set_ylim(0, max(untrimmed.max(), trimmed.max(), TRIM_LIMIT) * 1.3)
+    axes.legend(fontsize=7, loc="upper left")
+    return save(figure, out, "trim_tc_histogram.png")
+
+
 PLOTS = {"tempco": plot_tempco, "model": plot_model, "psrr": plot_psrr,
          "loadstep": plot_loadstep, "startup": plot_startup, "mismatch": plot_mismatch,
-         "noise": plot_noise}
+         "noise": plot_noise, "trim": plot_trim}
 
 
 def parse_arguments(argv):

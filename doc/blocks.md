@@ -6,14 +6,16 @@ connects them.
 
 | Leaf | Ports | Contents |
 |---|---|---|
-| sisbar_array | VA VB E2 RP RM RN VSS | Q1 and eight Q2 units of pnp_05v5_W3p40L3p40 with a dummy ring; R1 13, R3a and R3b 125 each, R2a and R2b 102 each, of one res_high_po unit (w 1.41 um, l 5.75 um), and 21 dummy units. This is the drawn block (`layout/sisbar_array.py`). |
+| sisbar_array | VA VB E2 RP RM RN VSS TA0-TA5 TB0-TB5 | Q1 and eight Q2 units of pnp_05v5_W3p40L3p40 with a dummy ring; R1 as two strings of 26 units in parallel, R3a and R3b each 120 units above six trim segments (1/8 to 4 units, 21 units drawn) with a tap above each, R2a 101 and R2b 102, of one res_high_po unit (w 1.41 um, l 5.75 um), and 23 dummy units. This is the drawn block (`layout/sisbar_array.py`). |
 | sisbar_opamp | INP INN OUT ITAIL ISINK ICASC VC VDD VSS | single-stage folded cascode: PMOS pair of 400/4 with its n-well on the tail (12 uA), NMOS sinks of 10/20 at about 8.2 uA with 1.8 uA left for each folded branch, NMOS cascodes up to OUT, a PMOS load of 13/20 cascoded from VC, the sink and cascode bias diodes, and a 20 pF MIM from OUT to VDD |
 | sisbar_mirror | VG VC IA IB ITAIL ISINK ICASC IOUT ICM IBP IBN ICMA ISU VDD VSS | matched 20/20 units with 40/4 cascodes on VC (IOUT's drawn as two fingers), compact units for the bias outputs, the op-amp's 12 uA tail and its two 1 uA bias currents, the cascode bias replica and its sink, and a 5 pF MIM from VC to VDD |
 | sisbar_outstage | RP RM RN VCM ICMA VDD VSS | Rcm of about 540 kOhm, NMOS sink, CM amplifier with its own bias diode, Miller compensation from the sink gate to RN, RP-RN and RN capacitors |
 | sisbar_bufp | IN FB OUT IBP VDD VSS | NMOS-input OTA, its pair cascoded from the tail and its PMOS load a degenerated low-voltage cascode mirror, 20 pF MIM on OUT |
 | sisbar_bufn | IN FB OUT IBN VDD VSS | PMOS-input OTA with its tail from IBN and its n-well on the common source, 20 pF MIM on OUT |
 | sisbar_startup | VG ISU VDD VSS | ISU into about 1 MOhm sensed against a 2.4 MOhm pull-up, a kick of about 8 uA pulled from VG through a 250 kOhm source resistor |
-| sisbar_tmux | E1 E2 VREFP VREFN RM TPIN SEL0-SEL6 SELB0-SELB6 VDD VSS | five transmission gates, RM behind 100 kOhm, PRL and PRH precharge switches, one level shifter each |
+| sisbar_tmux | E1 E2 VREFP VREFN RM TPIN SEL0-SEL6 SELB0-SELB6 VDD VSS | five transmission gates, RM behind 100 kOhm, PRL and PRH precharge switches, one sisbar_shifter each |
+| sisbar_trim | TA0-TA5 TB0-TB5 TRIM0-TRIM5 TRIMB0-TRIMB5 VDD VSS | twelve 160/0.5 NMOS switches, each across one trim segment with its drain on the segment's upper tap, six gate drivers, and one sisbar_shifter a bit shared by both branches; bit 5's shifter takes its inputs crossed so that every bit powers up at the reset code 32 |
+| sisbar_shifter | SEL SELB ON ONB VDD VSS | the level shifter from VDDD to VDD: an NMOS input pair, a cross-coupled PMOS load biased toward its power-up state, a weak pull-down on ON and gate capacitors that set its direction during a slow ramp |
 
 ## Ports that differ from the plan
 
