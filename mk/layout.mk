@@ -20,3 +20,23 @@ build/extracted/sisbar_array_lumped.spice: build/layout/sisbar_array.gds spice/s
   tools/ground_coupling.py signoff/array.toml
 	$(SIGNOFF) extract signoff/array.toml sisbar_array
 	$(PYTHON) tools/ground_coupling.py build/extracted/sisbar_array.spice $@
+
+# drawn op-amp, with device cells from Magic's generator under build/layout
+layout: build/layout/sisbar_opamp.gds
+
+build/layout/sisbar_opamp.gds: layout/sisbar_opamp.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/sisbar_opamp.py $@
+
+layout-plot: doc/plots/sisbar_opamp_layout.png
+
+doc/plots/sisbar_opamp_layout.png: build/layout/sisbar_opamp.gds
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# Extracted op-amp, whole: VG's coupling lands on VDD through the n-well and the MIM, and lumping
+# it to VSS as the array's is would undo that.
+extract: build/extracted/sisbar_opamp.spice
+
+build/extracted/sisbar_opamp.spice: build/layout/sisbar_opamp.gds spice/sisbar_opamp.spice signoff/opamp.toml
+	$(SIGNOFF) extract signoff/opamp.toml sisbar_opamp

@@ -37,11 +37,4 @@ XM12 ICASC ICASC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=20 ad=0.15 as=0.15
 * substrate stays off OUT.
 XCC OUT VDD sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF
 
-* wire load estimate
-Cw_f1 F1 VSS 10f
-Cw_f2 F2 VSS 10f
-Cw_d2 D2 VSS 10f
-Cw_tail ITAIL VSS 20f
-Cw_isink ISINK VSS 10f
-Cw_icasc ICASC VSS 10f
 .ends sisbar_opamp
