@@ -137,7 +137,7 @@ class Unit:
         if len(strips) != 2 or len(gates) != 2:
             sys.exit(f"{path}: cannot tell the source, drain and gate strips of {device.name}")
         self.source_x, self.drain_x = strips[0].center().x, strips[1].center().x
-        self.strip_bottom, self.strip_top = strips[0].bottom, strips[0].top
+        self.strip_top = strips[0].top
         self.gate_bottom, self.gate_top = gates[0], gates[1]
         diff = [shape.dbbox() for shape in device.shapes(source.layer(*LAYERS["diff"])).each()]
         self.width = diff[0].width()
@@ -216,7 +216,7 @@ class Drawing:
         self.tracks.setdefault(net, {}).setdefault(snap(y), []).append(x)
 
     def route(self):
-        """Run each track to its net's column, and each column over its tracks."""
+        """Run each track to its net's column and drop a via2 there."""
         for net, rows in self.tracks.items():
             column = self.columns[net]
             for y, xs in rows.items():
@@ -243,7 +243,7 @@ def draw_row(drawing, units, row, x0, x1, y_bottom):
     widths = [member_width(units, member) for member in members]
     pitch = [width + UNIT_GAP for width in widths]
 
-    # units from the left, the last `right` of them pushed to the right end
+    # place units from the left, the last `right` of them against the right end
     xs, x = [], x0
     for k, width in enumerate(widths):
         if k == len(members) - right:
@@ -268,14 +268,14 @@ def draw_row(drawing, units, row, x0, x1, y_bottom):
         top_strip = centre + unit.gate_top.center().y
         bottom_strip = centre + unit.gate_bottom.center().y
 
-        # a dummy ties its gate to both strips over the top
+        # tie a dummy's gate to both strips over the top
         if gate == source == drain:
             drawing.box("m1", left - 0.115, centre + unit.strip_top - 0.3, right_x + 0.115,
                         centre + unit.gate_top.top)
             drawing.track(source, left, centre + offsets[source])
             continue
 
-        # a diode ties its drain to the gate over the top
+        # tie a diode's drain to its gate over the top
         if gate == drain:
             drawing.box("m1", right_x - 1.0, centre + unit.strip_top - 0.3, right_x + 0.115,
                         centre + unit.gate_top.top)
@@ -283,14 +283,14 @@ def draw_row(drawing, units, row, x0, x1, y_bottom):
             drawing.track(drain, right_x, centre + offsets[drain])
         drawing.track(source, left, centre + offsets[source])
 
-        # gate stub on met1 out to the gate track above or below the row
+        # run the gate out on met1 to the track above or below the row
         strip, track = ((top_strip, centre + half + GATE_TRACK) if side == "top"
                         else (bottom_strip, centre - half - GATE_TRACK))
         drawing.box("m1", xc - 0.15, strip, xc + 0.15, track)
         drawing.track(gate, xc, track)
     runs.append(run)
 
-    # implants over each run of units between taps
+    # cover each run of units between taps with its implants
     kind = UNITS[devices[0][0]][0]
     for run in filter(None, runs):
         first, last = run[0][0] - run[0][1] / 2, run[-1][0] + run[-1][1] / 2
@@ -311,7 +311,7 @@ def draw_region(drawing, units, rows, row_right, ring_right, y0, implant):
     top = y - ROW_GAP + RING_SPACE_Y + RING_WIDTH
     drawing.tap_ring(0.0, y0, ring_right, top, implant)
 
-    # tap strips from the ring's lower side to its upper side
+    # run tap strips from the ring's lower side to its upper side
     for x in set(drawing.taps):
         a, b, c, d = x - RING_WIDTH / 2, y0 + RING_WIDTH, x + RING_WIDTH / 2, top - RING_WIDTH
         drawing.box("tap", a, b, c, d)
@@ -366,64 +366,64 @@ def main():
                                              for name, unit in units.items()))
     print(f"generated cells under {folder}")
 
-    # the long rows set the width of the NMOS and PMOS regions
+    # size the NMOS and PMOS regions by their long rows
     inner = max(row_width(units, row) for row in ("sinks", "load"))
     rows_right = RING_WIDTH + RING_SPACE_X + inner
     out_x, vc_x = rows_right + 1.5, rows_right + 2.5
     drawing.columns.update({"OUT": out_x, "VC": vc_x})
     drawing.columns.update({net: -2.0 - k * COLUMN for k, net in enumerate(CHANNEL)})
 
-    # NMOS region in a substrate ring
+    # draw the NMOS region in a substrate ring
     nmos_x1 = vc_x + RING_SPACE_X + RING_WIDTH
     nmos_top = draw_region(drawing, units, ["sinks", "cascodes_n"], rows_right, nmos_x1, 2.0, "psdm")
 
-    # the pair's region sets the MIM's place, and the MIM the PMOS region's width
+    # place the MIM beside the pair's region, and size the PMOS region to reach under it
     pair_x1 = 2 * (RING_WIDTH + RING_SPACE_X) + row_width(units, "pair_low")
     mim_box = db.Layout()
     mim_box.read(paths["mim"])
     mim_size = mim_box.cell("mim").dbbox()
     mim_x = snap(pair_x1 + WELL_MARGIN + WELL_GAP + WELL_MARGIN + 1.5 + mim_size.width() / 2)
 
-    # PMOS region in an n-well ring on VDD
+    # draw the PMOS region in an n-well ring on VDD
     well_y = nmos_top + WELL_GAP
     pmos_y = well_y + WELL_MARGIN
     pmos_x1 = mim_x + mim_size.width() / 2 + 3.0
     pmos_top = draw_region(drawing, units, ["cascodes_p", "load"], rows_right, pmos_x1, pmos_y, "nsdm")
 
-    # pair above it in its own n-well ring on ITAIL
+    # draw the pair above it in its own n-well ring on ITAIL
     pair_y = pmos_top + WELL_MARGIN + WELL_GAP + WELL_MARGIN
     pair_top = draw_region(drawing, units, ["pair_low", "pair_high"], pair_x1 - RING_WIDTH - RING_SPACE_X,
                            pair_x1, pair_y, "nsdm")
 
-    # MIM beside the pair, over the VDD well
+    # draw the MIM over the VDD well
     mim_y = snap(pmos_top + 2.0 + mim_size.height() / 2)
     (out_y, out_span), vdd_point, mim_cell_box = draw_mim(drawing, paths["mim"], mim_x, mim_y)
     if not out_span[0] < out_x < out_span[1]:
         sys.exit(f"OUT column at {out_x:.2f} misses the MIM's top plate bar {out_span}")
     print(f"MIM at {mim_x:.2f} {mim_y:.2f}, pair region to {pair_x1:.2f}, PMOS region to {pmos_x1:.2f}")
 
-    # wells: VDD under the PMOS region, the MIM and OUT; ITAIL under the pair
+    # lay the VDD well under the PMOS region, the MIM and OUT, and the ITAIL well under the pair
     well_top = mim_y + mim_cell_box.top + 2.0
     drawing.box("nwell", -WELL_MARGIN, well_y, pmos_x1 + WELL_MARGIN, pmos_top + WELL_MARGIN)
     drawing.box("nwell", mim_x + mim_cell_box.left - 2.0, pmos_top, pmos_x1 + WELL_MARGIN, well_top)
+    drawing.box("nwell", -WELL_MARGIN, pair_y - WELL_MARGIN, pair_x1 + WELL_MARGIN, pair_top + WELL_MARGIN)
 
     # The MIM's well gets a ring of its own on the PMOS ring's upper side, because Magic wants a
     # tap in every part of so large a well (nwell.4).
     drawing.tap_ring(mim_x + mim_cell_box.left - 2.0 + WELL_MARGIN, pmos_top - RING_WIDTH, pmos_x1,
                      well_top - WELL_MARGIN, "nsdm", open_bottom=True)
-    drawing.box("nwell", -WELL_MARGIN, pair_y - WELL_MARGIN, pair_x1 + WELL_MARGIN, pair_top + WELL_MARGIN)
 
-    # OUT from the NMOS cascode up to the MIM's top plates
+    # run OUT from the NMOS cascode up to the MIM's top plates
     drawing.box("m3", out_x - 0.2, min(drawing.tracks["OUT"]) - 0.2, out_x + 0.2, out_y + 0.2)
     drawing.via3(out_x, out_y)
     drawing.label("OUT", out_x, snap((nmos_top + pmos_y) / 2))
 
-    # VC from the PMOS cascode gates, labelled on its column
+    # label VC on a short column from the PMOS cascode gates
     vc_top = max(drawing.tracks["VC"]) + 2.0
     drawing.box("m3", vc_x - 0.2, min(drawing.tracks["VC"]) - 0.2, vc_x + 0.2, vc_top + 0.2)
     drawing.label("VC", vc_x, vc_top)
 
-    # MIM bottom plates down its right side to the VDD ring
+    # take the MIM's bottom plates down its right side to the VDD ring
     ring_y = pmos_top - RING_WIDTH / 2
     vdd_x, vdd_y = vdd_point
     drawing.via3(vdd_x, vdd_y)
@@ -432,13 +432,13 @@ def main():
     drawing.box("mcon", vdd_x - 0.085, ring_y - 0.085, vdd_x + 0.085, ring_y + 0.085)
     drawing.via1(vdd_x, ring_y)
 
-    # each ring onto the track that crosses its left side
+    # tie each ring to the track that crosses its left side
     for net, row in (("VSS", "sinks"), ("VDD", "load"), ("ITAIL", "pair_low")):
         y = snap(drawing.centres[row] + ROWS[row][1][net])
         drawing.box("mcon", RING_WIDTH / 2 - 0.085, y - 0.085, RING_WIDTH / 2 + 0.085, y + 0.085)
         drawing.track(net, RING_WIDTH / 2, y)
 
-    # tracks out to their columns, then the channel's columns down to the port labels
+    # route the tracks, then run the channel's columns down to the port labels
     drawing.route()
     label_y = 0.8
     for net in CHANNEL:
@@ -446,7 +446,7 @@ def main():
         drawing.box("m3", x - 0.2, label_y - 0.2, x + 0.2, max(drawing.tracks[net]) + 0.2)
         drawing.label(net, x, label_y)
 
-    # high-voltage marker over everything
+    # mark everything as high voltage
     area = drawing.top.dbbox()
     drawing.box("hvi", area.left - 0.5, area.bottom - 0.5, area.right + 0.5, area.top + 0.5)
     drawing.box("boundary", area.left - 0.5, area.bottom - 0.5, area.right + 0.5, area.top + 0.5)
