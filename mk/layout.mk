@@ -20,3 +20,23 @@ build/extracted/sisbar_array_lumped.spice: build/layout/sisbar_array.gds spice/s
   tools/ground_coupling.py signoff/array.toml
 	$(SIGNOFF) extract signoff/array.toml sisbar_array
 	$(PYTHON) tools/ground_coupling.py build/extracted/sisbar_array.spice $@
+
+# Drawn mirror bank: Magic generates its devices under build/layout/mirror_devices
+layout: build/layout/sisbar_mirror.gds
+
+build/layout/sisbar_mirror.gds: layout/sisbar_mirror.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/sisbar_mirror.py $@
+
+layout-plot: doc/plots/sisbar_mirror_layout.png
+
+doc/plots/sisbar_mirror_layout.png: build/layout/sisbar_mirror.gds
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# The extracted mirror keeps its coupling as Magic gives it, because lumping it onto VSS would move
+# VG's and VC's capacitance to VDD onto VSS.
+extract: build/extracted/sisbar_mirror.spice
+
+build/extracted/sisbar_mirror.spice: build/layout/sisbar_mirror.gds spice/sisbar_mirror.spice signoff/mirror.toml
+	$(SIGNOFF) extract signoff/mirror.toml sisbar_mirror

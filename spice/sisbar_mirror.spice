@@ -6,8 +6,9 @@
 * VC sits one Ic*Rc drop below the replica's gate, so every source below keeps Vsd near Vdsat + 0.15 V
 XMC1 XC YC VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=10 as=10 pd=41 ps=41 $ replica of a matched unit
 XMC2 YC VC XC VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=20 as=20 pd=81 ps=81 $ replica of the cascodes
-XRC1 YC RC_1 VSS sky130_fd_pr__res_high_po w=0.69 l=102 $ Rc about 96k: 0.29 V at 3 uA
-XRC2 RC_1 VC VSS sky130_fd_pr__res_high_po w=0.69 l=102
+* Rc is drawn over the n-well, so its body is VDD and its capacitance lands on VDD with VC's
+XRC1 YC RC_1 VDD sky130_fd_pr__res_high_po w=0.69 l=102 $ Rc about 96k: 0.29 V at 3 uA
+XRC2 RC_1 VC VDD sky130_fd_pr__res_high_po w=0.69 l=102
 
 * replica sink: a copy of the core current, so VC follows VDD one for one
 * a resistor to VSS here let VC move 0.84 V per volt of VDD and cost 10 dB of supply rejection
@@ -59,13 +60,9 @@ XMS2 ISU VC XS VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 p
 XMN1 IBN VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.5 ad=30 as=30 pd=121 ps=121
 
 * hold VC to VDD above the core loop's crossover, bottom plate on VDD
-XCVC VC VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF
-
-* wire load estimate
-* VG's gate line along the bank, about 400 um of metal2 over the substrate at 84 aF/um, is
-* put on VSS until the bank is drawn over an n-well tied to VDD.
-Cw_vg VG VSS 34f
-Cw_vc VC VDD 50f
-Cw_yc YC VDD 10f
-Cw_xsink XSINK VSS 10f
+* 5 pF as four units, because the kit's MIM generator stops at 30 um a side
+XCVC1 VC VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCVC2 VC VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCVC3 VC VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCVC4 VC VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 .ends sisbar_mirror
