@@ -1,4 +1,4 @@
-# Drawn array and its picture
+# Drawn blocks and their pictures
 
 PYTHON_EXE ?= python3
 
@@ -40,3 +40,23 @@ extract: build/extracted/sisbar_opamp.spice
 
 build/extracted/sisbar_opamp.spice: build/layout/sisbar_opamp.gds spice/sisbar_opamp.spice signoff/opamp.toml
 	$(SIGNOFF) extract signoff/opamp.toml sisbar_opamp
+
+# Drawn mirror bank: Magic generates its devices under build/layout/mirror_devices
+layout: build/layout/sisbar_mirror.gds
+
+build/layout/sisbar_mirror.gds: layout/sisbar_mirror.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/sisbar_mirror.py $@
+
+layout-plot: doc/plots/sisbar_mirror_layout.png
+
+doc/plots/sisbar_mirror_layout.png: build/layout/sisbar_mirror.gds
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# The extracted mirror keeps its coupling as Magic gives it, because lumping it onto VSS would move
+# VG's and VC's capacitance to VDD onto VSS.
+extract: build/extracted/sisbar_mirror.spice
+
+build/extracted/sisbar_mirror.spice: build/layout/sisbar_mirror.gds spice/sisbar_mirror.spice signoff/mirror.toml
+	$(SIGNOFF) extract signoff/mirror.toml sisbar_mirror
