@@ -50,6 +50,7 @@ wrdata loadstep.dat vref
 meas tran vref_v avg vref from=119u to=120u
 
 * input-device gm of each buffer before the first edge (DR5)
+* The pair is probed by name, which works only while the buffers are schematics.
 let gm_p = @m.xana.xbufp.xm1.msky130_fd_pr__nfet_g5v0d10v5[gm] * 1e3
 let gm_n = (@m.xana.xbufn.xm1a.msky130_fd_pr__pfet_g5v0d10v5[gm] + @m.xana.xbufn.xm1b.msky130_fd_pr__pfet_g5v0d10v5[gm]) * 1e3
 meas tran gm_bufp_ms avg gm_p from=119u to=120u

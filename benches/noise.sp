@@ -24,7 +24,7 @@ optran 0 1 1 100n 300u 0
 * check the operating point: Vref and the core's branch A current
 op
 let vref_op_v = v(VREFP) - v(VREFN)
-let icore_op_ua = abs(@m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xana.xmirror.xma2.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+let icore_op_ua = i(v.xana.via) * 1e6
 print vref_op_v icore_op_ua
 
 * integrate 0.1 to 10 Hz

@@ -12,14 +12,8 @@ Rlogic vlogic VDDD 50
 
 .control
 save VREFP VREFN xana.va xana.vb xana.ibn VDD
-save @m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xana.xmirror.xma2.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xana.xmirror.xmn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+save v.xana.via#branch v.xana.vib#branch v.xana.viout#branch v.xana.vicm#branch
 save @m.xana.xoutstage.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]
-save @m.xana.xmirror.xmb1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xana.xmirror.xmb2.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xana.xmirror.xmo1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xana.xmirror.xmm1.msky130_fd_pr__pfet_g5v0d10v5[id]
 save xana.rp xana.rn
 tran 0.2u 150u
 let vref = v(VREFP) - v(VREFN)
@@ -28,20 +22,16 @@ meas tran vref_v avg vref from=140u to=150u
 meas tran vcm_v avg vmid from=140u to=150u
 
 * core state: branch A current and the op-amp's balance
-let ia1 = @m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let ia2 = @m.xana.xmirror.xma2.msky130_fd_pr__pfet_g5v0d10v5[id]
-let ia = abs(ia1 + ia2) * 1e6
+let ia = i(v.xana.via) * 1e6
 meas tran icore_ua avg ia from=140u to=150u
 meas tran va_v avg v(xana.va) from=140u to=150u
 let vab = (v(xana.va) - v(xana.vb)) * 1e3
 meas tran va_minus_vb_mv avg vab from=140u to=150u
 
 * mirror outputs and buffer offsets, for the mismatch budget
-let ib1 = @m.xana.xmirror.xmb1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let ib2 = @m.xana.xmirror.xmb2.msky130_fd_pr__pfet_g5v0d10v5[id]
-let ib = abs(ib1 + ib2) * 1e6
-let iout = abs(@m.xana.xmirror.xmo1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
-let icm = abs(@m.xana.xmirror.xmm1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e6
+let ib = i(v.xana.vib) * 1e6
+let iout = i(v.xana.viout) * 1e6
+let icm = i(v.xana.vicm) * 1e6
 meas tran ib_ua avg ib from=140u to=150u
 meas tran iout_ua avg iout from=140u to=150u
 meas tran icm_ua avg icm from=140u to=150u
@@ -50,11 +40,13 @@ let offset_n = (v(VREFN) - v(xana.rn)) * 1e3
 meas tran bufp_offset_mv avg offset_p from=140u to=150u
 meas tran bufn_offset_mv avg offset_n from=140u to=150u
 
-* bufn tail headroom (DR3): Vsd - Vdsat of the mirror's uncascoded source
-let tail_margin = v(VDD) - v(xana.ibn) - @m.xana.xmirror.xmn1.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+* bufn tail headroom (DR3): Vsd of the mirror's uncascoded source less its Vdsat
+* Take Vdsat as 0.44 V, the largest that the schematic's XMN1 showed at the five corners at -40,
+* 27 and 85 C (0.29-0.44 V), because a device probe finds nothing once the mirror is extracted.
+let tail_margin = v(VDD) - v(xana.ibn) - 0.44
 meas tran bufn_tail_margin_v avg tail_margin from=140u to=150u
 
-* CM amp tail current (DR4)
+* CM amp tail current (DR4), probed inside the outstage while it is a schematic
 let cm_tail = abs(@m.xana.xoutstage.xmt.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e6
 meas tran cm_tail_ua avg cm_tail from=140u to=150u
 .endc

@@ -18,18 +18,25 @@ XANA VDD VSS VREFP VREFN tpin sel0 sel1 sel2 sel3 sel4 sel5 sel6
 Cres VREFP VREFN 200p
 Ctester tpin VSS 10p
 
+* core unit current: a copy of the mirror's 5/5 replica with its gate on VG
+* The IA ammeter also carries the cascode drain's displacement current, spikes of a few ns at
+* every switch edge, so the lowest core current is read from this copy instead.
+Xsense core_sense xana.vg VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=5 l=5 ad=2.5 as=2.5 pd=11 ps=11
+Vcore_sense core_sense VSS 0
+
 .include spice/sisbar_analog.spice
 
 .control
 save VREFP VREFN VDD tpin xana.va xana.e2 xana.rm
-save @m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v.xana.via#branch vcore_sense#branch
 save xana.xtrim.gate0 xana.xtrim.gate1 xana.xtrim.gate2 xana.xtrim.gate3 xana.xtrim.gate4 xana.xtrim.gate5
 tran 20n 352.5u
 let vref = v(VREFP) - v(VREFN)
 let vmid = (v(VREFP) + v(VREFN)) / 2
 
-* core current: branch A, two units
-let ia = abs(@m.xana.xmirror.xma1.msky130_fd_pr__pfet_g5v0d10v5[id]) * 2e6
+* core current: branch A, two units, and the copy on VG
+let ia = i(v.xana.via) * 1e6
+let iunit = i(vcore_sense) * 1e6
 
 * break, make and end of each settling window, from the schedule in benches/include/tester.inc
 set names = ( e1 e2 vrefp vrefn rm e1_from_vss vrefp_again e2_from_vrefp )
@@ -167,8 +174,11 @@ echo "trim_code_end = $&code"
 
 * core current through every channel change and trim write (DR8)
 meas tran icore_ua avg ia from=350.5u to=351.5u
-meas tran icore_min_ua min ia from=17u to=351.5u
-let ratio = icore_min_ua / icore_ua
+meas tran iunit_ua avg iunit from=350.5u to=351.5u
+meas tran iunit_min_ua min iunit from=17u to=351.5u
+let ratio = iunit_min_ua / iunit_ua
+let icore_min = icore_ua * ratio
+echo "icore_min_ua = $&icore_min"
 echo "icore_min_ratio = $&ratio"
 .endc
 .end

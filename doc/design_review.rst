@@ -45,7 +45,8 @@ that covers it and whether its figure comes from the model, the schematics with 
      - At ss_cold and 3.0 V a cascoded bufn tail has no headroom.
      - serious
      - IBN is an uncascoded PMOS in the mirror; bufn's pair n-well is tied to its common source.
-     - op prints bufn_tail_margin_v (Vsd - Vdsat of the tail source). Covered now.
+     - op prints bufn_tail_margin_v, the tail source's Vsd less 0.44 V, the largest Vdsat it
+       showed on the schematic at the five corners and at -40, 27 and 85 C. Covered now.
    * - DR4
      - ICMA is a sourced current, but the NMOS-input CM amplifier needs a sinking tail.
      - serious

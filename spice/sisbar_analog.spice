@@ -7,15 +7,23 @@
 * bandgap core
 XARRAY VA VB E2 RP RM RN VSS TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 sisbar_array
 XOPAMP VB VA VG ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
-XMIRROR VG VC VA VB ITAIL ISINK ICASC RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
+XMIRROR VG VC IA IB ITAIL ISINK ICASC IOUT ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
 XSTARTUP VG ISU VDD VSS sisbar_startup
+
+* mirror output currents
+* Benches read these currents through zero-volt sources, because extraction renumbers the
+* mirror's devices and a device probe then finds nothing.
+Via IA VA 0
+Vib IB VB 0
+Viout IOUT RP 0
+Vicm ICM VCM 0
 
 * R3 trim, one code for both branches
 XTRIM TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
 + TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 VDD VSS sisbar_trim
 
 * floating R2 output with common-mode control
-XOUTSTAGE RP RM RN ICM ICMA VDD VSS sisbar_outstage
+XOUTSTAGE RP RM RN VCM ICMA VDD VSS sisbar_outstage
 
 * output buffers, unity gain: each output returns to its own inverting input
 XBUFP RP VREFP VREFP IBP VDD VSS sisbar_bufp

@@ -111,12 +111,47 @@ def leaf_wiring(path, splits=None):
     return wiring
 
 
+def ammeter_splits(path):
+    """Nets joined by the zero-volt sources that the benches read currents through."""
+    splits = {}
+    for line in netlist_lines(path):
+        words = line.split()
+        if len(words) == 4 and words[0][0] in "Vv" and words[3] == "0":
+            splits[words[1]] = words[2]
+    return splits
+
+
 def test_stability_bench_wires_the_analog_top():
-    top = leaf_wiring("spice/sisbar_analog.spice")
-    stab = leaf_wiring("benches/stab.sp", PROBE_SPLITS)
+    ammeters = ammeter_splits("spice/sisbar_analog.spice")
+    print(f"ammeters in the analog top: {ammeters}")
+    top = leaf_wiring("spice/sisbar_analog.spice", ammeters)
+    stab = leaf_wiring("benches/stab.sp", {**ammeters, **PROBE_SPLITS})
     print(f"{len(top)} instances in the analog top")
     assert top, "no instances read from the analog top"
     assert stab == top, f"only in top: {sorted(top - stab)}; only in stab: {sorted(stab - top)}"
+
+
+# Extraction renumbers a drawn block's devices, so no bench may probe one inside it.
+DRAWN = ("xarray", "xopamp", "xmirror")
+PROBED_FILES = ["benches/*.sp", "benches/model/*.sp", "benches/include/*.inc", "benches/*.py",
+                "model/*.py", "tools/gen_tester.py"]
+
+
+def test_the_mirror_currents_have_their_ammeters():
+    ammeters = ammeter_splits("spice/sisbar_analog.spice")
+    assert ammeters == {"IA": "VA", "IB": "VB", "IOUT": "RP", "ICM": "VCM"}
+
+
+def test_no_bench_probes_a_device_of_a_drawn_block():
+    probe = re.compile(r"@[a-z]\.(?:\w+\.)*(" + "|".join(DRAWN) + r")\.", re.I)
+    files = sorted(path for pattern in PROBED_FILES for path in ROOT.glob(pattern))
+    print(f"{len(files)} bench and generator files searched")
+    assert len(files) > 10
+    found = [f"{path.relative_to(ROOT)}:{number}: {line.strip()}"
+             for path in files
+             for number, line in enumerate(path.read_text().splitlines(), 1)
+             if probe.search(line)]
+    assert not found, "device probes inside drawn blocks:\n" + "\n".join(found)
 
 
 # The recorded run of channel pairs steps through every ordered pair once.

@@ -34,6 +34,14 @@ def test_devices_give_known_shares_without_their_generators():
     assert len(included) == 6
 
 
+def test_extracted_devices_keep_their_blocks():
+    # Magic numbers the devices of a drawn block (x1, x12), so x1 must not swallow x12.
+    known, _, _ = shares_of("band_known.txt")
+    extracted, included, _ = shares_of("band_extracted.txt")
+    assert extracted == pytest.approx(known)
+    assert len(included) == 7
+
+
 def test_test_mux_nmos_switches_are_left_out_even_when_negative_or_nan():
     shares, included, excluded = shares_of("band_known.txt")
     assert sorted(name.split(".")[-2] for name in excluded) == ["xmhold", "xmselb"]
@@ -49,6 +57,8 @@ def test_trim_switches_are_left_out_and_their_listing_bounded():
 
 def test_blocks_follow_the_instance_path():
     assert noise_budget.block_of("m.xana.xbufp.xm1.msky130_fd_pr__nfet_g5v0d10v5") == "bufp"
+    assert noise_budget.block_of("m.xana.xmirror.x12.msky130_fd_pr__pfet_g5v0d10v5") == "mirror"
+    assert noise_budget.block_of("m.xana.xopamp.x3.msky130_fd_pr__nfet_g5v0d10v5") == "opamp"
     assert noise_budget.block_of("r.xana.xarray.x12.x0.rbody") == "array_res"
     assert noise_budget.block_of("q.xana.xarray.x405.qsky130_fd_pr__pnp_05v5_w3p40l3p40") == "array_pnp"
     assert noise_budget.block_of("rsup") == "bench"

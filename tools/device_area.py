@@ -5,8 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
-BLOCKS = ("sisbar_opamp", "sisbar_mirror", "sisbar_outstage", "sisbar_bufp", "sisbar_bufn",
-          "sisbar_startup", "sisbar_tmux", "sisbar_trim")
+BLOCKS = ("sisbar_outstage", "sisbar_bufp", "sisbar_bufn", "sisbar_startup", "sisbar_tmux",
+          "sisbar_trim")
 
 # leaf cells that other blocks instantiate, counted inside each block that uses them
 SHARED = ("sisbar_shifter",)

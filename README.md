@@ -136,6 +136,23 @@ the trim switches and of the test multiplexer out of the shares, because the kit
 5 V NMOS negative thermal noise. Q1's flicker noise leads, and the design note on the noise-band
 attempts explains why the 60 uV target is out of reach in this core.
 
+### Schematic and extracted layout
+
+The op-amp's offset and the mirror's ratios carry most of Vref's mismatch, and VG's capacitance to
+VSS sets the rejection at 100 kHz, so three rows are given for both netlists of the op-amp and the
+mirror. The schematic column is the CI run of the table above, with only the array extracted. The
+layout column comes from the first CI run with the op-amp and the mirror extracted as well.
+
+| Row | Limit | Schematic, array extracted | Array, op-amp and mirror extracted |
+|---|---|---|---|
+| psrr_100k | at least 45 dB (stretch) | 45.978 dB at ff_hot | (CI) |
+| noise_band | at most 60 uV (stretch), 150 uV gated by noise_band_gate | 136.34 uV at ff_high_rc | (CI) |
+| vref_sigma | at most 0.012 V | 0.0079589 V, tt, sigma of 30 samples | (CI) |
+
+A sample keeps its seed on both netlists, but the extracted netlists list their devices in another
+order, so one sample's draw for a given device can differ between the two. Compare the sigmas, not
+single samples.
+
 ### Planted faults
 
 Each fault is a patch applied to a copy of the project, and the run must see the row named below
@@ -235,11 +252,11 @@ failed is listed in `signoff/pending`.
 | `make area` | prints the device area of each block that is not drawn, summed from its schematic, and their total; wiring, spacing, wells and guard rings are left out |
 | `make ctrl-tb` | builds the controller's self-checking testbench in Verilator under `build/ctrl` and runs it; it prints the failed checks as `failures` |
 | `make ctrl-reset` | runs the controller's reset test in Icarus, with every input unknown while RST_N is low; it prints `unknown_outputs` and fails on any unknown output |
-| `make layout` | draws sisbar_array into `build/layout/sisbar_array.gds` and prints the positions of the trim taps |
-| `make layout-plot` | writes the picture `doc/plots/sisbar_array_layout.png` of the drawn array |
-| `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone |
+| `make layout` | draws sisbar_array, sisbar_opamp and sisbar_mirror into `build/layout/` and prints the positions of the array's trim taps |
+| `make layout-plot` | writes the pictures `doc/plots/sisbar_array_layout.png`, `sisbar_opamp_layout.png` and `sisbar_mirror_layout.png` of the drawn blocks |
+| `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone; `signoff/opamp.toml` and `signoff/mirror.toml` do the same for the op-amp and the mirror, each with its own row |
 | `flow/ctrl_flow.sh RUN_FOLDER` | takes the controller through the stock OpenROAD flow on sky130hd into RUN_FOLDER and prints violations, setup_slack_ns, hold_slack_ns and area_um2 (slack is the worst of the slow and fast corners with the 5% derate) |
-| `make extract` | extracts the drawn array and writes the netlist that the benches simulate, `build/extracted/sisbar_array_lumped.spice` |
+| `make extract` | extracts the drawn blocks and writes the netlists that the benches simulate, `build/extracted/sisbar_array_lumped.spice`, `sisbar_opamp.spice` and `sisbar_mirror.spice` |
 | `make -k recorded` | every recorded run below, outside CI; each fails on a missed row, and `-k` goes on to the rest (`RECORDED_JOBS=N` sets the cores each uses) |
 | `make crossings-recorded` | each block's benches at the crossings of the supply, temperature and passive ranges; the note on crossing runs holds its results |
 | `make mismatch-recorded` | the op bench with 30 mismatch samples at ss_cold and ff_hot and 200 at tt; the note on recorded mismatch runs holds its results |
@@ -253,13 +270,48 @@ failed is listed in `signoff/pending`.
 
 ## Layout
 
-The bipolar core and its resistor array, sisbar_array, is the one drawn block. `make layout` runs
-`layout/sisbar_array.py` with `$PYTHON_EXE` (python3 when it is unset), which must import the klayout
-module and reads the pnp cell from the kit under `$PDK_ROOT`. The script takes the unit counts from
-`tools/gen_array.py`, so after you change a count you must regenerate `spice/sisbar_array.spice` and
-redraw the layout. `make extract` has Magic extract the GDS (through `signoff extract`, capacitance
-only, no wire resistance) and `tools/ground_coupling.py` lumps each coupling capacitor to VSS at both
-of its nets. Every bench in `signoff/sisbar.toml` simulates that netlist. The interleaved chains
+Three blocks are drawn: the bipolar core with its resistor array (sisbar_array), the core op-amp
+(sisbar_opamp) and the PMOS mirror bank (sisbar_mirror). `make layout` runs their scripts in
+`layout/` with `$PYTHON_EXE` (python3 when it is unset), which must import the klayout module, and
+writes `build/layout/CELL.gds`. Each block has its own configuration of kind analog
+(`signoff/array.toml`, `signoff/opamp.toml` and `signoff/mirror.toml`), which checks it in Magic's
+and KLayout's DRC and in netgen's LVS, extracts it with capacitance only and runs one row on the
+block alone. `make extract` writes the netlists that every bench in `signoff/sisbar.toml`
+simulates in place of these three schematics. The other blocks are simulated as schematics with
+their wire load estimates.
+
+Extraction numbers a block's devices anew, so a bench cannot probe a device inside a drawn block
+by name (`@m.xana.xmirror.xma1...[id]` finds nothing). The analog top therefore passes the mirror's
+IA, IB, IOUT and ICM outputs through zero-volt sources (Via, Vib, Viout and Vicm), and the benches
+read those currents as `i(v.xana.via)` and so on, which give the same figure on the schematic and
+on the layout. The unit tests fail on any device probe inside the array, the op-amp or the mirror.
+The output stage and the buffers are still schematics, and the op and loadstep benches probe
+their devices by name.
+
+| Block | Drawn as | Area |
+|---|---|---|
+| sisbar_array | pnp field and resistor field, below | (CI) (sisbar_array.area_um2), 197.6 x 160.1 um |
+| sisbar_opamp | input pair as a cross-coupled common centroid with dummies, NMOS sinks and PMOS load each interdigitated, 20 pF MIM | (CI) (sisbar_opamp.area_um2) |
+| sisbar_mirror | matched units (IA, IB, IOUT, ICM) interdigitated in one row with dummies at both ends, their cascodes in a second row, 5 pF MIM | (CI) (sisbar_mirror.area_um2) |
+
+Each area is the lvs check's figure from the block's own configuration. Every port is labelled on
+metal in the top cell of each block.
+
+### sisbar_opamp and sisbar_mirror
+
+VG and VC run over an n-well tied to VDD in both blocks, so their extracted capacitance lands on
+VDD and not on VSS. The architecture (revision 2, part 1) allows VG only 16 to 57 fF to VSS for 50
+dB of rejection at 100 kHz, so these two netlists are simulated as Magic extracts them, and their
+coupling capacitors are not lumped to VSS as the array's are. The op-amp's and the mirror's wire
+load estimates are gone from their schematics, because the extracted netlists carry the wiring.
+
+### sisbar_array
+
+The script takes the unit counts from `tools/gen_array.py`, so after you change a count you must
+regenerate `spice/sisbar_array.spice` and redraw the layout. It reads the pnp cell from the kit
+under `$PDK_ROOT`. `make extract` has Magic extract the GDS (through `signoff extract`, capacitance
+only, no wire resistance) and `tools/ground_coupling.py` lumps each coupling capacitor to VSS at
+both of its nets. Every bench in `signoff/sisbar.toml` simulates that netlist. The interleaved chains
 couple almost every resistor node to every other one, and Magic's netlist as it stands runs four to
 eight times slower in ngspice (the stability bench took 21 minutes at ss_cold), so CI could not run
 it at every corner. `make coupling-recorded` runs both netlists at tt outside CI, and
@@ -293,7 +345,7 @@ script stops with an error if a tap finds another tap above it (the note on the 
 extracts each unit as `sky130_fd_pr__res_high_po_1p41` with l = 5.75 um, which the kit's models pass
 on to the schematic's `sky130_fd_pr__res_high_po` with w = 1.41 um. In ngspice at tt and 27 C, one
 unit of either gives 1602.2 Ohm. The trim switch bank (sisbar_trim) and its level shifters are not
-drawn, and are simulated as schematics with their wire load estimates.
+drawn.
 
 | Port | Connects |
 |---|---|
@@ -318,7 +370,7 @@ Every port is labelled on met3 in the top cell.
 | `rtl/`, `tb/` | the controller, its d_cosim wrapper, its testbench and its reset test |
 | `model/` | the real-number model, its testbench, its parameter fit and the model bench; the block decks it runs are in `benches/model/` |
 | `flow/` | the controller's OpenROAD configuration, constraints and flow script |
-| `layout/` | the klayout.db script that draws sisbar_array, and the script of its picture |
+| `layout/` | the klayout.db scripts that draw sisbar_array, sisbar_opamp and sisbar_mirror, and the script of their pictures |
 | `tools/` | measurement code (`measure.py`), the trim procedure, the generators of the resistor array and the tester stimulus, the datasheet plots and the device-area estimate |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |

@@ -17,7 +17,10 @@ Every figure on this page names its source:
   resistor array (sisbar_array) extracted by Magic and its coupling capacitance lumped to VSS.
 - **Model.** The real-number SystemVerilog model, with parameters from block simulations of the
   same netlists at the same corner.
-- **Layout.** The drawn array's own layout, and the controller's routed layout from the OpenROAD flow.
+- **Schematic, array, op-amp and mirror extracted.** The same, with the drawn op-amp and mirror
+  bank extracted by Magic as well and their coupling kept as extracted. The section Schematic and
+  extracted layout compares three rows on both.
+- **Layout.** The drawn blocks' own layouts, and the controller's routed layout from the OpenROAD flow.
 
 Unless a figure names another run, it comes from `signoff run signoff/sisbar.toml`, run by `.ci/run`
 on a clean clone, whose table is in the README. "Every corner" means the specification's tt (3.3 V,
@@ -144,6 +147,23 @@ the common-mode sigma from the op bench's 30 fixed-seed samples at tt, and the t
 trim bench's 10 fixed-seed samples at tt, all on the schematics with the array extracted. The
 design notes on the noise-band attempts, on supply rejection at 100 kHz and at 3.0 V and 85 C, on
 mismatch contributions and on the one-temperature trim attempts record the attempts.
+
+### Schematic and extracted layout
+
+The op-amp's offset is the largest share of Vref's mismatch sigma and the mirror's ratios IOUT/IA
+and IA/IB are the next two, and VG's capacitance to VSS sets the rejection at 100 kHz. These rows
+are therefore given on the schematics with the array extracted (the sign-off run above) and with
+the op-amp and the mirror extracted as well. VG and VC run over an n-well tied to VDD in both
+drawn blocks, so most of their wiring capacitance lands on VDD.
+
+| Row | Condition | Schematic, array extracted | Array, op-amp and mirror extracted | Limit |
+|---|---|---|---|---|
+| psrr_100k | 100 kHz, 200 pF across the outputs, worst corner | 46.0 dB at ff_hot | (CI) | at least 45 dB (stretch) |
+| noise_band | 10 Hz to 100 kHz, .noise estimate, worst corner | 136.3 uV rms at ff_high_rc | (CI) | 60 uV rms (goal), 150 uV rms gated |
+| vref_sigma | tt, 27 C, 30 fixed-seed samples | 7.96 mV | (CI) | 12 mV |
+
+The extracted netlists list their devices in another order than the schematics, so a sample with
+the same seed can draw differently for a given device. Only the sigmas compare.
 
 ## Typical curves
 
@@ -536,10 +556,10 @@ sit inside the 50 mV half-window of func_cm, and the second uses most of it. The
 
 | Block | Area | Source |
 |---|---|---|
-| sisbar_array, bipolar core and resistor array | (CI), 197.6 x 160.1 um as drawn | layout, `signoff run signoff/array.toml` |
+| sisbar_array, bipolar core and resistor array | (CI), 197.6 x 160.1 um as drawn | layout, sisbar_array.area_um2 of `signoff run signoff/array.toml` |
+| sisbar_opamp, core op-amp | (CI) | layout, sisbar_opamp.area_um2 of `signoff run signoff/opamp.toml` |
+| sisbar_mirror, PMOS mirror bank | (CI) | layout, sisbar_mirror.area_um2 of `signoff run signoff/mirror.toml` |
 | sisbar_ctrl, controller | 1,610 um2 of cells, in an 80 x 80 um die | routed layout, OpenROAD flow |
-| sisbar_opamp | 14,415 um2 | estimate, sum of device areas |
-| sisbar_mirror | 7,175 um2 | estimate, sum of device areas |
 | sisbar_outstage | 13,214 um2 | estimate, sum of device areas |
 | sisbar_bufp | 28,456 um2 | estimate, sum of device areas |
 | sisbar_bufn | 19,369 um2 | estimate, sum of device areas |
@@ -548,8 +568,10 @@ sit inside the 50 mV half-window of func_cm, and the second uses most of it. The
 | sisbar_trim, with its six level shifters | 1,062 um2 | estimate, sum of device areas |
 | sisbar_shifter, one level shifter | 15 um2 | estimate, sum of device areas, counted inside sisbar_tmux and sisbar_trim |
 
-The estimates are sums of MOS gate, resistor and MIM areas from the schematics (`make area`), 84,810
-um2 in all, and leave out wiring, spacing, wells and guard rings. sisbar_trim's 1,062 um2 is almost
-all the twelve 160/0.5 switches. The estimates are a lower bound: the same sum over the drawn array
-gives 5,662 um2 against its layout's bounding box of 31,632 um2. The whole IP is not drawn, so its
-area is not given.
+The drawn blocks' areas are the lvs check's figures. The estimates are sums of MOS gate, resistor
+and MIM areas from the schematics of the blocks that are not drawn (`make area`), 63,221 um2 in all,
+and leave out wiring, spacing, wells and guard rings. sisbar_trim's 1,062 um2 is almost all the
+twelve 160/0.5 switches. The estimates are a lower bound: the same sum gives 5,662 um2 for the drawn
+array against its layout's bounding box of 31,632 um2, and it gave 14,415 um2 for sisbar_opamp and
+7,175 um2 for sisbar_mirror before they were drawn. The whole IP is not drawn, so its area is not
+given.
