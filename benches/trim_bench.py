@@ -313,8 +313,8 @@ def run(bench):
     figures.update(tc_untrimmed_ppm=tc_ppm(untrimmed), vref_untrimmed_v=at_temp(untrimmed, 27.0))
 
     # The code is written through the controller once, at the trim temperature, and read back from
-    # the six switch gates. The register holds it at every temperature, so the sweep holds the pins
-    # at the code read back; Vref after the write must equal the sweep's Vref at that temperature.
+    # the analog top's six trim pins. The register holds it at every temperature, so the sweep holds
+    # the pins at that code; Vref after the write must equal the sweep's Vref at that temperature.
     written_vref = bench.written(result.code)
     trimmed = bench.fixed_sweep(result.code, SWEEP_TEMPS, "trimmed")
     agree = written_vref - at_temp(trimmed, bench.t0)

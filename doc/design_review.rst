@@ -245,7 +245,7 @@ Revision 2
        plate on VDD. VG's wire estimate (44 fF) sits on VSS, and every device on VG carries its
        junction areas. The budget is 63 fF to VSS in all (the note on VG's capacitance to VSS). The
        extracted op-amp and mirror come with the drawing step.
-     - psrr at every corner with the estimate on VSS: psrr_100k 45.98 dB at worst (ff_hot). The
+     - psrr at every corner with the estimate on VSS: psrr_100k 46.00 dB at worst (ss_low_rc). The
        mirror's VSG ripple is -68.2 dB (tt) and -65.9 dB (ss_cold) at 100 kHz. Again with the
        extracted blocks in the drawing step.
    * - RV4
@@ -273,20 +273,21 @@ Revision 2
      - The trim bench prints vref_trimmed_v (schematic). At tt (``signoff sim signoff/sisbar.toml
        trim --corner tt``) 1.0002 V at code 34, at ss_cold 1.0022 V at code 32, and 0.9775 to
        1.0162 V over the 10 samples of the mismatch run above. op and top at the reset code
-       (vref_27c, func): (CI). Covered now.
+       (vref_27c, func) in the sign-off run: 1.0005 to 1.0022 V and 0.9984 to 1.0013 V. Covered now.
    * - rv1
      - With T ln T curvature the box optimum has zero slope near 20 C, not 22.5 C.
      - minor
      - The procedure (``tools/trim_procedure.py``) extrapolates E1 and E1 - E2 over -40 to 85 C with
        VG0, ETA and the pair's drift from the model's fit at tt, and searches for the R3/R1 with the
        lowest box TC, not for a zero slope at a fixed temperature.
-     - The trim bench (schematic): at tt code 34, box TC 17.663 ppm/C at code 32 and 17.423 ppm/C
-       trimmed, against the two-temperature code 33 at 16.909 ppm/C; at ss_cold code 32, 17.951
-       ppm/C both, against code 33 at 17.216 ppm/C. The model bench at tt (``signoff sim
-       signoff/sisbar.toml model --corner tt``, model against schematic): err_mv 0.054 mV at code 32
-       and err_code_mv 0.067 mV at code 40, one unit of R3 away. The planted fault
-       fault_trim_wiring (``tests/faults/trim_bits_swapped.patch``, TRIM4 and TRIM5 swapped in the
-       analog top) must fail tc_trimmed. Covered at the corners, see RV4 for the samples.
+     - The trim bench in the sign-off run (schematic): tc_trimmed 16.80-19.37 ppm/C over the five
+       corners (19.37 ppm/C at ff_hot, code 36, where the two-temperature code 32 gives 17.10
+       ppm/C); at tt code 34, 17.66 ppm/C at code 32 and 17.42 ppm/C trimmed, against the
+       two-temperature code 33 at 16.91 ppm/C. The model bench in the same run (model against
+       schematic): err_code_mv 0.057-0.078 mV at code 40, one unit of R3 above reset. The planted
+       fault fault_trim_wiring (``tests/faults/trim_bits_swapped.patch``, TRIM4 and TRIM5 swapped
+       in the analog top) fails trim_decode in the same run, and in a copy at tt it raised the
+       trimmed TC to 30.0 ppm/C. Covered at the corners, see RV4 for the samples.
    * - rv2
      - At L = 20 um a sink's current mismatch stops shrinking with W, so with equal pair and branch
        currents the folded sinks would refer 0.35-0.41 mV to the input.
@@ -294,8 +295,9 @@ Revision 2
      - The pair (400/4 a side) runs at 6.4 uA a side and each folded branch at 1.8 uA. By hand the
        sinks refer 0.20 mV and the load 0.09 mV.
      - op prints va_minus_vb_mv: sigma 0.53 mV over the 30 CI samples (0.61 mV in revision 1).
-       vref_sigma 7.96 mV over the 30 CI samples, over the 7 mV design target because of the draws
-       (the note on mismatch contributions), and within the specification's 12 mV. ``make
+       vref_sigma 6.43 mV over the 30 CI samples, within the 7 mV design target and the
+       specification's 12 mV (7.96 mV before the trim array, over the target because of the draws,
+       the note on mismatch contributions). ``make
        mismatch-budget-recorded`` (200 samples at tt): 6.86 mV, with the op-amp offset's sigma at
        0.499 mV.
    * - rv3
@@ -321,9 +323,9 @@ Revision 2
        cascode sits near the edge of saturation and the crossing row misses. Of 16 recorded
        attempts, the one that met it (8.2 pF across R2) left tmode_shift 16 % of margin and was not
        kept (the notes on supply rejection at 100 kHz and at 3.0 V and 85 C).
-     - psrr_100k (stretch) 45.98 dB at worst (ff_hot); project row psrr_10k 61.0 dB at worst;
+     - psrr_100k (stretch) 46.00 dB at worst (ss_low_rc); project row psrr_10k 61.1 dB at worst;
        psrr_100k_crossing (3.0 and 3.6 V, -40 and 85 C) 43.3 dB at 85 C and 3.0 V, now a stretch
-       row gated at 40 dB by psrr_100k_crossing_gate (N1); pm_core 65.4 deg at worst (ss_low_rc,
+       row gated at 40 dB by psrr_100k_crossing_gate (N1); pm_core 64.3 deg at worst (ss_low_rc,
        E2 observed).
    * - M3
      - With the schematic array Q1's base current read 0.95 uA, with the extracted array
@@ -342,7 +344,7 @@ Revision 2
      - The noise bench and the project row noise_band (60 uV). The folded-cascode op-amp took its
        own share from 34 % to 9-14 %. Q1's flicker noise leads, and three output-stage filter
        attempts failed (the note on noise-band attempts).
-     - noise at every corner: 110.7-136.3 uV. noise_band is now a stretch row gated at 150 uV by
+     - noise at every corner: 110.4-136.0 uV. noise_band is now a stretch row gated at 150 uV by
        noise_band_gate (N1).
    * - M5
      - The untrimmed box TC spreads from 15 to 41 ppm/C over 10 fixed-seed samples at each of tt,
@@ -377,8 +379,9 @@ Revision 2
        corner, and psrr_100k_crossing_gate the rejection at 100 kHz to 40 dB at the supply and
        temperature crossings. The datasheet's section Goals beyond the specification gives each
        goal, its gated figure and the reason. tc_trimmed_mismatch follows the same rule (RV4).
-     - The sign-off run (schematic): noise_band_gate (CI), psrr_100k_crossing_gate (CI), and the
-       verdict (CI).
+     - The sign-off run of the trim issue's last commit (schematic): noise_band_gate 136.0 uV at
+       worst (ff_high_rc), psrr_100k_crossing_gate 43.3 dB at worst (ff_hot, 3.0 V, 85 C), and
+       SIGNOFF PASS.
    * - N2
      - psrr_10k read 58.6-59.3 dB at 3.0 V and 85 C (tt and ff_hot), against 61-64 dB at the
        nominal corners, and the datasheet gave no rejection at 1 kHz and 10 kHz at the crossings.
@@ -386,19 +389,21 @@ Revision 2
      - The datasheet's rejection table gives 1 kHz, 10 kHz and 100 kHz at 3.0 V and 85 C at each
        corner, beside the other crossings, with IOUT's cascode headroom there as the reason.
      - psrr at the supply and temperature crossings in the sign-off run (schematic, the runs of
-       psrr_dc_crossing): (CI).
+       psrr_dc_crossing): at 3.0 V and 85 C 67.0-72.9 dB at 1 kHz, 58.4-59.9 dB at 10 kHz and
+       43.3-44.6 dB at 100 kHz over the five corners.
    * - N3
      - VCM over the 30 CI samples at tt had a sigma of 14.3 mV and a mean 2.8 mV low, which takes
        45.6 mV of func_cm's 50 mV half-window at three sigma.
      - minor
      - The stretch row vcm_sigma (at most 10 mV over the op bench's 30 samples), and the datasheet
        gives the sigma and its sources (the op-amp offset and the mirror ratios ICM/IA and IA/IB).
-     - op with 30 fixed-seed samples at tt in the sign-off run (schematic): (CI).
+     - op with 30 fixed-seed samples at tt in the sign-off run (schematic): 11.5 mV, printed as a
+       missed stretch row.
    * - N4
      - stab.sp's first operating point converged only by ngspice's transient fallback, the state
        that M3 showed wrong for the pnp's small-signal figures, and signoff noted it.
      - minor
      - stab.sp steps gmin and then the sources before its operating point, as the psrr and noise
        benches do.
-     - stab at every corner in the sign-off run (schematic), with no note on a transient operating
-       point: (CI).
+     - stab at every corner in the sign-off run (schematic): pm_core 64.3 deg at worst, and the run
+       printed no note on a transient operating point.

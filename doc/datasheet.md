@@ -60,32 +60,33 @@ extracted, except the model row.
 
 | Parameter | Condition | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|
-| Vref (VREFP - VREFN) | whole circuit at each corner's temperature, after a pass through every test channel | 0.9991 V | 1.0018 V | 1.0018 V | 0.9625-1.0375 V (0.970-1.030 V at tt) |
-| Vref at 27 C | each corner's process and supply | 1.0010 V | 1.0018 V | 1.0026 V | 0.970-1.030 V |
-| Vref mismatch sigma | tt, 27 C, 30 fixed-seed samples | | 7.96 mV | | 12 mV |
-| Common mode (VREFP + VREFN)/2 | whole circuit | 1.6348 V | 1.6497 V | 1.6549 V | 1.600-1.700 V |
-| Common-mode mismatch sigma | tt, 27 C, 30 fixed-seed samples | | 14.3 mV | | 10 mV (goal, stretch row vcm_sigma) |
-| Temperature coefficient, box method | -40 to 85 C, untrimmed (code 32) | 21.8 ppm/C | 22.0 ppm/C | 22.5 ppm/C | 60 ppm/C (30 at tt, stretch) |
-| Differential supply rejection, DC | at each corner's supply | 89.7 dB | 98.4 dB | 100.5 dB | at least 60 dB |
-| Differential supply rejection, 1 kHz | 200 pF across the outputs | 80.9 dB | 82.9 dB | 83.1 dB | |
-| Differential supply rejection, 10 kHz | 200 pF across the outputs | 61.0 dB | 63.0 dB | 64.0 dB | at least 60 dB (project row) |
-| Differential supply rejection, 100 kHz | 200 pF across the outputs | 46.0 dB | 46.7 dB | 46.7 dB | at least 45 dB (stretch) |
+| Vref (VREFP - VREFN) | whole circuit at each corner's temperature, after a pass through every test channel | 0.9984 V | 1.0013 V | 1.0013 V | 0.9625-1.0375 V (0.970-1.030 V at tt) |
+| Vref at 27 C | each corner's process and supply, reset code | 1.0005 V | 1.0013 V | 1.0022 V | 0.970-1.030 V |
+| Vref mismatch sigma | tt, 27 C, 30 fixed-seed samples | | 6.43 mV | | 12 mV |
+| Common mode (VREFP + VREFN)/2 | whole circuit | 1.6407 V | 1.6546 V | 1.6587 V | 1.600-1.700 V |
+| Common-mode mismatch sigma | tt, 27 C, 30 fixed-seed samples | | 11.5 mV | | 10 mV (goal, stretch row vcm_sigma) |
+| Temperature coefficient, box method | -40 to 85 C, untrimmed (code 32) | 17.1 ppm/C | 17.7 ppm/C | 18.0 ppm/C | 60 ppm/C (30 at tt, stretch) |
+| Temperature coefficient, box method | -40 to 85 C, at the one-temperature code | 16.8 ppm/C | 17.4 ppm/C | 19.4 ppm/C | 20 ppm/C (project row tc_trimmed) |
+| Differential supply rejection, DC | at each corner's supply | 81.1 dB | 86.5 dB | 97.6 dB | at least 60 dB |
+| Differential supply rejection, 1 kHz | 200 pF across the outputs | 79.3 dB | 81.5 dB | 82.0 dB | |
+| Differential supply rejection, 10 kHz | 200 pF across the outputs | 61.1 dB | 63.2 dB | 63.9 dB | at least 60 dB (project row) |
+| Differential supply rejection, 100 kHz | 200 pF across the outputs | 46.0 dB | 46.7 dB | 46.8 dB | at least 45 dB (stretch) |
 | Differential supply rejection, 1 MHz | 200 pF across the outputs | 45.4 dB | 49.1 dB | 51.6 dB | |
-| Output noise, 10 Hz to 100 kHz | 200 pF across the outputs, .noise estimate | 110.7 uV rms | 124.6 uV rms | 136.3 uV rms | 60 uV rms (goal, stretch row noise_band), 150 uV rms gated |
-| Output noise, 0.1 to 10 Hz | 200 pF across the outputs, .noise estimate | 59.9 uV rms | 66.1 uV rms | 73.0 uV rms | |
-| Load-step error 1.5 us after each edge | 0.5 pF at 500 kHz, 200 pF across the outputs | 0.028 mV | 0.138 mV | 0.406 mV | 1 mV |
-| Load-step error, 85 C | each corner's process, passives and supply | 0.133 mV | 0.265 mV | 0.429 mV | 1 mV |
-| Supply current | tt, 3.3 V, 27 C | | 224 uA | | 400 uA |
-| Start-up error from 50 us on | 10 us supply ramp, VDDD present or absent | 0.000004 % | 0.00026 % | 0.0013 % | 1 % |
-| Settled Vref after the ramp | VDDD present or absent | 0.9991 V | 1.0018 V | 1.0018 V | 0.9625-1.0375 V |
+| Output noise, 10 Hz to 100 kHz | 200 pF across the outputs, .noise estimate | 110.4 uV rms | 124.2 uV rms | 136.0 uV rms | 60 uV rms (goal, stretch row noise_band), 150 uV rms gated |
+| Output noise, 0.1 to 10 Hz | 200 pF across the outputs, .noise estimate | 59.6 uV rms | 65.8 uV rms | 72.7 uV rms | |
+| Load-step error 1.5 us after each edge | 0.5 pF at 500 kHz, 200 pF across the outputs | 0.028 mV | 0.135 mV | 0.401 mV | 1 mV |
+| Load-step error, 85 C | each corner's process, passives and supply | 0.131 mV | 0.263 mV | 0.426 mV | 1 mV |
+| Supply current | tt, 3.3 V, 27 C | | 225 uA | | 400 uA |
+| Start-up error from 50 us on | 10 us supply ramp, VDDD present or absent | 0.000006 % | 0.00006 % | 0.0036 % | 1 % |
+| Settled Vref after the ramp | VDDD present or absent | 0.9984 V | 1.0013 V | 1.0013 V | 0.9625-1.0375 V |
 | Test pin error | 10 pF tester load, worst channel | 0.0011 mV | 0.0011 mV | 0.043 mV | 1 mV |
-| Vref shift in test mode, settled | worst channel | 0.0074 mV | 0.031 mV | 0.077 mV | 0.5 mV |
-| Vref shift in test mode, settled | 3.6 V and 85 C, each corner's process and passives | 0.011 mV | 0.042 mV | 0.077 mV | 0.5 mV |
-| Phase margin, core op-amp loop | worst of test mode off, E1 and E2 observed | 65.4 deg | 70.0 deg | 73.2 deg | 50 deg |
-| Phase margin, VREFP buffer | worst of differential and common mode | 62.3 deg | 64.4 deg | 66.2 deg | 50 deg |
-| Phase margin, VREFN buffer | worst of differential and common mode | 80.6 deg | 81.5 deg | 82.6 deg | 50 deg |
-| Phase margin, common-mode loop | worst of test mode off and RM observed | 64.4 deg | 78.5 deg | 79.5 deg | 50 deg |
-| Model against transistors | worst Vref difference, -40 to 85 C (model) | 0.049 mV | 0.060 mV | 0.071 mV | 2 mV |
+| Vref shift in test mode, settled | worst channel | 0.007 mV | 0.030 mV | 0.076 mV | 0.5 mV |
+| Vref shift in test mode, settled | 3.6 V and 85 C, each corner's process and passives | 0.010 mV | 0.040 mV | 0.076 mV | 0.5 mV |
+| Phase margin, core op-amp loop | worst of test mode off, E1 and E2 observed | 64.3 deg | 69.2 deg | 72.5 deg | 50 deg |
+| Phase margin, VREFP buffer | worst of differential and common mode | 62.2 deg | 64.3 deg | 66.2 deg | 50 deg |
+| Phase margin, VREFN buffer | worst of differential and common mode | 80.5 deg | 81.5 deg | 82.5 deg | 50 deg |
+| Phase margin, common-mode loop | worst of test mode off and RM observed | 64.4 deg | 78.5 deg | 79.2 deg | 50 deg |
+| Model against transistors | worst Vref difference, -40 to 85 C (model) | 0.048 mV | 0.054 mV | 0.063 mV | 2 mV |
 
 The core amplifier is a folded cascode whose only high-impedance node is the mirror gate line VG,
 and VG's dominant pole is a capacitor to VDD, so VG follows supply ripple and the mirror's output
@@ -97,20 +98,19 @@ operating point, and the section Output noise gives each block's share.
 
 The rows psrr_dc_crossing and psrr_100k_crossing run the psrr bench at 3.0 and 3.6 V and at -40 and
 85 C, with each corner's process and passives, 20 points in all, and the bench prints the rejection
-at DC, 1 kHz, 10 kHz and 100 kHz at each. The figures below are from the runs recorded in the notes
-on supply rejection at 3.0 V and 85 C and at 100 kHz (`signoff sim signoff/sisbar.toml psrr` at the
-five corners, schematic with the array extracted, the circuit as built before the trim). Cells
-marked (CI) were not recorded and come from the next CI run.
+at DC, 1 kHz, 10 kHz and 100 kHz at each. The figures below come from the sign-off run that
+`.ci/run` made of the trim issue's last commit (schematics with the array extracted).
 
 | Frequency | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc | Other 15 points, worst | Limit |
 |---|---|---|---|---|---|---|---|
-| DC, 3.0 V and 85 C | (CI) | (CI) | 70.4 dB | 68.8 dB | (CI) | 89 dB | at least 60 dB (psrr_dc_crossing) |
-| 1 kHz, 3.0 V and 85 C | (CI) | (CI) | (CI) | (CI) | (CI) | (CI) | none |
-| 10 kHz, 3.0 V and 85 C | (CI) | (CI) | 60.0 dB | (CI) | (CI) | (CI) | none at the crossings (psrr_10k holds 60 dB at each corner's own point) |
-| 100 kHz, 3.0 V and 85 C | 43.9 dB | 44.6 dB | 43.3 dB | 43.5 dB | 44.5 dB | 45 dB or more | 45 dB goal (psrr_100k_crossing, stretch), 40 dB gated (psrr_100k_crossing_gate) |
+| DC, 3.0 V and 85 C | 71.2 dB | 73.0 dB | 68.7 dB | 67.2 dB | 74.4 dB | 81.1 dB | at least 60 dB (psrr_dc_crossing) |
+| 1 kHz, 3.0 V and 85 C | 70.6 dB | 71.9 dB | 68.5 dB | 67.0 dB | 72.9 dB | 79.3 dB | none |
+| 10 kHz, 3.0 V and 85 C | 59.3 dB | 58.6 dB | 59.9 dB | 59.8 dB | 58.4 dB | 61.1 dB | none at the crossings (psrr_10k holds 60 dB at each corner's own point) |
+| 100 kHz, 3.0 V and 85 C | 43.9 dB | 44.6 dB | 43.3 dB | 43.4 dB | 44.5 dB | 45.9 dB | 45 dB goal (psrr_100k_crossing, stretch), 40 dB gated (psrr_100k_crossing_gate) |
 
-The DC rejection at 3.0 V and 85 C ran from 68.8 to 76.6 dB over the five corners, against 89 to
-114 dB at the other fifteen points. Every 100 kHz figure below 45 dB falls at 3.0 V and 85 C.
+At 3.0 V and 85 C the rejection is 6 to 14 dB lower at DC and 1 kHz, and 1 to 3 dB lower at
+10 kHz and 100 kHz, than at the worst of the other fifteen points. Every 100 kHz figure below 45 dB
+and every 10 kHz figure below 60 dB falls at 3.0 V and 85 C.
 
 The cause is headroom. IOUT works into RP at 2.15 V, so at 3.0 V its 20/20 unit and its 40/4
 cascode share 0.85 V, and at 85 C the cascode is left 0.31 V against its own Vdsat of 0.16 V. Every
@@ -134,9 +134,9 @@ gates nothing, and where a figure has been reached, a gating row holds it with m
 
 | Row | Goal | Gated | Reached | Why the goal is not met |
 |---|---|---|---|---|
-| noise_band | at most 60 uV rms, 10 Hz to 100 kHz | at most 150 uV rms (noise_band_gate) | 136.3 uV rms at ff_high_rc, 110.7-136.3 uV over the corners | Q1's flicker noise appears on VA like an op-amp offset and reaches Vref with a gain near 9.6. Splitting Q1 into N units scales its power only as N^-0.3, and without the pnp the rest of the circuit still gives about 82 uV at tt. Three output-stage filters either missed or cost tmode_shift and pm_cm their margin. |
+| noise_band | at most 60 uV rms, 10 Hz to 100 kHz | at most 150 uV rms (noise_band_gate) | 136.0 uV rms at ff_high_rc, 110.4-136.0 uV over the corners | Q1's flicker noise appears on VA like an op-amp offset and reaches Vref with a gain near 9.6. Splitting Q1 into N units scales its power only as N^-0.3, and without the pnp the rest of the circuit still gives about 82 uV at tt. Three output-stage filters either missed or cost tmode_shift and pm_cm their margin. |
 | psrr_100k_crossing | at least 45 dB at 100 kHz at the 20 crossing points | at least 40 dB (psrr_100k_crossing_gate) | 43.3 dB at ff_hot, 3.0 V, 85 C | IOUT's cascode headroom at 3.0 V and 85 C (above). Of 16 recorded attempts, the one that met the row (8.2 pF across R2) left tmode_shift with 16 % of its margin and was not kept. |
-| vcm_sigma | common-mode sigma at most 10 mV, 30 samples at tt | none (func_cm holds the common mode's window) | 14.3 mV | The core op-amp's offset and the mirror ratios ICM/IA and IA/IB give the largest shares, and no attempt at them has been made yet (section Mismatch budget by block). |
+| vcm_sigma | common-mode sigma at most 10 mV, 30 samples at tt | none (func_cm holds the common mode's window) | 11.5 mV | The core op-amp's offset and the mirror ratios ICM/IA and IA/IB give the largest shares, and no attempt at them has been made yet (section Mismatch budget by block). |
 | tc_trimmed_mismatch | trimmed box TC at most 20 ppm/C in each of 10 samples at tt | at most 50 ppm/C (tc_trimmed_mismatch_gate) | 42.1 ppm/C in sample 8, 16.6-42.1 ppm/C over the samples | The one-temperature readings cannot see the mirror units' drift with gm/I or Q1's XTI, and in one sample no code reaches 20 ppm/C (section Trim). |
 
 The noise and rejection figures reached come from the sign-off run whose table is in the README,
@@ -172,18 +172,18 @@ power from 10 Hz to 100 kHz is:
 
 | Block | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| Array pnp (Q1 and Q2) | 56.6 % | 61.7 % | 53.5 % | 59.7 % | 55.8 % |
-| Mirror | 16.2 % | 16.4 % | 15.1 % | 15.4 % | 16.5 % |
-| Array resistors | 15.1 % | 12.7 % | 16.6 % | 14.5 % | 14.5 % |
-| Core op-amp | 11.6 % | 8.7 % | 14.2 % | 10.1 % | 12.5 % |
-| Output stage and buffers | 0.6 % | 0.5 % | 0.6 % | 0.4 % | 0.7 % |
-| Total, rms | 124.6 uV | 119.2 uV | 129.2 uV | 110.7 uV | 136.3 uV |
+| Array pnp (Q1 and Q2) | 56.5 % | 61.6 % | 53.4 % | 59.6 % | 55.6 % |
+| Mirror | 16.2 % | 16.5 % | 15.2 % | 15.4 % | 16.6 % |
+| Array resistors | 15.2 % | 12.7 % | 16.7 % | 14.5 % | 14.6 % |
+| Core op-amp | 11.6 % | 8.7 % | 14.2 % | 10.0 % | 12.5 % |
+| Output stage and buffers | 0.5 % | 0.4 % | 0.5 % | 0.4 % | 0.6 % |
+| Total, rms | 124.2 uV | 118.9 uV | 128.9 uV | 110.4 uV | 136.0 uV |
 
 | Spot density | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| 1 Hz | 30.8 uV/rtHz | 31.3 uV/rtHz | 30.5 uV/rtHz | 27.9 uV/rtHz | 34.0 uV/rtHz |
-| 1 kHz | 1042 nV/rtHz | 1051 nV/rtHz | 1038 nV/rtHz | 934 nV/rtHz | 1161 nV/rtHz |
-| 100 kHz | 192 nV/rtHz | 161 nV/rtHz | 227 nV/rtHz | 195 nV/rtHz | 168 nV/rtHz |
+| 1 Hz | 30.7 uV/rtHz | 31.2 uV/rtHz | 30.4 uV/rtHz | 27.8 uV/rtHz | 33.9 uV/rtHz |
+| 1 kHz | 1038 nV/rtHz | 1047 nV/rtHz | 1033 nV/rtHz | 930 nV/rtHz | 1157 nV/rtHz |
+| 100 kHz | 193 nV/rtHz | 162 nV/rtHz | 228 nV/rtHz | 196 nV/rtHz | 169 nV/rtHz |
 
 The bench holds the trim at the reset code, through the controller's output impedance, so the
 five switches of bits 0 to 4 are on in each branch and the switch of bit 5 is off. The kit gives a
@@ -313,8 +313,12 @@ shifter takes its inputs crossed. A part that is never trimmed therefore sits at
 controller's register holds the code's difference from 32, so all its flops reset to 0 and TRIM
 reads 32 even before the first edge of RST_N. The startup bench reads the code back from the six
 switch gates after the 10 us supply ramp, with VDDD present and absent (trim_code_vddd1 and
-trim_code_vddd0), and the row trim_reset_code holds trim_code_vddd0 to 32 at every corner. Its
-figures are (CI).
+trim_code_vddd0), and the row trim_reset_code holds trim_code_vddd0 to 32 at every corner. In the
+sign-off run both read 32 at all five corners.
+
+The bench trim_decode drives the analog top's trim pins with each bit alone, with no bit and with
+every bit, and reads the code back from the switch gates. The row trim_decode holds the codes read
+back wrong to 0 at every corner.
 
 ### One-temperature procedure
 
@@ -371,15 +375,15 @@ use it).
 The bench `trim` runs the procedure on the transistors through the tester and the controller's RTL
 in d_cosim, with TPIN into its 10 pF, and then sweeps Vref from -40 to 85 C at the reset code, at the
 chosen code and at the two-temperature code. Figures are on the schematics with the array extracted.
-The corners come from the sign-off run (CI).
+The corners come from the sign-off run that `.ci/run` made of the trim issue's last commit.
 
 | Corner | Code | Box TC at code 32 | Box TC trimmed | Vref trimmed, 27 C | Two-temperature code | Box TC at that code |
 |---|---|---|---|---|---|---|
-| tt | (CI) | (CI) | (CI) | (CI) | (CI) | (CI) |
-| ss_cold | (CI) | (CI) | (CI) | (CI) | (CI) | (CI) |
-| ff_hot | (CI) | (CI) | (CI) | (CI) | (CI) | (CI) |
-| ss_low_rc | (CI) | (CI) | (CI) | (CI) | (CI) | (CI) |
-| ff_high_rc | (CI) | (CI) | (CI) | (CI) | (CI) | (CI) |
+| tt | 34 | 17.66 ppm/C | 17.42 ppm/C | 1.0002 V | 33 | 16.91 ppm/C |
+| ss_cold | 32 | 17.97 ppm/C | 17.97 ppm/C | 1.0022 V | 34 | 17.16 ppm/C |
+| ff_hot | 36 | 17.10 ppm/C | 19.37 ppm/C | 0.9982 V | 32 | 17.10 ppm/C |
+| ss_low_rc | 33 | 17.34 ppm/C | 16.80 ppm/C | 1.0008 V | 33 | 16.80 ppm/C |
+| ff_high_rc | 34 | 17.85 ppm/C | 17.56 ppm/C | 1.0001 V | 33 | 17.09 ppm/C |
 | Limit | | 60 ppm/C (tc_box) | 20 ppm/C (tc_trimmed) | 0.970-1.030 V (vref_trimmed) | | |
 
 The mismatch samples below come from the trim bench at tt with 10 fixed-seed mismatch samples
@@ -489,8 +493,9 @@ for the first column, six for the others). The load is the load step's average c
 charged to 1 V at 500 kHz. The specification's limit is 2 mV on the first column. The table's
 figures come from the sign-off run before the trim. On the circuit with the trim,
 `signoff sim signoff/sisbar.toml model --corner tt` (model against the schematic with the array
-extracted) gave err_mv = 0.054 mV at the reset code and err_code_mv = 0.067 mV at code 40. The other
-corners at code 40 are (CI). At tt the fitted parameters include R_UNIT = 1602.16 Ohm,
+extracted) gave err_mv = 0.054 mV at the reset code and err_code_mv = 0.067 mV at code 40. In the
+sign-off run of the trim issue's last commit err_code_mv was 0.057 to 0.078 mV over the five
+corners (0.078 mV at ss_cold), and err_mv 0.048 to 0.063 mV. At tt the fitted parameters include R_UNIT = 1602.16 Ohm,
 VG0 = 1.104 V, VBE_NOM = 0.7048 V, ETA = 4.97, N_DVBE = 1.013, Vos = 0.14 uV, k = 0.49995, and Rout
 of 1454 and 1440 Ohm for the VREFP and VREFN buffers. Each run folder keeps the whole set in
 `model_params.txt`.
@@ -515,7 +520,7 @@ samples.
 | R1, R2/R3 units, pnp and what the fit leaves | | 1.91 mV |
 | Vref, over the 200 samples | | 6.86 mV |
 
-The sign-off run's 30 samples give a Vref sigma of 7.96 mV. Thirty samples estimate a sigma to
+The sign-off run's 30 samples give a Vref sigma of 6.43 mV. Thirty samples estimate a sigma to
 about 13 %, and the first 30 draws of this netlist give the mirror's matched units more ratio
 mismatch than the 200 do.
 
@@ -528,7 +533,8 @@ and IA/IB move it directly. These three give the largest shares, with Rcm, the C
 R3 and the pnp after them (the note on mismatch contributions). Over the
 200 recorded samples the common mode has a sigma of 11.85 mV, and three sigma plus its offset from
 1.65 V is 35.9 mV. Over the 30 samples of the row vcm_sigma (the op bench at tt and 27 C) the sigma
-is 14.3 mV and the mean lies 2.8 mV below 1.65 V, so three sigma plus the offset is 45.7 mV. Both
+is 11.5 mV in the sign-off run of the trim issue's last commit, so three sigma is 34.6 mV. Before
+the trim array it was 14.3 mV, with the mean 2.8 mV below 1.65 V. Both
 sit inside the 50 mV half-window of func_cm, and the second uses most of it. The row's goal of
 10 mV is a stretch row.
 
@@ -536,7 +542,7 @@ sit inside the 50 mV half-window of func_cm, and the second uses most of it. The
 
 | Block | Area | Source |
 |---|---|---|
-| sisbar_array, bipolar core and resistor array | (CI), 197.6 x 160.1 um as drawn | layout, `signoff run signoff/array.toml` |
+| sisbar_array, bipolar core and resistor array | 31,632 um2, 197.6 x 160.1 um as drawn | layout, `signoff run signoff/array.toml` |
 | sisbar_ctrl, controller | 1,610 um2 of cells, in an 80 x 80 um die | routed layout, OpenROAD flow |
 | sisbar_opamp | 14,415 um2 | estimate, sum of device areas |
 | sisbar_mirror | 7,175 um2 | estimate, sum of device areas |

@@ -14,6 +14,7 @@ transistor a different draw in each deck.
 ## Fix
 Every deck of a sample now holds the same devices in the same order. The sweeps keep the tester's
 pads and drivers and put one bridge instance in the controller's place, its outputs held at the
-code read back from the switch gates. The digital instances draw no mismatch. The bench fails when Vref after the write
-and the sweep's Vref at the trim temperature differ by more than 200 uV. In the same run after the
+code written, which the written deck reads back from the analog top's trim pins. The digital
+instances draw no mismatch. The bench fails when Vref after the write and the sweep's Vref at the
+trim temperature differ by more than 200 uV. In the same run after the
 fix they agreed within 2.6-3.6 uV in every sample.
