@@ -24,7 +24,7 @@ on a clean clone, whose table is in the README. "Every corner" means the specifi
 27 C), ss_cold (ss, high R and C, 3.0 V, -40 C) and ff_hot (ff, low R and C, 3.6 V, 85 C), and the
 two crossings of passives against transistors, ss_low_rc (ss, low R and C, 3.0 V, -40 C) and
 ff_high_rc (ff, high R and C, 3.6 V, 85 C). The plots are drawn from the same run by
-`tools/plot_datasheet.py`, except the trim plot, which names its own run.
+`tools/plot_datasheet.py`.
 
 ## Pins
 
@@ -387,7 +387,8 @@ The corners come from the sign-off run that `.ci/run` made of the trim issue's l
 | Limit | | 60 ppm/C (tc_box) | 20 ppm/C (tc_trimmed) | 0.970-1.030 V (vref_trimmed) | | |
 
 The mismatch samples below come from the trim bench at tt with 10 fixed-seed mismatch samples
-(signoff sim, main at 582d8dc), on the schematics with the array extracted.
+(signoff sim, main at 582d8dc), on the schematics with the array extracted. The sign-off run draws
+the same 10 seeds and gave the same figures.
 
 | Sample | E1 - E2 | Code | Box TC at code 32 | Box TC trimmed | Vref trimmed, 27 C | Two-temperature code | Box TC at that code |
 |---|---|---|---|---|---|---|---|
