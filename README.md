@@ -71,7 +71,7 @@ the common mode's window at every corner. Each goal keeps a line in `signoff/pen
 (goal-noise_band, goal-psrr_100k_crossing, goal-vcm_sigma and goal-tc_trimmed_mismatch) with its
 best figure and the reason it is not met. A key without a colon is the project's own, so these
 lines leave the verdict alone. Every locked row is met, and each planted fault of both configurations is
-caught in the same run. The run took about 15 minutes on 8 cores.
+caught in the same run. The run took about 15 to 19 minutes on 8 cores, and the whole of `.ci/run` under 20.
 
 The one-temperature trim keeps every corner within 20 ppm/C, but over the 10 mismatch samples it
 gives 16.6 to 42.1 ppm/C, about what the samples show untrimmed (17.8 to 39.6 ppm/C). The slope
