@@ -30,8 +30,13 @@ def main():
         node.next()
     view.zoom_fit()
 
+    # size the picture to the cell, 900 pixels along its longer side
+    box = view.cellview(0).cell.dbbox()
+    longer = max(box.width(), box.height())
+    width = max(200, round(900 * box.width() / longer))
+    height = max(200, round(900 * box.height() / longer))
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-    view.save_image(png, 900, 760)
+    view.save_image(png, width, height)
     print(f"wrote {png}")
 
 

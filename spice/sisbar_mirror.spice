@@ -59,6 +59,13 @@ XMS2 ISU VC XS VDD sky130_fd_pr__pfet_g5v0d10v5 w=2.5 l=1 ad=1.25 as=1.25 pd=6 p
 * gate-drain overlap counts in VG's capacitance to VSS (25 fF at 120/5).
 XMN1 IBN VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.5 ad=30 as=30 pd=121 ps=121
 
+* supply feed-forward into the core's branches, top plate on IA and IB, bottom plate on VDD
+* VG trails VDD by the core loop's finite gain from 1 to 10 kHz, and that error reaches IOUT. The
+* ripple current these put into VA and VB turns the loop back by the same amount, which was worth
+* 6 dB at 10 kHz with the drawn mirror (note on supply rejection with the drawn mirror).
+XCFA IA VDD sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
+XCFB IB VDD sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3 $ 40 fF
+
 * hold VC to VDD above the core loop's crossover, bottom plate on VDD
 * 5 pF as four units, because the kit's MIM generator stops at 30 um a side
 XCVC1 VC VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
