@@ -33,6 +33,7 @@ DEVICES = {
     "sink": (NFET, "w 4 l 8 nf 1"),
     "rc": ("sky130::sky130_fd_pr__res_high_po_0p69", "w 0.69 l 102"),
     "mim": ("sky130::sky130_fd_pr__cap_mim_m3_1", "w 25 l 25"),
+    "feedforward": ("sky130::sky130_fd_pr__cap_mim_m3_1", "w 4.3 l 4.3"),
 }
 
 # matched row, left to right: unit, drain net, cascode's drain net
@@ -338,6 +339,30 @@ def draw_mim(drawing, x, y):
         columns[0] + box.right + gap / 2, low
 
 
+def draw_feedforward(drawing, x, y):
+    """CFA on IA and CFB on IB, mirrored about x with their VDD plates joined in the middle."""
+    device = drawing.devices["feedforward"]
+    box = device["bbox"]
+    m4 = db.Region(device["cell"].begin_shapes_rec(drawing.index["m4"]))
+    plate = max((p.bbox().to_dtype(drawing.layout.dbu) for p in m4.each_merged()), key=lambda b: b.width())
+    gap = 1.2
+
+    # place CFB as CFA's mirror image, so that both bottom-plate straps face the middle
+    for net, trans in (("IA", db.DTrans(db.DTrans.R0, db.DVector(x - gap / 2 - box.right, y - box.top))),
+                       ("IB", db.DTrans(db.DTrans.M90, db.DVector(x + gap / 2 + box.right, y - box.top)))):
+        drawing.top.insert(db.DCellInstArray(device["cell"].cell_index(), trans))
+        top = trans * plate
+        lead = snap(top.center().x)
+        drawing.box("m4", lead - 0.2, top.top - 0.5, lead + 0.2, track_y(net))
+        drawing.via3(lead, track_y(net))
+        drawing.via2(lead, track_y(net))
+
+    # join the bottom plates and take them up to the VDD track
+    drawing.box("m3", x - gap / 2 - 0.1, y - box.height(), x + gap / 2 + 0.1, y)
+    drawing.box("m3", x - 0.2, y, x + 0.2, track_y("VDD"))
+    drawing.via2(x, track_y("VDD"))
+
+
 def draw_sink(drawing, x, y):
     """Replica sink XMX2 (diode) and XMX3 (VC) in a p+ ring on VSS; returns its parts."""
     pitch = drawing.devices["sink"]["bbox"].width() + 1.5
@@ -426,6 +451,9 @@ def main():
     drawing.via3(drop, vc_y)
     drawing.box("m4", drop - 0.2, vc_y - 0.2, buses[0], vc_y + 0.2)
     drawing.via2(gap_x, track_y("VDD"))
+
+    # place the feed-forward MIMs between B1's and the replica's cascodes, under the IA and IB tracks
+    draw_feedforward(drawing, 2.5 * PITCH + 10.5, ROW2_TOP - 0.2)
 
     # tie the n-well to VDD through a ring around all of it
     ring = (-4.5, res_y - 2.0, buses[1] + 2.0, 8.0)
