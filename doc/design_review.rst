@@ -243,12 +243,15 @@ Revision 2
        substrate would leave 0.23-0.83 % of the ripple on every mirror VSG (26-37 dB).
      - serious
      - VG's dominant pole is a 20 pF MIM to VDD and VC has a 5 pF MIM to VDD, each with its bottom
-       plate on VDD. VG's wire estimate (44 fF) sits on VSS, and every device on VG carries its
-       junction areas. The budget is 63 fF to VSS in all (the note on VG's capacitance to VSS). The
-       extracted op-amp and mirror come with the drawing step.
-     - psrr at every corner with the estimate on VSS: psrr_100k 46.00 dB at worst (ss_low_rc). The
-       mirror's VSG ripple is -68.2 dB (tt) and -65.9 dB (ss_cold) at 100 kHz. Again with the
-       extracted blocks in the drawing step.
+       plate on VDD. The drawn op-amp and mirror run VG and VC over an n-well tied to VDD, and their
+       extracted netlists are simulated whole in every bench. Extracted, VG has 7.4 fF to VSS in the
+       op-amp and 9.5 fF in the mirror, plus 4.8 fF to IBN, against 129 fF of mirror wiring to VDD
+       (the notes on the op-amp's OUT capacitance and on VG's fringe to VSS). Two 40 fF MIMs from IA
+       and IB to VDD hold the rejection at 10 kHz (the note on supply rejection at 10 kHz with the
+       drawn mirror).
+     - psrr in the sign-off run with the array, op-amp and mirror extracted: psrr_100k 45.74 dB at
+       worst (ff_hot), psrr_10k 64.83 dB at worst (ss_cold), psrr_100k_crossing_gate 43.21 dB at
+       worst. A whole sign-off run before the two MIMs gave psrr_10k 58.94 dB at ff_high_rc.
    * - RV4
      - With R1 at 13 units, R3/R1 mismatch gives 4.2 ppm/C of slope sigma that a one-temperature
        trim cannot see, and 6-11 % of samples stay above 20 ppm/C after trim.

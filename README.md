@@ -51,16 +51,18 @@ interface, Trim and Controller give the protocol that the controller's testbench
 
 The figures below come from `signoff run signoff/sisbar.toml`, run by `.ci/run` on a clean clone of
 the circuits, benches, model and logic as committed here, and are copied from the `spec/table.md` that the run
-leaves. Analog figures are from the transistor-level schematics with the drawn array extracted
-(Magic's netlist with its coupling capacitance lumped to VSS, as the Layout section describes), at
-the corner given. The specification's corners are tt (3.3 V, 27 C), ss_cold (ss, high resistors and
+leaves. Analog figures are from transistor-level netlists in which the three drawn blocks are
+extracted: the array (Magic's netlist with its coupling capacitance lumped to VSS), the op-amp and
+the mirror (Magic's netlists whole), as the Layout section describes. The other blocks are
+schematics. Each figure is at the corner given. The specification's corners are tt (3.3 V, 27 C), ss_cold (ss, high resistors and
 capacitors, 3.0 V, -40 C) and ff_hot (ff, low resistors and capacitors, 3.6 V, 85 C). Every row is
 also held at ss_low_rc (ss, low resistors and capacitors, 3.0 V, -40 C) and ff_high_rc (ff, high
 resistors and capacitors, 3.6 V, 85 C), where the passives are set against the transistors. The
 model row compares the real-number model with the same transistors at each corner, and the
 controller's rows come from its RTL and from its routed layout.
 
-`signoff/array.toml` and `signoff/sisbar.toml` end in SIGNOFF PASS. Four project rows of
+`signoff/array.toml`, `signoff/opamp.toml`, `signoff/mirror.toml` and `signoff/sisbar.toml` end in
+SIGNOFF PASS. Four project rows of
 `signoff/sisbar.toml` are stretch rows, printed with their figure on every run and gating nothing:
 the output noise (noise_band, 60 uV), the rejection at 100 kHz at the supply and temperature
 crossings (psrr_100k_crossing, 45 dB), the mismatch sigma of the common mode (vcm_sigma, 10 mV)
@@ -69,59 +71,62 @@ noise_band_gate (at most 150 uV), psrr_100k_crossing_gate (at least 40 dB) and
 tc_trimmed_mismatch_gate (at most 50 ppm/C) hold the figures reached with margin, and func_cm holds
 the common mode's window at every corner. Each goal keeps a line in `signoff/pending`
 (goal-noise_band, goal-psrr_100k_crossing, goal-vcm_sigma and goal-tc_trimmed_mismatch) with its
-best figure and the reason it is not met. A key without a colon is the project's own, so these
-lines leave the verdict alone. Every locked row is met, and each planted fault of both configurations is
-caught in the same run. The run took about 15 to 19 minutes on 8 cores, and the whole of `.ci/run` under 20.
+best figure and the reason it is not met. In this run vcm_sigma is met (8.2 mV), but on the
+schematics the same 30 seeds gave 11.5 mV, and 30 samples estimate a sigma only to about 13 %, so
+its line stays. A key without a colon is the project's own, so these lines leave the verdict alone.
+Every locked row is met, and each planted fault of every configuration is caught in the same run.
+On 8 cores the trim issue's `.ci/run` took 19 minutes; the drawing issue's took 28 minutes while
+other simulations shared the machine.
 
 The one-temperature trim keeps every corner within 20 ppm/C, but over the 10 mismatch samples it
-gives 16.6 to 42.1 ppm/C, about what the samples show untrimmed (17.8 to 39.6 ppm/C). The slope
+gives 18.2 to 30.8 ppm/C, about what the samples show untrimmed (17.6 to 31.7 ppm/C). The slope
 errors that mismatch leaves come from the mirror units and from Q1's XTI, which E1 and E2 at one
 temperature do not show. The datasheet's section Trim gives every sample, and the two-temperature
-procedure that the trim bench compares gives 15.0 to 20.0 ppm/C.
+procedure that the trim bench compares gives 15.7 to 18.1 ppm/C.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0013 V | tt | schematic, array extracted | met |
-| func | top.vref_v | at least 0.9625, at most 1.0375 V | 0.99839 V | ff_hot | schematic, array extracted | met |
-| func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.6407 V | ss_low_rc | schematic, array extracted | met |
-| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0022 V | ss_cold temp=27 | schematic, array extracted | met |
-| vref_sigma | op.vref_v | at most 0.012 V | 0.0064342 V | tt, sigma of 30 samples | schematic, array extracted | met |
-| tc_box | tempco.tc_ppm | at most 60 ppm/C | 17.951 ppm/C | ss_cold | schematic, array extracted | met |
-| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 81.129 dB | ss_low_rc | schematic, array extracted | met |
-| load_settle | loadstep.err_mv | at most 1 mV | 0.40085 mV | ff_high_rc | schematic, array extracted | met |
-| tpin_err | top.tpin_err_mv | at most 1 mV | 0.042989 mV | ff_high_rc | schematic, array extracted | met |
-| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.0755 mV | ff_high_rc | schematic, array extracted | met |
-| idd | idd.idd_ua | at most 400 uA | 225.34 uA | tt | schematic, array extracted | met |
-| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 17.663 ppm/C | tt | schematic, array extracted | met (stretch) |
-| psrr_100k | psrr.psrr_100k_db | at least 45 dB | 45.996 dB | ss_low_rc | schematic, array extracted | met (stretch) |
-| pm_core | stab.pm_core_deg | at least 50 deg | 64.319 deg | ss_low_rc | schematic, array extracted | met |
-| pm_bufp | stab.pm_bufp_deg | at least 50 deg | 62.236 deg | ss_low_rc | schematic, array extracted | met |
-| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.507 deg | ff_hot | schematic, array extracted | met |
-| pm_cm | stab.pm_cm_deg | at least 50 deg | 64.356 deg | ff_hot | schematic, array extracted | met |
-| startup | startup.err_pct | at most 1 % | 0.0036466 % | ss_cold | schematic, array extracted | met |
-| model_vref | model.err_mv | at most 2 mV | 0.062559 mV | ff_high_rc | model against schematic, array extracted | met |
+| func_typ | top.vref_v | at least 0.97, at most 1.03 V | 1.0013 V | tt | transistors, array, op-amp and mirror extracted | met |
+| func | top.vref_v | at least 0.9625, at most 1.0375 V | 0.99839 V | ff_hot | transistors, array, op-amp and mirror extracted | met |
+| func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.6407 V | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
+| vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0022 V | ss_cold temp=27 | transistors, array, op-amp and mirror extracted | met |
+| vref_sigma | op.vref_v | at most 0.012 V | 0.0057867 V | tt, sigma of 30 samples | transistors, array, op-amp and mirror extracted | met |
+| tc_box | tempco.tc_ppm | at most 60 ppm/C | 17.971 ppm/C | ss_cold | transistors, array, op-amp and mirror extracted | met |
+| psrr_dc | psrr.psrr_dc_db | at least 60 dB | 80.863 dB | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
+| load_settle | loadstep.err_mv | at most 1 mV | 0.40466 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| tpin_err | top.tpin_err_mv | at most 1 mV | 0.042727 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.08 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| idd | idd.idd_ua | at most 400 uA | 224.88 uA | tt | transistors, array, op-amp and mirror extracted | met |
+| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 17.671 ppm/C | tt | transistors, array, op-amp and mirror extracted | met (stretch) |
+| psrr_100k | psrr.psrr_100k_db | at least 45 dB | 45.744 dB | ff_hot | transistors, array, op-amp and mirror extracted | met (stretch) |
+| pm_core | stab.pm_core_deg | at least 50 deg | 63.409 deg | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
+| pm_bufp | stab.pm_bufp_deg | at least 50 deg | 62.187 deg | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
+| pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.488 deg | ff_hot | transistors, array, op-amp and mirror extracted | met |
+| pm_cm | stab.pm_cm_deg | at least 50 deg | 64.308 deg | ff_hot | transistors, array, op-amp and mirror extracted | met |
+| startup | startup.err_pct | at most 1 % | 0.003631 % | ss_cold | transistors, array, op-amp and mirror extracted | met |
+| model_vref | model.err_mv | at most 2 mV | 0.065083 mV | ss_cold | model against transistors, array, op-amp and mirror extracted | met |
 | ctrl_bench | ctrl_tb.failures | at most 0 failures | 0 failures | one run, no analog corner | RTL in Verilator | met |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | 0 outputs | one run, no analog corner | RTL in Icarus | met |
 | ctrl_violations | ctrl_flow.violations | at most 0 violations | 0 violations | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
 | ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 38.521 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
 | ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.3094 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
-| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.42574 mV | ss_cold temp=85 | schematic, array extracted | met |
-| startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 0.99839 V | ff_hot | schematic, array extracted | met |
-| psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 67.2 dB | ss_low_rc temp=85 vdd=3.0 | schematic, array extracted | met |
-| psrr_100k_crossing | psrr.psrr_100k_db | at least 45 dB | 43.317 dB | ff_hot temp=85 vdd=3.0 | schematic, array extracted | missed (stretch) |
-| psrr_100k_crossing_gate | psrr.psrr_100k_db | at least 40 dB | 43.317 dB | ff_hot temp=85 vdd=3.0 | schematic, array extracted | met |
-| psrr_10k | psrr.psrr_10k_db | at least 60 dB | 61.147 dB | ff_high_rc | schematic, array extracted | met |
-| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.0755 mV | ff_high_rc temp=85 vdd=3.6 | schematic, array extracted | met |
-| noise_band | noise.vrms_band_uv | at most 60 uV | 135.99 uV | ff_high_rc | schematic, array extracted | missed (stretch) |
-| noise_band_gate | noise.vrms_band_uv | at most 150 uV | 135.99 uV | ff_high_rc | schematic, array extracted | met |
-| vcm_sigma | op.vcm_v | at most 0.01 V | 0.011533 V | tt, sigma of 30 samples | schematic, array extracted | missed (stretch) |
-| trim_reset_code | startup.trim_code_vddd0 | at least 32, at most 32 code | 32 code | tt | schematic, array extracted | met |
-| tc_trimmed | trim.tc_trimmed_ppm | at most 20 ppm/C | 19.37 ppm/C | ff_hot | schematic, array extracted | met |
-| tc_trimmed_mismatch | trim.tc_trimmed_ppm | at most 20 ppm/C in each of 10 samples | 42.141 ppm/C | tt sample 8 | schematic, array extracted | missed (stretch) |
-| vref_trimmed | trim.vref_trimmed_v | at least 0.97, at most 1.03 V | 1.0022 V | ss_cold | schematic, array extracted | met |
-| vref_trimmed_mismatch | trim.vref_trimmed_v | at least 0.97, at most 1.03 V in each of 10 samples | 0.9775 V | tt sample 1 | schematic, array extracted | met |
-| trim_decode | trim_decode.code_errors | at most 0 codes | 0 codes | tt | schematic, array extracted | met |
-| tc_trimmed_mismatch_gate | trim.tc_trimmed_ppm | at most 50 ppm/C in each of 10 samples | 42.141 ppm/C | tt sample 8 | schematic, array extracted | met |
+| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.42613 mV | ss_cold temp=85 | transistors, array, op-amp and mirror extracted | met |
+| startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 0.99839 V | ff_hot | transistors, array, op-amp and mirror extracted | met |
+| psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 67.089 dB | ss_low_rc temp=85 vdd=3.0 | transistors, array, op-amp and mirror extracted | met |
+| psrr_100k_crossing | psrr.psrr_100k_db | at least 45 dB | 43.21 dB | ff_hot temp=85 vdd=3.0 | transistors, array, op-amp and mirror extracted | missed (stretch) |
+| psrr_100k_crossing_gate | psrr.psrr_100k_db | at least 40 dB | 43.21 dB | ff_hot temp=85 vdd=3.0 | transistors, array, op-amp and mirror extracted | met |
+| psrr_10k | psrr.psrr_10k_db | at least 60 dB | 64.831 dB | ss_cold | transistors, array, op-amp and mirror extracted | met |
+| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.08 mV | ff_high_rc temp=85 vdd=3.6 | transistors, array, op-amp and mirror extracted | met |
+| noise_band | noise.vrms_band_uv | at most 60 uV | 135.95 uV | ff_high_rc | transistors, array, op-amp and mirror extracted | missed (stretch) |
+| noise_band_gate | noise.vrms_band_uv | at most 150 uV | 135.95 uV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| vcm_sigma | op.vcm_v | at most 0.01 V | 0.0082474 V | tt, sigma of 30 samples | transistors, array, op-amp and mirror extracted | met (stretch) |
+| trim_reset_code | startup.trim_code_vddd0 | at least 32, at most 32 code | 32 code | tt | transistors, array, op-amp and mirror extracted | met |
+| tc_trimmed | trim.tc_trimmed_ppm | at most 20 ppm/C | 19.362 ppm/C | ff_hot | transistors, array, op-amp and mirror extracted | met |
+| tc_trimmed_mismatch | trim.tc_trimmed_ppm | at most 20 ppm/C in each of 10 samples | 30.751 ppm/C | tt sample 8 | transistors, array, op-amp and mirror extracted | missed (stretch) |
+| vref_trimmed | trim.vref_trimmed_v | at least 0.97, at most 1.03 V | 1.0022 V | ss_cold | transistors, array, op-amp and mirror extracted | met |
+| vref_trimmed_mismatch | trim.vref_trimmed_v | at least 0.97, at most 1.03 V in each of 10 samples | 0.98652 V | tt sample 6 | transistors, array, op-amp and mirror extracted | met |
+| trim_decode | trim_decode.code_errors | at most 0 codes | 0 codes | tt | transistors, array, op-amp and mirror extracted | met |
+| tc_trimmed_mismatch_gate | trim.tc_trimmed_ppm | at most 50 ppm/C in each of 10 samples | 30.751 ppm/C | tt sample 8 | transistors, array, op-amp and mirror extracted | met |
 
 The core amplifier is a single-stage folded cascode whose output, the mirror gate line VG, carries
 its dominant pole as a capacitor to VDD. VG therefore follows supply ripple, the mirror's VSG stays
@@ -139,16 +144,26 @@ attempts explains why the 60 uV target is out of reach in this core.
 
 ### Schematic and extracted layout
 
-The op-amp's offset and the mirror's ratios carry most of Vref's mismatch, and VG's capacitance to
-VSS sets the rejection at 100 kHz, so three rows are given for both netlists of the op-amp and the
-mirror. The schematic column is the CI run of the table above, with only the array extracted. The
-layout column comes from the first CI run with the op-amp and the mirror extracted as well.
+The op-amp's offset and the mirror's ratios carry most of Vref's mismatch, and the drawn blocks'
+capacitance sets the rejection above 1 kHz, so these rows are given for both views. The layout
+column is the table above (the array, the op-amp and the mirror extracted). The schematic column
+comes from `signoff sim signoff/sisbar.toml psrr noise --schematic --samples 0` and `signoff sim
+signoff/sisbar.toml op --schematic --corner tt --samples 30` on the same commit, every block from
+its schematic, the array's too. The op-amp's and the mirror's schematics carry no wire loads now.
 
-| Row | Limit | Schematic, array extracted | Array, op-amp and mirror extracted |
+| Row | Limit | Schematics | Array, op-amp and mirror extracted |
 |---|---|---|---|
-| psrr_100k | at least 45 dB (stretch) | 45.978 dB at ff_hot | (CI) |
-| noise_band | at most 60 uV (stretch), 150 uV gated by noise_band_gate | 136.34 uV at ff_high_rc | (CI) |
-| vref_sigma | at most 0.012 V | 0.0079589 V, tt, sigma of 30 samples | (CI) |
+| psrr_100k | at least 45 dB (stretch) | 44.52 dB at ff_high_rc | 45.74 dB at ff_hot |
+| psrr_10k | at least 60 dB | 72.12 dB at ss_low_rc | 64.83 dB at ss_cold |
+| noise_band | at most 60 uV (stretch), 150 uV gated by noise_band_gate | 135.51 uV at ff_high_rc | 135.95 uV at ff_high_rc |
+| vref_sigma | at most 0.012 V | 6.56 mV, tt, 30 samples | 5.79 mV, tt, 30 samples |
+| vcm_sigma | at most 0.010 V (stretch) | 11.40 mV, tt, 30 samples | 8.25 mV, tt, 30 samples |
+
+The rejection at 10 kHz fell to 58.9 dB at ff_high_rc when the mirror was first extracted, because
+its drawn cascodes carry less drain junction to the VDD well than the schematic's did. Two 40 fF
+MIM capacitors from IA and IB to VDD now put that supply feed-forward back (the design note on
+supply rejection at 10 kHz with the drawn mirror). On the schematics, whose cascode junctions are
+larger, the same capacitors overshoot a little at 100 kHz.
 
 A sample keeps its seed on both netlists, but the extracted netlists list their devices in another
 order, so one sample's draw for a given device can differ between the two. Compare the sigmas, not
@@ -296,9 +311,9 @@ their devices by name.
 
 | Block | Drawn as | Area |
 |---|---|---|
-| sisbar_array | pnp field and resistor field, below | (CI) (sisbar_array.area_um2), 197.6 x 160.1 um |
-| sisbar_opamp | input pair as a cross-coupled common centroid with dummies, NMOS sinks and PMOS load each interdigitated, 20 pF MIM | (CI) (sisbar_opamp.area_um2) |
-| sisbar_mirror | matched units (IA, IB, IOUT, ICM) interdigitated in one row with dummies at both ends, their cascodes in a second row, 5 pF MIM | (CI) (sisbar_mirror.area_um2) |
+| sisbar_array | pnp field and resistor field, below | 31,632 um2 (sisbar_array.area_um2), 197.6 x 160.1 um |
+| sisbar_opamp | input pair as a cross-coupled common centroid with dummies, NMOS sinks and PMOS load each interdigitated, 20 pF MIM | 31,363 um2 (sisbar_opamp.area_um2), 191.9 x 163.4 um |
+| sisbar_mirror | matched units (IA, IB, IOUT, ICM) interdigitated in one row with dummies at both ends, their cascodes in a second row, 5 pF MIM, two 40 fF feed-forward MIMs | 27,582 um2 (sisbar_mirror.area_um2), 472.3 x 58.4 um |
 
 Each area is the lvs check's figure from the block's own configuration. Every port is labelled on
 metal in the top cell of each block.

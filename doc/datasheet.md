@@ -140,7 +140,7 @@ gates nothing, and where a figure has been reached, a gating row holds it with m
 | noise_band | at most 60 uV rms, 10 Hz to 100 kHz | at most 150 uV rms (noise_band_gate) | 136.0 uV rms at ff_high_rc, 110.4-136.0 uV over the corners | Q1's flicker noise appears on VA like an op-amp offset and reaches Vref with a gain near 9.6. Splitting Q1 into N units scales its power only as N^-0.3, and without the pnp the rest of the circuit still gives about 82 uV at tt. Three output-stage filters either missed or cost tmode_shift and pm_cm their margin. |
 | psrr_100k_crossing | at least 45 dB at 100 kHz at the 20 crossing points | at least 40 dB (psrr_100k_crossing_gate) | 43.3 dB at ff_hot, 3.0 V, 85 C | IOUT's cascode headroom at 3.0 V and 85 C (above). Of 16 recorded attempts, the one that met the row (8.2 pF across R2) left tmode_shift with 16 % of its margin and was not kept. |
 | vcm_sigma | common-mode sigma at most 10 mV, 30 samples at tt | none (func_cm holds the common mode's window) | 11.5 mV | The core op-amp's offset and the mirror ratios ICM/IA and IA/IB give the largest shares, and no attempt at them has been made yet (section Mismatch budget by block). |
-| tc_trimmed_mismatch | trimmed box TC at most 20 ppm/C in each of 10 samples at tt | at most 50 ppm/C (tc_trimmed_mismatch_gate) | 42.1 ppm/C in sample 8, 16.6-42.1 ppm/C over the samples | The one-temperature readings cannot see the mirror units' drift with gm/I or Q1's XTI, and in one sample no code reaches 20 ppm/C (section Trim). |
+| tc_trimmed_mismatch | trimmed box TC at most 20 ppm/C in each of 10 samples at tt | at most 50 ppm/C (tc_trimmed_mismatch_gate) | 30.8 ppm/C in sample 8, 18.2-30.8 ppm/C over the samples | The one-temperature readings cannot see the mirror units' drift with gm/I or Q1's XTI, and in one sample no code reaches 20 ppm/C (section Trim). |
 
 The noise and rejection figures reached come from the sign-off run whose table is in the README,
 the common-mode sigma from the op bench's 30 fixed-seed samples at tt, and the trimmed TC from the
@@ -151,16 +151,24 @@ mismatch contributions and on the one-temperature trim attempts record the attem
 ### Schematic and extracted layout
 
 The op-amp's offset is the largest share of Vref's mismatch sigma and the mirror's ratios IOUT/IA
-and IA/IB are the next two, and VG's capacitance to VSS sets the rejection at 100 kHz. These rows
-are therefore given on the schematics with the array extracted (the sign-off run above) and with
-the op-amp and the mirror extracted as well. VG and VC run over an n-well tied to VDD in both
-drawn blocks, so most of their wiring capacitance lands on VDD.
+and IA/IB are the next two, and the drawn blocks' capacitance sets the rejection above 1 kHz. These
+rows are therefore given on the schematics of every block (`signoff sim` with `--schematic`, the
+same commit) and with the array, the op-amp and the mirror extracted (the sign-off run above). VG
+and VC run over an n-well tied to VDD in both drawn blocks, so most of their wiring capacitance
+lands on VDD.
 
-| Row | Condition | Schematic, array extracted | Array, op-amp and mirror extracted | Limit |
+| Row | Condition | Schematics | Array, op-amp and mirror extracted | Limit |
 |---|---|---|---|---|
-| psrr_100k | 100 kHz, 200 pF across the outputs, worst corner | 46.0 dB at ff_hot | (CI) | at least 45 dB (stretch) |
-| noise_band | 10 Hz to 100 kHz, .noise estimate, worst corner | 136.3 uV rms at ff_high_rc | (CI) | 60 uV rms (goal), 150 uV rms gated |
-| vref_sigma | tt, 27 C, 30 fixed-seed samples | 7.96 mV | (CI) | 12 mV |
+| psrr_100k | 100 kHz, 200 pF across the outputs, worst corner | 44.5 dB at ff_high_rc | 45.7 dB at ff_hot | at least 45 dB (stretch) |
+| psrr_10k | 10 kHz, worst corner | 72.1 dB at ss_low_rc | 64.8 dB at ss_cold | at least 60 dB |
+| noise_band | 10 Hz to 100 kHz, .noise estimate, worst corner | 135.5 uV rms at ff_high_rc | 136.0 uV rms at ff_high_rc | 60 uV rms (goal), 150 uV rms gated |
+| vref_sigma | tt, 27 C, 30 fixed-seed samples | 6.56 mV | 5.79 mV | 12 mV |
+| vcm_sigma | tt, 27 C, 30 fixed-seed samples | 11.4 mV | 8.2 mV | 10 mV (goal) |
+
+The two 40 fF MIM capacitors from IA and IB to VDD feed supply ripple into the core's branches,
+which turns the core loop back by the error that its finite gain leaves from 1 to 10 kHz. They
+were added when the extracted mirror gave 58.9 dB at 10 kHz (the design note on supply rejection
+at 10 kHz with the drawn mirror).
 
 The extracted netlists list their devices in another order than the schematics, so a sample with
 the same seed can draw differently for a given device. Only the sigmas compare.
@@ -394,45 +402,46 @@ use it).
 
 The bench `trim` runs the procedure on the transistors through the tester and the controller's RTL
 in d_cosim, with TPIN into its 10 pF, and then sweeps Vref from -40 to 85 C at the reset code, at the
-chosen code and at the two-temperature code. Figures are on the schematics with the array extracted.
-The corners come from the sign-off run that `.ci/run` made of the trim issue's last commit.
+chosen code and at the two-temperature code. The figures below come from the sign-off run of the
+drawing issue's last commit, with the array, the op-amp and the mirror extracted.
 
 | Corner | Code | Box TC at code 32 | Box TC trimmed | Vref trimmed, 27 C | Two-temperature code | Box TC at that code |
 |---|---|---|---|---|---|---|
-| tt | 34 | 17.66 ppm/C | 17.42 ppm/C | 1.0002 V | 33 | 16.91 ppm/C |
-| ss_cold | 32 | 17.97 ppm/C | 17.97 ppm/C | 1.0022 V | 34 | 17.16 ppm/C |
-| ff_hot | 36 | 17.10 ppm/C | 19.37 ppm/C | 0.9982 V | 32 | 17.10 ppm/C |
-| ss_low_rc | 33 | 17.34 ppm/C | 16.80 ppm/C | 1.0008 V | 33 | 16.80 ppm/C |
-| ff_high_rc | 34 | 17.85 ppm/C | 17.56 ppm/C | 1.0001 V | 33 | 17.09 ppm/C |
+| tt | 34 | 17.67 ppm/C | 17.42 ppm/C | 1.0002 V | 33 | 16.92 ppm/C |
+| ss_cold | 32 | 17.97 ppm/C | 17.97 ppm/C | 1.0022 V | 34 | 17.15 ppm/C |
+| ff_hot | 36 | 17.11 ppm/C | 19.36 ppm/C | 0.9982 V | 32 | 17.11 ppm/C |
+| ss_low_rc | 33 | 17.35 ppm/C | 16.79 ppm/C | 1.0008 V | 33 | 16.79 ppm/C |
+| ff_high_rc | 34 | 17.86 ppm/C | 17.55 ppm/C | 1.0001 V | 33 | 17.11 ppm/C |
 | Limit | | 60 ppm/C (tc_box) | 20 ppm/C (tc_trimmed) | 0.970-1.030 V (vref_trimmed) | | |
 
-The mismatch samples below come from the trim bench at tt with 10 fixed-seed mismatch samples
-(signoff sim, main at 582d8dc), on the schematics with the array extracted. The sign-off run draws
-the same 10 seeds and gave the same figures.
+The mismatch samples below come from the same run, 10 fixed-seed samples at tt. The extracted
+op-amp and mirror list their devices in another order than the schematics, so each sample draws
+differently from the run with only the array extracted (the design note on the one-temperature
+trim attempts gives that run: 16.6 to 42.1 ppm/C trimmed, 7 of 10 samples above 20 ppm/C).
 
 | Sample | E1 - E2 | Code | Box TC at code 32 | Box TC trimmed | Vref trimmed, 27 C | Two-temperature code | Box TC at that code |
 |---|---|---|---|---|---|---|---|
-| 1 | 54.07 mV | 43 | 25.17 ppm/C | 34.72 ppm/C | 0.9775 V | 25 | 20.01 ppm/C |
-| 2 | 54.23 mV | 39 | 22.75 ppm/C | 16.97 ppm/C | 0.9954 V | 40 | 16.42 ppm/C |
-| 3 | 54.28 mV | 39 | 23.47 ppm/C | 29.52 ppm/C | 0.9829 V | 25 | 18.22 ppm/C |
-| 4 | 54.38 mV | 36 | 17.83 ppm/C | 16.61 ppm/C | 1.0025 V | 35 | 15.90 ppm/C |
-| 5 | 54.60 mV | 30 | 24.07 ppm/C | 26.19 ppm/C | 1.0162 V | 42 | 16.29 ppm/C |
-| 6 | 54.63 mV | 31 | 23.42 ppm/C | 24.10 ppm/C | 1.0054 V | 42 | 15.01 ppm/C |
-| 7 | 54.21 mV | 40 | 20.82 ppm/C | 27.26 ppm/C | 0.9888 V | 28 | 17.77 ppm/C |
-| 8 | 54.71 mV | 30 | 39.61 ppm/C | 42.14 ppm/C | 1.0048 V | 57 | 16.31 ppm/C |
-| 9 | 54.45 mV | 34 | 19.25 ppm/C | 17.64 ppm/C | 1.0057 V | 37 | 16.13 ppm/C |
-| 10 | 54.30 mV | 37 | 21.01 ppm/C | 24.96 ppm/C | 1.0024 V | 27 | 18.31 ppm/C |
+| 1 | 54.42 mV | 35 | 23.91 ppm/C | 21.32 ppm/C | 0.9990 V | 41 | 17.28 ppm/C |
+| 2 | 54.12 mV | 41 | 18.36 ppm/C | 25.22 ppm/C | 0.9949 V | 31 | 17.56 ppm/C |
+| 3 | 54.45 mV | 35 | 20.65 ppm/C | 18.21 ppm/C | 0.9970 V | 38 | 16.37 ppm/C |
+| 4 | 54.48 mV | 34 | 20.23 ppm/C | 18.59 ppm/C | 1.0029 V | 38 | 15.72 ppm/C |
+| 5 | 54.71 mV | 29 | 22.11 ppm/C | 25.00 ppm/C | 1.0043 V | 39 | 16.90 ppm/C |
+| 6 | 54.35 mV | 37 | 18.03 ppm/C | 21.21 ppm/C | 0.9865 V | 32 | 18.03 ppm/C |
+| 7 | 54.56 mV | 32 | 19.57 ppm/C | 19.57 ppm/C | 1.0063 V | 37 | 16.30 ppm/C |
+| 8 | 54.55 mV | 33 | 31.74 ppm/C | 30.75 ppm/C | 0.9980 V | 48 | 18.07 ppm/C |
+| 9 | 54.35 mV | 37 | 17.64 ppm/C | 19.80 ppm/C | 0.9948 V | 33 | 16.90 ppm/C |
+| 10 | 54.61 mV | 31 | 22.62 ppm/C | 23.77 ppm/C | 1.0105 V | 40 | 16.22 ppm/C |
 | Limit | | | | 20 ppm/C in every sample (tc_trimmed_mismatch) | 0.970-1.030 V in every sample (vref_trimmed_mismatch) | | |
 
-Vref at the trimmed code stayed between 0.9775 and 1.0162 V, so vref_trimmed_mismatch is met. The
-trimmed box TC ran from 16.6 to 42.1 ppm/C and was above 20 ppm/C in 7 of the 10 samples, against
-17.8 to 39.6 ppm/C untrimmed. The two-temperature code gave 15.0 to 20.0 ppm/C in every sample.
+Vref at the trimmed code stayed between 0.9865 and 1.0105 V, so vref_trimmed_mismatch is met. The
+trimmed box TC ran from 18.2 to 30.8 ppm/C and was above 20 ppm/C in 6 of the 10 samples, against
+17.6 to 31.7 ppm/C untrimmed. The two-temperature code gave 15.7 to 18.1 ppm/C in every sample.
 
 The slope errors that mismatch leaves come mostly from the mirror units, whose ratio errors drift
 with gm/I over temperature, and from Q1, whose XTI varies with the same draw as its saturation
 current. None of them shows in E1 and E2 at one temperature, and IA/IB's share of E1 - E2 even
-turns the code the wrong way. Sample 1 has no code that reaches 20 ppm/C (20.01 ppm/C at its
-flattest). Two changed procedures, one that takes IA/IB's share out of E1 - E2 and one that also
+turns the code the wrong way. In the run with only the array extracted, one sample had no code that
+reached 20 ppm/C (20.01 ppm/C at its flattest), and two changed procedures, one that takes IA/IB's share out of E1 - E2 and one that also
 reads Vref, brought the worst sample to 33.6 ppm/C and no closer (the design note on the
 one-temperature trim attempts). The row tc_trimmed_mismatch is therefore a stretch row, printed on
 every run, and tc_trimmed_mismatch_gate holds the figure reached at 50 ppm/C.
@@ -441,7 +450,7 @@ The one-temperature code keeps the corners within 20 ppm/C (tc_trimmed). It does
 mismatch spread. If a part must meet 20 ppm/C, trim it with the two-temperature procedure, which
 needs Vref at -40 and 85 C at the reset code and at a second code.
 
-![Box TC of each mismatch sample at code 32 and at the one-temperature code (schematic, array extracted)](plots/trim_tc_histogram.png)
+![Box TC of each mismatch sample at code 32 and at the one-temperature code (transistors, array, op-amp and mirror extracted)](plots/trim_tc_histogram.png)
 
 ## Controller
 
