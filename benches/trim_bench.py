@@ -165,15 +165,18 @@ def held_stimulus(code):
         sources = []
         for name in names:
             pin = name[len("d_"):]
-            level = 0
-            if pin.startswith("selb"):
+            if re.fullmatch(r"sel\d|tdo|pd", pin):
+                level = 0
+            elif re.fullmatch(r"selb\d|pdb", pin):
                 level = 1
-            elif pin.startswith("trimb"):
+            elif re.fullmatch(r"trimb\d", pin):
                 level = 1 - ((code >> int(pin[len("trimb"):])) & 1)
-            elif pin.startswith("trim"):
+            elif re.fullmatch(r"trim\d", pin):
                 level = (code >> int(pin[len("trim"):])) & 1
+            else:
+                raise BenchError(f"no held level for the controller's output {pin}")
             sources.append(f"Vhold_{pin} hold_{pin} 0 {'{vddd}' if level else '0'}")
-        lines += [f"* controller outputs held at trim code {code}, test mode off"] + sources
+        lines += [f"* controller outputs held at trim code {code}, test mode and power-down off"] + sources
         lines.append("Ahold [" + " ".join(f"hold_{name[2:]}" for name in names) + "] ["
                      + " ".join(names) + "] pin_bridge")
     if not any(line.startswith("Ahold ") for line in lines):

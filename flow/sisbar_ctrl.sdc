@@ -38,6 +38,17 @@ set_output_delay {*}$tck -min 0 [get_ports {SEL[*] SELB[*]}]
 set_output_delay {*}$tck -max 50 [get_ports {TRIM[*] TRIMB[*]}]
 set_output_delay {*}$tck -min 0 [get_ports {TRIM[*] TRIMB[*]}]
 
+# Power-down into its level shifter
+# PD and PDB change at loading edges and TLATCH edges, and the power-down shifter takes them with no
+# clock, so they get half a TCK period like the selects.
+set_output_delay {*}$tck -max 50 [get_ports {PD PDB}]
+set_output_delay {*}$tck -min 0 [get_ports {PD PDB}]
+# PD_IN comes from the chip's logic with no relation to TCK, and RST_N moves PD only by releasing or
+# holding it, so neither path is timed against a TCK edge. Each is bounded at 10 ns beyond its port
+# delays (50 ns out, and 60 ns in for RST_N), which is negligible beside a wake-up of microseconds.
+set_max_delay 60 -from [get_ports PD_IN] -to [get_ports {PD PDB}]
+set_max_delay 120 -from [get_ports RST_N] -to [get_ports {PD PDB}]
+
 # Crossings between TLATCH and TCK
 # The tester gives the first TCK edge at least 200 ns after TLATCH rises and moves TLATCH only
 # between TCK pulses, so every path from TLATCH into the TCK domain (request, the enables and the

@@ -5,10 +5,13 @@ module sisbar_ctrl (
     input  logic       TDI,
     input  logic       TLATCH,
     input  logic       RST_N,
+    input  logic       PD_IN,
     output logic [6:0] SEL,
     output logic [6:0] SELB,
     output logic [5:0] TRIM,
     output logic [5:0] TRIMB,
+    output logic       PD,
+    output logic       PDB,
     output logic       TDO
 );
 
@@ -37,6 +40,9 @@ module sisbar_ctrl (
     logic [4:0] channel;
     logic [5:0] trim_change;
     logic       window_n;
+    logic       channel_named;
+    logic       channel_held;
+    logic       unlock_held;
 
     // Shift in LSB first while TLATCH is low
     always_ff @(posedge TCK or negedge RST_N) begin
@@ -96,9 +102,11 @@ module sisbar_ctrl (
     always_ff @(posedge TCK or negedge RST_N) begin
         if (!RST_N) begin
             code                <= '0;
+            channel_named       <= 1'b0;
             channel_acknowledge <= 1'b0;
         end else if (TLATCH && !loaded && !register_word) begin
             code                <= shift_word[2:0];
+            channel_named       <= (shift_word[2:0] >= CODE_E1) && (shift_word[2:0] <= CODE_RM);
             channel_acknowledge <= channel_request;
         end
     end
@@ -162,5 +170,16 @@ module sisbar_ctrl (
 
     assign SEL  = {precharge_high, precharge_low, channel};
     assign SELB = ~SEL;
+
+    // Pass power-down through, masked in test mode and held off in reset
+    // Each mask is a flag that changes only at a loading edge, gated by the window's own loaded
+    // state or TLATCH, so PD cannot glitch at a break before make. A flag set by the last word to
+    // load (a channel word naming a channel, or the key) masks PD between windows and through every
+    // window up to its loading edge. A window without a TCK edge releases PD at TLATCH falling.
+    assign channel_held = channel_named & (channel_loaded | TLATCH);
+    assign unlock_held  = key_loaded & (loaded | TLATCH);
+
+    assign PD  = RST_N & PD_IN & ~channel_held & ~unlock_held;
+    assign PDB = ~PD;
 
 endmodule

@@ -2,11 +2,11 @@
 
 // One input and one output vector, because vlnggen does not keep the order of
 // separate ports. A d_cosim instance lists each vector from its top bit down:
-// [rst_n tlatch tdi tck] and
-// [trimb5 .. trimb0 trim5 .. trim0 tdo selb6 .. selb0 sel6 .. sel0].
+// [pd_in rst_n tlatch tdi tck] and
+// [pdb pd trimb5 .. trimb0 trim5 .. trim0 tdo selb6 .. selb0 sel6 .. sel0].
 module ctrl_cosim (
-    input  wire [3:0]  din,
-    output wire [26:0] dout
+    input  wire [4:0]  din,
+    output wire [28:0] dout
 );
 
     sisbar_ctrl controller (
@@ -14,11 +14,14 @@ module ctrl_cosim (
         .TDI    (din[1]),
         .TLATCH (din[2]),
         .RST_N  (din[3]),
+        .PD_IN  (din[4]),
         .SEL    (dout[6:0]),
         .SELB   (dout[13:7]),
         .TDO    (dout[14]),
         .TRIM   (dout[20:15]),
-        .TRIMB  (dout[26:21])
+        .TRIMB  (dout[26:21]),
+        .PD     (dout[27]),
+        .PDB    (dout[28])
     );
 
 endmodule

@@ -7,16 +7,19 @@ module ctrl_reset;
     localparam realtime GRID       = 0.5ns;
     localparam realtime SETTLE     = 1ps;
     localparam realtime TCK_HALF   = 50ns;
-    localparam int      OUTPUTS    = 27;
+    localparam int      OUTPUTS    = 29;
 
     logic       TCK    = 1'bx;
     logic       TDI    = 1'bx;
     logic       TLATCH = 1'bx;
     logic       RST_N  = 1'bx;
+    logic       PD_IN  = 1'bx;
     wire  [6:0] SEL;
     wire  [6:0] SELB;
     wire  [5:0] TRIM;
     wire  [5:0] TRIMB;
+    wire        PD;
+    wire        PDB;
     wire        TDO;
 
     sisbar_ctrl dut (
@@ -24,10 +27,13 @@ module ctrl_reset;
         .TDI    (TDI),
         .TLATCH (TLATCH),
         .RST_N  (RST_N),
+        .PD_IN  (PD_IN),
         .SEL    (SEL),
         .SELB   (SELB),
         .TRIM   (TRIM),
         .TRIMB  (TRIMB),
+        .PD     (PD),
+        .PDB    (PDB),
         .TDO    (TDO)
     );
 
@@ -38,13 +44,13 @@ module ctrl_reset;
     // Record every output bit that is not 0 or 1
     task automatic sample(input string cause);
         logic [OUTPUTS-1:0] outputs;
-        outputs = {TRIMB, TRIM, TDO, SELB, SEL};
+        outputs = {PDB, PD, TRIMB, TRIM, TDO, SELB, SEL};
         samples++;
         for (int i = 0; i < OUTPUTS; i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen_unknown[i]) begin
                 seen_unknown[i] = 1'b1;
-                $display("unknown output %s at %0t on %s (TCK %b, TDI %b, TLATCH %b, RST_N %b)",
-                         output_name(i), $realtime, cause, TCK, TDI, TLATCH, RST_N);
+                $display("unknown output %s at %0t on %s (TCK %b, TDI %b, TLATCH %b, RST_N %b, PD_IN %b)",
+                         output_name(i), $realtime, cause, TCK, TDI, TLATCH, RST_N, PD_IN);
             end
     endtask
 
@@ -57,13 +63,15 @@ module ctrl_reset;
             return "TDO";
         if (index < 21)
             return $sformatf("TRIM[%0d]", index - 15);
-        return $sformatf("TRIMB[%0d]", index - 21);
+        if (index < 27)
+            return $sformatf("TRIMB[%0d]", index - 21);
+        return (index == 27) ? "PD" : "PDB";
     endfunction
 
     // Sample each output change once its time step has settled
     // The controller has zero delays, so SELB follows SEL a delta later and
     // a sample taken inside the step would see a stale SELB.
-    always @(SEL or SELB or TRIM or TRIMB or TDO)
+    always @(SEL or SELB or TRIM or TRIMB or TDO or PD or PDB)
         if (armed)
             fork
                 begin
@@ -90,10 +98,11 @@ module ctrl_reset;
         TCK = 1'b0;
     endtask
 
-    // Shift a word and latch it with two pulses
+    // Shift a word and latch it with two pulses, toggling PD_IN as TLATCH rises
     task automatic program_word(input logic [7:0] word);
         for (int i = 0; i < 8; i++)
             shift_bit(word[i]);
+        PD_IN  = ~PD_IN;
         TLATCH = 1'b1;
         #200ns;
         repeat (2) begin
@@ -112,6 +121,7 @@ module ctrl_reset;
         TCK    = 1'bx;
         TDI    = 1'bx;
         TLATCH = 1'bx;
+        PD_IN  = 1'bx;
         RST_N  = 1'b0;
         armed  = 1'b1;
         #500ns;
@@ -119,11 +129,13 @@ module ctrl_reset;
             TCK    = pick(2'($urandom_range(0, 3)));
             TDI    = pick(2'($urandom_range(0, 3)));
             TLATCH = pick(2'($urandom_range(0, 3)));
+            PD_IN  = pick(2'($urandom_range(0, 3)));
             #20ns;
         end
         TCK    = 1'bx;
         TDI    = 1'bx;
         TLATCH = 1'bx;
+        PD_IN  = 1'bx;
         #200ns;
     endtask
 
@@ -141,6 +153,7 @@ module ctrl_reset;
         TCK    = 1'b0;
         TDI    = 1'b0;
         TLATCH = 1'b0;
+        PD_IN  = 1'b1;
         #100ns;
         RST_N = 1'b1;
         #100ns;

@@ -21,10 +21,13 @@ module ctrl_tb;
     logic       TDI    = 1'b0;
     logic       TLATCH = 1'b0;
     logic       RST_N  = 1'b0;
+    logic       PD_IN  = 1'b0;
     logic [6:0] SEL;
     logic [6:0] SELB;
     logic [5:0] TRIM;
     logic [5:0] TRIMB;
+    logic       PD;
+    logic       PDB;
     logic       TDO;
 
     sisbar_ctrl dut (
@@ -32,10 +35,13 @@ module ctrl_tb;
         .TDI    (TDI),
         .TLATCH (TLATCH),
         .RST_N  (RST_N),
+        .PD_IN  (PD_IN),
         .SEL    (SEL),
         .SELB   (SELB),
         .TRIM   (TRIM),
         .TRIMB  (TRIMB),
+        .PD     (PD),
+        .PDB    (PDB),
         .TDO    (TDO)
     );
 
@@ -48,8 +54,8 @@ module ctrl_tb;
         if (!passed) begin
             failures++;
             if (failures <= MESSAGE_LIMIT)
-                $display("FAIL at %0t: %s (SEL %b, SELB %b, TRIM %b, TRIMB %b, TDO %b, TLATCH %b, RST_N %b)",
-                         $realtime, what, SEL, SELB, TRIM, TRIMB, TDO, TLATCH, RST_N);
+                $display("FAIL at %0t: %s (SEL %b, SELB %b, TRIM %b, TRIMB %b, TDO %b, PD %b, PDB %b, TLATCH %b, RST_N %b, PD_IN %b)",
+                         $realtime, what, SEL, SELB, TRIM, TRIMB, TDO, PD, PDB, TLATCH, RST_N, PD_IN);
             else if (failures == MESSAGE_LIMIT + 1)
                 $display("further failure messages suppressed");
         end
@@ -76,6 +82,8 @@ module ctrl_tb;
     bit         model_register;
     bit         model_unlocked;
     bit         model_key_window;
+    bit         model_channel_named;
+    bit         model_key_loaded;
     logic [6:0] model_sel;
     logic [5:0] model_trim;
 
@@ -125,6 +133,8 @@ module ctrl_tb;
         model_register   = 1'b0;
         model_unlocked   = 1'b0;
         model_key_window = 1'b0;
+        model_channel_named = 1'b0;
+        model_key_loaded    = 1'b0;
         model_sel        = '0;
         model_trim       = TRIM_RESET;
     endfunction
@@ -142,9 +152,11 @@ module ctrl_tb;
             model_shift = {data, model_shift[7:1]};
         end else if (model_window && !model_loaded) begin
             model_loaded = 1'b1;
+            model_key_loaded = (model_shift == UNLOCK_KEY);
             if (!model_register) begin
                 model_code = model_shift[2:0];
                 model_sel  = precharge_select(model_code);
+                model_channel_named = (channel_select(model_code) != 0);
             end else if (model_shift == UNLOCK_KEY) begin
                 model_key_window = 1'b1;
             end else if (model_unlocked) begin
@@ -182,6 +194,83 @@ module ctrl_tb;
         model_window = 1'b0;
     endfunction
 
+    // PD follows PD_IN outside reset and test mode
+    // The channel word that loaded last, if it named a channel, masks PD while its channel is
+    // made and through every window up to that window's loading edge. The key does the same from
+    // its own loading edge, and between windows it masks PD only until the next window opens.
+    function automatic logic model_pd();
+        bit channel_held;
+        bit unlock_held;
+        if (model_reset)
+            return 1'b0;
+        channel_held = model_latch ? model_channel_named : (channel_select(model_code) != 0);
+        unlock_held  = model_latch ? model_key_loaded : model_key_window;
+        return (PD_IN === 1'b1) && !channel_held && !unlock_held;
+    endfunction
+
+    // Name the protocol state for the coverage of PD_IN toggles
+    function automatic string pd_state();
+        if (model_reset)
+            return "reset";
+        if (!model_latch) begin
+            if (channel_select(model_code) != 0)
+                return "channel made";
+            if (model_key_window)
+                return "key loaded, between windows";
+            return "idle";
+        end
+        if (!model_window)
+            return "window opened in reset";
+        if (!model_loaded) begin
+            if (!model_register)
+                return "channel word's window before its edge";
+            if (model_unlocked)
+                return "unlocked window before its edge";
+            return "register word's window before its edge";
+        end
+        if (!model_register)
+            return (model_sel[6:5] != 0) ? "precharge" : "channel word's window after its edge";
+        if (model_key_window)
+            return "key's window after its edge";
+        if (model_unlocked)
+            return "unlocked window after its edge";
+        return "register word's window after its edge";
+    endfunction
+
+    localparam int PD_STATES = 12;
+    string pd_states [PD_STATES] = '{
+        "reset", "idle", "channel made", "key loaded, between windows",
+        "channel word's window before its edge", "precharge", "channel word's window after its edge",
+        "register word's window before its edge", "key's window after its edge",
+        "unlocked window before its edge", "unlocked window after its edge",
+        "register word's window after its edge"
+    };
+    int pd_toggles [string];
+
+    realtime pd_in_moved = -1ns;
+
+    // Count PD_IN toggles by state and new level
+    always @(PD_IN)
+        pd_toggles[$sformatf("%s, PD_IN %b", pd_state(), PD_IN)]++;
+
+    // Toggle PD_IN at scattered times while pd_random is set
+    // A local xorshift keeps the $urandom sequence of the random protocol steps as it was.
+    bit pd_random = 1'b0;
+    initial begin
+        int unsigned state;
+        state = 32'h2545_f491;
+        forever begin
+            state ^= state << 13;
+            state ^= state >> 17;
+            state ^= state << 5;
+            #(realtime'(20 + state % 380) * 1ns);
+            if (pd_random) begin
+                pd_in_moved = $realtime;
+                PD_IN = ~PD_IN;
+            end
+        end
+    end
+
     logic [4:0] last_channel   = '0;
     bit         break_seen     = 1'b0;
     int         select_changes = 0;
@@ -204,7 +293,7 @@ module ctrl_tb;
     // to another, so no change is missed.
     initial begin
         forever begin
-            @(SEL or SELB or TRIM or TRIMB or TDO or TLATCH or RST_N or TCK or TDI);
+            @(SEL or SELB or TRIM or TRIMB or TDO or PD or PDB or TLATCH or RST_N or TCK or TDI or PD_IN);
             #1ps;
             check_settled();
         end
@@ -222,6 +311,13 @@ module ctrl_tb;
               $sformatf("TRIM differs from the model's %0d", model_trim));
         check(TDO === model_shift[0],
               $sformatf("TDO differs from the model's %b", model_shift[0]));
+        check(PDB === ~PD, "PDB is not the complement of PD");
+
+        // Skip PD if PD_IN moves in this very step, since PD may not have followed yet
+        // The scattered PD_IN toggles can land 1 ps after another edge. The toggle's own
+        // check comes 1 ps later.
+        if (pd_in_moved != $realtime)
+            check(PD === model_pd(), $sformatf("PD differs from the model's %b", model_pd()));
 
         // Precharge
         if (SEL[PRH_BIT]) begin
@@ -253,6 +349,11 @@ module ctrl_tb;
     endfunction
 
     realtime tck_half = TCK_HALF;
+
+    // Offsets of PD_IN from TLATCH, and the words latched with them
+    realtime    pd_latch_offsets [3] = '{-1ns, 0ns, 1ns};
+    logic [7:0] pd_latch_words [7] = '{8'(E1), 8'(VREFP), 8'(E2), 8'(NONE), UNLOCK_KEY,
+                                       8'h80 | 8'd27, 8'(RM)};
 
     // Shift one bit, with TDI set at the falling TCK edge
     task automatic shift_bit(input logic data);
@@ -339,6 +440,28 @@ module ctrl_tb;
               $sformatf("%s: TRIM %0d, TRIMB %b, expected %0d", step, TRIM, TRIMB, code));
     endfunction
 
+    // Check PD and PDB after a nanosecond to settle
+    task automatic expect_pd(input logic level, input string step);
+        #1ns;
+        check(PD === level && PDB === ~level,
+              $sformatf("%s: PD %b, PDB %b, expected PD %b", step, PD, PDB, level));
+    endtask
+
+    // Toggle PD_IN at TLATCH rising and falling, offset by a given time
+    // The latch task that follows raises TLATCH 2 ns from now and, with its default timing,
+    // lowers it LATCH_HIGH_MIN later.
+    task automatic pd_edges_at_latch(input realtime offset);
+        fork
+            begin
+                #(2ns + offset);
+                PD_IN = ~PD_IN;
+                #(LATCH_HIGH_MIN);
+                PD_IN = ~PD_IN;
+            end
+        join_none
+        #2ns;
+    endtask
+
     // Shift a word, latch it with two pulses, and check the make
     // A register word keeps the channel that was made before it.
     task automatic program_word(input logic [7:0] word,
@@ -417,14 +540,194 @@ module ctrl_tb;
         model_reset_assert();
         $display("ctrl_tb: sisbar_ctrl against the protocol model, TCK at 10 MHz");
 
-        // Power-up reset
-        #(RESET_HOLD);
+        // Power-up reset, with PD_IN raised halfway through it
+        #(RESET_HOLD / 2);
+        PD_IN = 1'b1;
+        #(RESET_HOLD / 2);
         check(SEL === '0 && SELB === '1 && TDO === 1'b0, "outputs not cleared at power-up");
         expect_trim(TRIM_RESET, "power-up");
+        expect_pd(1'b0, "power-up reset with PD_IN high");
         RST_N = 1'b1;
         model_reset_release();
+        expect_pd(1'b1, "power-up reset released with PD_IN high");
+        PD_IN = 1'b0;
         #(tck_half);
         progress("power-up reset");
+
+        // Power-down outside test mode, and held off by reset
+        PD_IN = 1'b1;
+        expect_pd(1'b1, "PD_IN high with no channel");
+        PD_IN = 1'b0;
+        expect_pd(1'b0, "PD_IN low with no channel");
+        PD_IN = 1'b1;
+        assert_reset();
+        expect_pd(1'b0, "reset with PD_IN high");
+        PD_IN = 1'b0;
+        #(tck_half);
+        PD_IN = 1'b1;
+        expect_pd(1'b0, "PD_IN toggled in reset");
+        release_reset();
+        expect_pd(1'b1, "reset released with PD_IN high");
+        progress("power-down outside test mode");
+
+        // Each channel masks PD from its loading edge until a word without a channel loads
+        for (int code = 1; code < 6; code++) begin
+            string name;
+            name = code_name(3'(code));
+            PD_IN = 1'b1;
+            shift_bits(16'(code), 8);
+            TLATCH = 1'b1;
+            model_latch_rise();
+            #(FIRST_EDGE_MIN / 2);
+            expect_pd(1'b1, $sformatf("%s's window before its loading edge", name));
+            #(FIRST_EDGE_MIN / 2);
+            tck_pulse();
+            expect_pd(1'b0, $sformatf("%s's window after its loading edge", name));
+            close_window();
+            expect_channel(3'(code), "channel made with PD_IN high");
+            expect_pd(1'b0, $sformatf("%s made", name));
+            PD_IN = 1'b0;
+            expect_pd(1'b0, $sformatf("PD_IN low while %s is made", name));
+            PD_IN = 1'b1;
+            expect_pd(1'b0, $sformatf("PD_IN high again while %s is made", name));
+
+            // a register word leaves the mask alone
+            program_word(8'h80 | 8'd3);
+            expect_pd(1'b0, $sformatf("locked trim word while %s is made", name));
+
+            // break with a word that names no channel
+            shift_bits(16'(NONE), 8);
+            TLATCH = 1'b1;
+            model_latch_rise();
+            #(FIRST_EDGE_MIN / 2);
+            expect_pd(1'b0, $sformatf("window breaking %s, before its loading edge", name));
+            #(FIRST_EDGE_MIN / 2);
+            tck_pulse();
+            expect_pd(1'b1, $sformatf("window breaking %s, after its loading edge", name));
+            close_window();
+            expect_channel(NONE, "channel broken with PD_IN high");
+            expect_pd(1'b1, $sformatf("%s broken", name));
+        end
+
+        // A channel word's window without a TCK edge ends the mask at TLATCH falling
+        // The next window is masked up to its loading edge, because the last word to load named
+        // a channel.
+        program_word(8'(VREFP));
+        expect_pd(1'b0, "VREFP made before an empty window");
+        shift_bits(16'(E1), 8);
+        TLATCH = 1'b1;
+        model_latch_rise();
+        #(LATCH_HIGH_MIN / 2);
+        expect_pd(1'b0, "channel word's window without a TCK edge");
+        #(LATCH_HIGH_MIN / 2);
+        TLATCH = 1'b0;
+        model_latch_fall();
+        expect_pd(1'b1, "after a channel word's window without a TCK edge");
+        expect_channel(NONE, "empty window with PD_IN high");
+        shift_bits(16'(NONE), 8);
+        TLATCH = 1'b1;
+        model_latch_rise();
+        #(FIRST_EDGE_MIN / 2);
+        expect_pd(1'b0, "window after an empty one, before its loading edge");
+        #(FIRST_EDGE_MIN / 2);
+        tck_pulse();
+        expect_pd(1'b1, "window after an empty one, after its loading edge");
+        close_window();
+        expect_pd(1'b1, "no channel after an empty window");
+        progress("power-down masked by a made channel");
+
+        // The key masks PD from its loading edge to the loading edge of the next window
+        for (int pass = 0; pass < 2; pass++) begin
+            logic [5:0] trim_code;
+            trim_code = (pass == 1) ? 6'd45 : 6'd19;
+            shift_bits({8'h00, UNLOCK_KEY}, 8);
+            TLATCH = 1'b1;
+            model_latch_rise();
+            #(FIRST_EDGE_MIN / 2);
+            expect_pd(1'b1, "key's window before its loading edge");
+            #(FIRST_EDGE_MIN / 2);
+            tck_pulse();
+            expect_pd(1'b0, "key's window after its loading edge");
+            close_window();
+            expect_pd(1'b0, "between the key and the trim word");
+            PD_IN = 1'b0;
+            expect_pd(1'b0, "PD_IN low between the key and the trim word");
+            PD_IN = 1'b1;
+            expect_pd(1'b0, "PD_IN high again between the key and the trim word");
+
+            // the second pass sends the key twice, which keeps the window open
+            if (pass == 1) begin
+                program_word(UNLOCK_KEY);
+                expect_pd(1'b0, "second key");
+            end
+
+            shift_bits({8'h00, 8'h80 | 8'(trim_code)}, 8);
+            TLATCH = 1'b1;
+            model_latch_rise();
+            #(FIRST_EDGE_MIN / 2);
+            expect_pd(1'b0, "unlocked window before its loading edge");
+            #(FIRST_EDGE_MIN / 2);
+            tck_pulse();
+            expect_trim(trim_code, "trim word loaded with PD_IN high");
+            expect_pd(1'b1, "unlocked window after the trim word loads");
+            close_window();
+            expect_pd(1'b1, "unlock window closed");
+        end
+
+        // The key, then an unlocked window without a TCK edge
+        program_word(UNLOCK_KEY);
+        expect_pd(1'b0, "key before an empty unlocked window");
+        shift_bits({8'h00, 8'h80 | 8'd50}, 8);
+        TLATCH = 1'b1;
+        model_latch_rise();
+        #(LATCH_HIGH_MIN / 2);
+        expect_pd(1'b0, "unlocked window without a TCK edge");
+        #(LATCH_HIGH_MIN / 2);
+        TLATCH = 1'b0;
+        model_latch_fall();
+        expect_pd(1'b1, "after an unlocked window without a TCK edge");
+        program_word(8'h80 | 8'd50);
+        expect_trim(6'd45, "trim word after an empty unlocked window");
+        expect_pd(1'b1, "trim word after an empty unlocked window");
+
+        // The key followed by a channel word, and the key while a channel is made
+        program_word(UNLOCK_KEY);
+        program_word(8'(NONE));
+        expect_pd(1'b1, "channel word without a channel after the key");
+        program_word(8'(E2));
+        write_trim(6'd22);
+        expect_trim(6'd22, "trim written while E2 is made");
+        expect_pd(1'b0, "trim written while E2 is made");
+        program_word(8'(NONE));
+        expect_pd(1'b1, "E2 broken after a trim write");
+        PD_IN = 1'b0;
+        write_trim(TRIM_RESET);
+        progress("power-down masked by the unlock");
+
+        // PD_IN changing 1 ns before TLATCH, in the same time step, and 1 ns after
+        // Every word kind is latched with PD_IN starting low and starting high, so PD_IN rises and
+        // falls at both TLATCH edges.
+        foreach (pd_latch_offsets[offset]) begin
+            foreach (pd_latch_words[index]) begin
+                logic [7:0] latch_word;
+                latch_word = pd_latch_words[index];
+                for (int level = 0; level < 2; level++) begin
+                    PD_IN = 1'(level);
+                    shift_bits({8'h00, latch_word}, 8);
+                    pd_edges_at_latch(pd_latch_offsets[offset]);
+                    latch();
+                    expect_channel(is_register(latch_word) ? model_code : latch_word[2:0],
+                                   $sformatf("word %b with PD_IN moving at TLATCH", latch_word));
+                end
+            end
+        end
+        PD_IN = 1'b0;
+        write_trim(TRIM_RESET);
+        program_word(8'(NONE));
+        progress("PD_IN moving with TLATCH");
+
+        // Toggle PD_IN at scattered times from here on
+        pd_random = 1'b1;
 
         // Every code in turn
         for (int code = 0; code < 8; code++)
@@ -738,6 +1041,17 @@ module ctrl_tb;
         end
         tck_half = TCK_HALF;
         progress("random sequences");
+
+        // Every protocol state saw PD_IN rise and fall
+        pd_random = 1'b0;
+        foreach (pd_states[index])
+            for (int level = 0; level < 2; level++) begin
+                string key;
+                key = $sformatf("%s, PD_IN %0d", pd_states[index], level);
+                check(pd_toggles.exists(key), $sformatf("PD_IN never went to %0d in state '%s'",
+                                                         level, pd_states[index]));
+            end
+        progress("PD_IN toggled in every state");
 
         #(RESET_HOLD);
         $display("ctrl_tb: %0d checks at %0t", checks, $realtime);

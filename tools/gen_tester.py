@@ -44,9 +44,10 @@ STEPS = [
     ("none", 10e-6, "none again"),
 ]
 
-# Controller outputs in the order of ctrl_cosim's output vector, bit 0 first
+# Controller pins in the order of ctrl_cosim's input and output vectors, bit 0 first
+CONTROLLER_INPUTS = ["tck", "tdi", "tlatch", "rst_n", "pd_in"]
 CONTROLLER_OUTPUTS = ([f"sel{k}" for k in range(7)] + [f"selb{k}" for k in range(7)] + ["tdo"]
-                      + [f"trim{k}" for k in range(6)] + [f"trimb{k}" for k in range(6)])
+                      + [f"trim{k}" for k in range(6)] + [f"trimb{k}" for k in range(6)] + ["pd", "pdb"])
 
 # The recorded run holds test mode off this long at its end, for the reference
 PAIRS_REFERENCE = 20e-6
@@ -89,7 +90,7 @@ def every_ordered_pair(start="none"):
 
 def tester(steps, stop_after=1e-6):
     """Stimulus lines and the schedule (break, make, end, channel, note) of each step."""
-    tck, tdi, tlatch, rst_n, force = Wave(), Wave(), Wave(), Wave(), Wave()
+    tck, tdi, tlatch, rst_n, pd_in, force = Wave(), Wave(), Wave(), Wave(), Wave(), Wave()
     rst_n.set(RESET_RELEASE, 1)
     time = FIRST_WORD
     schedule = []
@@ -137,8 +138,11 @@ def tester(steps, stop_after=1e-6):
         time = made + window
 
     stop = time + stop_after
+    # PD_IN stays low, so the core runs through every step
     lines = ["* tester pins through VDDD buffers"]
-    for name, wave in (("tck", tck), ("tdi", tdi), ("tlatch", tlatch), ("rst_n", rst_n)):
+    waves = {"tck": tck, "tdi": tdi, "tlatch": tlatch, "rst_n": rst_n, "pd_in": pd_in}
+    for name in CONTROLLER_INPUTS:
+        wave = waves[name]
         lines += [
             f"Vtester_{name} tester_{name} 0 {wave.pwl(stop)}",
             f"Rtester_{name} tester_{name} pad_{name} 50",
@@ -149,13 +153,14 @@ def tester(steps, stop_after=1e-6):
     lines += [
         "",
         "* controller in d_cosim",
-        "Aadc_pins [rst_n tlatch tdi tck] [d_rst_n d_tlatch d_tdi d_tck] pin_bridge",
+        "Aadc_pins [" + " ".join(reversed(CONTROLLER_INPUTS)) + "] ["
+        + " ".join(f"d_{name}" for name in reversed(CONTROLLER_INPUTS)) + "] pin_bridge",
         ".model pin_bridge adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}",
-        "Actrl [d_rst_n d_tlatch d_tdi d_tck] [" + " ".join(f"d_{name}" for name in reversed(CONTROLLER_OUTPUTS))
-        + "] ctrl",
+        "Actrl [" + " ".join(f"d_{name}" for name in reversed(CONTROLLER_INPUTS)) + "] ["
+        + " ".join(f"d_{name}" for name in reversed(CONTROLLER_OUTPUTS)) + "] ctrl",
         '.model ctrl d_cosim simulation="$ROOT/build/cosim/ctrl_cosim.so"',
         "",
-        "* select and trim drivers, VDDD buffers after the bridges",
+        "* select, trim and power-down drivers, VDDD buffers after the bridges",
         ".model select_bridge dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n",
     ]
     names = CONTROLLER_OUTPUTS
