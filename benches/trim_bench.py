@@ -24,7 +24,8 @@ ETA = 4.9661363
 DVBE_TC = 2.43567026e-05
 SWITCH_UNITS = 13.1265131 / 1602.15711
 
-SWEEP_TEMPS = [-40.0 + 5.0 * step for step in range(26)]
+SWEEP_TEMPS = [-40.0 + 10.0 * step for step in range(13)] + [85.0]
+FINE_STEP = 5.0
 RESET = gen_array.TRIM_RESET
 
 # The two-temperature procedure measures its slope per code at reset and this many codes above
@@ -251,6 +252,27 @@ class Bench:
         (self.sim.run_dir / "sweep.dat").rename(self.sim.run_dir / f"{name}.dat")
         return self.table(f"{name}.dat", temps)
 
+    def box_sweep(self, code, name):
+        """Vref over the box in 10 C steps, then 5 C either side of its highest and lowest point.
+
+        The box TC takes only the extremes, so the added points give the 5 C grid's figure from
+        16 or 17 temperatures instead of 26.
+        """
+        coarse = self.fixed_sweep(code, SWEEP_TEMPS, name)
+        fine = set()
+        for index in (int(np.argmax(coarse["vref"])), int(np.argmin(coarse["vref"]))):
+            for step in (-FINE_STEP, FINE_STEP):
+                temp = float(coarse["temp"][index]) + step
+                if SWEEP_TEMPS[0] <= temp <= SWEEP_TEMPS[-1] and temp not in SWEEP_TEMPS:
+                    fine.add(temp)
+        if not fine:
+            return coarse
+        added = self.fixed_sweep(code, sorted(fine), f"{name}_fine")
+        temps = np.concatenate([coarse["temp"], added["temp"]])
+        order = np.argsort(temps)
+        return {"temp": temps[order],
+                "vref": np.concatenate([coarse["vref"], added["vref"]])[order]}
+
     def written(self, code):
         """Power up at the trim temperature, write the code through the controller, read Vref."""
         deck = with_cells(written_deck(code), self.sim.run_dir)
@@ -282,7 +304,7 @@ class Bench:
 
 def tc_ppm(table):
     try:
-        return box_tc_ppm(table["temp"], table["vref"])
+        return box_tc_ppm(table["temp"], table["vref"], min_points=len(SWEEP_TEMPS))
     except MeasureError as error:
         raise BenchError(str(error))
 
@@ -309,14 +331,14 @@ def run(bench):
                    trim_code_ideal=result.ideal, trim_clamped=int(result.clamped))
 
     # untrimmed sweep at the reset code
-    untrimmed = bench.fixed_sweep(RESET, SWEEP_TEMPS, "untrimmed")
+    untrimmed = bench.box_sweep(RESET, "untrimmed")
     figures.update(tc_untrimmed_ppm=tc_ppm(untrimmed), vref_untrimmed_v=at_temp(untrimmed, 27.0))
 
     # The code is written through the controller once, at the trim temperature, and read back from
     # the analog top's six trim pins. The register holds it at every temperature, so the sweep holds
     # the pins at that code; Vref after the write must equal the sweep's Vref at that temperature.
     written_vref = bench.written(result.code)
-    trimmed = bench.fixed_sweep(result.code, SWEEP_TEMPS, "trimmed")
+    trimmed = bench.box_sweep(result.code, "trimmed")
     agree = written_vref - at_temp(trimmed, bench.t0)
     log(f"Vref {written_vref:.6f} V after the controller's write, {agree * 1e6:.1f} uV from the "
         f"sweep at {bench.t0:g} C")
@@ -349,7 +371,7 @@ def run(bench):
     elif two_temp.code == RESET:
         two_temp_sweep = untrimmed
     else:
-        two_temp_sweep = bench.fixed_sweep(two_temp.code, SWEEP_TEMPS, "two_temp")
+        two_temp_sweep = bench.box_sweep(two_temp.code, "two_temp")
     figures.update(tc_two_temp_ppm=tc_ppm(two_temp_sweep),
                    vref_two_temp_v=at_temp(two_temp_sweep, 27.0))
     return figures

@@ -206,12 +206,13 @@ that gives the lowest box TC from -40 to 85 C. The code whose R3 lies nearest th
 The command bench `trim` (`benches/trim_bench.py`) runs the procedure on the transistors, with the
 tester's pins, the controller's RTL in d_cosim and TPIN into its 10 pF. At each corner and sample
 it powers up at 27 C, reads E1 and E2 at the reset code and chooses the code. It then sweeps Vref
-from -40 to 85 C in 5 C steps at the reset code, writes the chosen code through the controller at
+from -40 to 85 C at the reset code, writes the chosen code through the controller at
 27 C, reads it back from the analog top's six trim pins and sweeps again at that code. The sweeps hold the
 controller's outputs at the code read back, and the bench fails if Vref after the write and the
 sweep's Vref at 27 C differ by more than 200 uV. Last, it runs the two-temperature procedure for
 comparison. Vref at -40 and 85 C at the reset code and 8 codes above gives the slope per code and
-the code that nulls the end-to-end slope, which is swept as well. Each deck, its log and its sweep
+the code that nulls the end-to-end slope, which is swept as well. Each sweep runs in 10 C steps and then adds the 5 C points either side of its highest and lowest
+Vref, which gives the box TC of a 5 C grid from 16 or 17 temperatures. Each deck, its log and its sweep
 table stay in the run folder, and the figures are printed to `command.log`:
 
 | Figure | Meaning |
