@@ -11,7 +11,7 @@ those two points.
 
 ## Fix
 Each sweep now runs at 10 C steps (-40 to 80 C, and 85 C), and then at the 5 C points either side
-of its highest and lowest Vref. On the 150 sweeps of that sign-off run, read back at those points
+of its highest and lowest Vref. On the 42 sweeps of that sign-off run, read back at those points
 only, the box TC differed from the 5 C grid's by at most 0.0003 ppm/C (the difference is Vref at
 27 C, which is interpolated). The 10 C grid alone read up to 0.096 ppm/C low. `signoff sim
 signoff/sisbar.toml trim --corner tt --samples 0` gave the same figures as before to the printed
