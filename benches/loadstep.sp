@@ -8,6 +8,7 @@ Vlogic vlogic 0 pwl(0 0 10u {vddd})
 Rlogic vlogic VDDD 50
 
 .include benches/include/testmode_off.inc
+.include benches/include/pd_off.inc
 .include spice/sisbar_analog.spice
 
 * 500 kHz bench clock, non-overlapping phases with 5 ns edges, from 120 us on

@@ -5,6 +5,7 @@ Vgnd VSS 0 0
 Vlogic VDDD 0 {vddd}
 
 .include benches/include/testmode_off.inc
+.include benches/include/pd_off.inc
 .include spice/sisbar_analog.spice
 
 * solve with Sparse, since KLU breaks .noise

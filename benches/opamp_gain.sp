@@ -12,7 +12,12 @@ XARRAY VA VB E2 RP RM RN VSS TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 sis
 Vin VBIN VB dc 0 ac 1
 XOPAMP VBIN VA VG ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
 XMIRROR VG VC VA VB ITAIL ISINK ICASC RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP VG ISU VDD VSS sisbar_startup
+XSTARTUP VG ISU PDH VDD VSS sisbar_startup
+
+* power-down held off, PD low and PDB at VDDD
+XPD PD PDB PDH VG VC VDD VSS sisbar_pd
+Rpd PD VSS 1k
+Rpdb PDB VDDD 1k
 
 * R3 trim at the reset code
 XTRIM TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5

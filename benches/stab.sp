@@ -15,7 +15,12 @@ XOPAMP VB VA VGO ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
 Vpcore VGO VG dc 0 ac {v_core}
 Ipcore 0 VGO dc 0 ac {i_core}
 XMIRROR VG VC VA VB ITAIL ISINK ICASC RP ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP VG ISU VDD VSS sisbar_startup
+XSTARTUP VG ISU PDH VDD VSS sisbar_startup
+
+* power-down held off, PD low and PDB at VDDD
+XPD PD PDB PDH VG VC VDD VSS sisbar_pd
+Rpd PD VSS 1k
+Rpdb PDB VDDD 1k
 
 * CM loop, broken between the R2 midpoint and the CM amp's input
 XOUTSTAGE RP RMS RN ICM ICMA VDD VSS sisbar_outstage

@@ -10,6 +10,7 @@ Vlogic vlogic 0 pwl(0 0 {logic_delay + 1n} 0 {logic_delay + 10u} {vddd * logic_p
 Rlogic vlogic VDDD 50
 
 .include benches/include/testmode_off.inc
+.include benches/include/pd_off.inc
 .include spice/sisbar_analog.spice
 
 * tester holds TPIN at 1 V; any channel that closes shows as current

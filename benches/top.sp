@@ -12,7 +12,7 @@ Rlogic vlogic vddd 50
 
 XANA VDD VSS VREFP VREFN tpin sel0 sel1 sel2 sel3 sel4 sel5 sel6
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 trim0 trim1 trim2 trim3 trim4 trim5
-+ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 sisbar_analog
++ trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 pd pdb sisbar_analog
 
 * ADC reservoir and tester load
 Cres VREFP VREFN 200p

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 BLOCKS = ("sisbar_outstage", "sisbar_bufp", "sisbar_bufn", "sisbar_startup", "sisbar_tmux",
-          "sisbar_trim")
+          "sisbar_trim", "sisbar_pd")
 
 # leaf cells that other blocks instantiate, counted inside each block that uses them
 SHARED = ("sisbar_shifter",)

@@ -18,7 +18,7 @@ Rselb6 SELB6 VDDD 1k
 
 XANA VDD VSS VREFP VREFN TPIN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
 + SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5
-+ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 sisbar_analog
++ TRIMB0 TRIMB1 TRIMB2 TRIMB3 TRIMB4 TRIMB5 PD PDB sisbar_analog
 
 * ADC reservoir and tester load
 Cres VREFP VREFN 200p

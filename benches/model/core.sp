@@ -9,7 +9,8 @@ Vgnd VSS 0 0
 XARRAY VA VB E2 VSS VSS VSS VSS TA0 TA1 TA2 TA3 TA4 TA5 TB0 TB1 TB2 TB3 TB4 TB5 sisbar_array
 XOPAMP VB VA VG ITAIL ISINK ICASC VC VDD VSS sisbar_opamp
 XMIRROR VG VC MA MB ITAIL ISINK ICASC IOUT ICM IBP IBN ICMA ISU VDD VSS sisbar_mirror
-XSTARTUP VG ISU VDD VSS sisbar_startup
+XSTARTUP VG ISU PDH VDD VSS sisbar_startup
+XPD PD PDB PDH VG VC VDD VSS sisbar_pd
 Vbranch_a MA VA 0
 Vbranch_b MB VB 0
 Cw_vg VG VSS 10f
@@ -38,6 +39,10 @@ Vtrimb2 TRIMB2 VSS pwl(0 0 10u {vddd*(1-trim_b2)})
 Vtrimb3 TRIMB3 VSS pwl(0 0 10u {vddd*(1-trim_b3)})
 Vtrimb4 TRIMB4 VSS pwl(0 0 10u {vddd*(1-trim_b4)})
 Vtrimb5 TRIMB5 VSS pwl(0 0 10u {vddd*(1-trim_b5)})
+
+* power-down held off, PDB ramped with the supply
+Vpd PD VSS 0
+Vpdb PDB VSS pwl(0 0 10u {vddd})
 
 * hold each mirror output at its level in the whole circuit
 Viout IOUT VSS 2.15

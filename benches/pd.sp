@@ -1,0 +1,61 @@
+SISBAR power-down current and wake-up from a drifted common mode
+
+* PD asserted from the start, released at t_wake, asserted again from the running state at t_sleep
+.param t_wake=20u t_sleep=150u t_stop=200u
+
+* supplies settled, through their source impedance
+Vsup vsup 0 {vdd}
+Rsup vsup VDD 2
+Vgnd VSS 0 0
+Vlogic vlogic 0 {vddd}
+Rlogic vlogic VDDD 50
+
+.include benches/include/testmode_off.inc
+.include spice/sisbar_analog.spice
+
+* PD and PDB through the controller's output impedance, edges of 2 ns
+Vpd pd_drive 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake + 2n} 0 {t_sleep} 0 {t_sleep + 2n} {vddd})
+Rpd pd_drive PD 1k
+Vpdb pdb_drive 0 pwl(0 0 {t_wake} 0 {t_wake + 2n} {vddd} {t_sleep} {vddd} {t_sleep + 2n} 0)
+Rpdb pdb_drive PDB 1k
+
+* Gear integration: the trapezoidal rule rings point to point on the supply current after a PD edge
+.options method=gear
+
+* outputs after a long power-down: the reservoir still holds 1 V, its common mode has sunk to VSS
+.ic v(VREFP)=1.0 v(VREFN)=0
+
+.control
+save VREFP VREFN vsup#branch v.xana.via#branch xana.vg xana.vc
+tran 0.1u 200u
+let vref = v(VREFP) - v(VREFN)
+let vmid = (v(VREFP) + v(VREFN)) / 2
+let idd = -i(vsup) * 1e6
+let ia = i(v.xana.via) * 1e6
+
+* standby current: from the drifted start, then after power-down from the running state
+meas tran idd_drift avg idd from=15u to=20u
+meas tran idd_sleep avg idd from=190u to=200u
+meas tran icore_pd_ua avg ia from=190u to=200u
+echo "idd_pd_drift_ua = $&idd_drift"
+echo "idd_pd_sleep_ua = $&idd_sleep"
+let idd_worst = idd_drift
+if idd_sleep > idd_worst
+  let idd_worst = idd_sleep
+end
+echo "idd_pd_ua = $&idd_worst"
+
+* running state before the second power-down, for scale
+meas tran idd_run_ua avg idd from=140u to=150u
+meas tran icore_ua avg ia from=140u to=150u
+meas tran vcm_v avg vmid from=140u to=150u
+
+* wake-up: error 50 us after PD falls against the settled value, which is held to func's window
+meas tran wake_vref_v avg vref from=140u to=150u
+meas tran vref_50us find vref at=70u
+let wake_err = abs(vref_50us - wake_vref_v) / abs(wake_vref_v) * 100
+echo "wake_err_pct = $&wake_err"
+meas tran vg_pd_v find v(xana.vg) at=19u
+meas tran vc_pd_v find v(xana.vc) at=19u
+.endc
+.end
