@@ -1,7 +1,7 @@
 SISBAR power-down current and wake-up from a drifted common mode
 
-* PD asserted from the start, released at t_wake, asserted again from the running state at t_sleep
-.param t_wake=20u t_sleep=150u t_stop=200u
+* PD is asserted from the start, released at 20 us and asserted again from the running state at
+* 150 us.
 
 * supplies settled, through their source impedance
 Vsup vsup 0 {vdd}
@@ -14,9 +14,9 @@ Rlogic vlogic VDDD 50
 .include spice/sisbar_analog.spice
 
 * PD and PDB through the controller's output impedance, edges of 2 ns
-Vpd pd_drive 0 pwl(0 {vddd} {t_wake} {vddd} {t_wake + 2n} 0 {t_sleep} 0 {t_sleep + 2n} {vddd})
+Vpd pd_drive 0 pwl(0 {vddd} 20u {vddd} 20.002u 0 150u 0 150.002u {vddd})
 Rpd pd_drive PD 1k
-Vpdb pdb_drive 0 pwl(0 0 {t_wake} 0 {t_wake + 2n} {vddd} {t_sleep} {vddd} {t_sleep + 2n} 0)
+Vpdb pdb_drive 0 pwl(0 0 20u 0 20.002u {vddd} 150u {vddd} 150.002u 0)
 Rpdb pdb_drive PDB 1k
 
 * Gear integration: the trapezoidal rule rings point to point on the supply current after a PD edge
@@ -55,6 +55,20 @@ meas tran wake_vref_v avg vref from=140u to=150u
 meas tran vref_50us find vref at=70u
 let wake_err = abs(vref_50us - wake_vref_v) / abs(wake_vref_v) * 100
 echo "wake_err_pct = $&wake_err"
+
+* wake-up time: from PD's fall to Vref's last entry into 1 % of its settled value
+let err_run = abs(vref - wake_vref_v) / abs(wake_vref_v) * 100
+meas tran t_within when err_run=1 cross=last from=20u to=140u
+let wake_time = (t_within - 20u) * 1e6
+echo "wake_time_us = $&wake_time"
+
+* outputs 50 us into the second power-down: the reservoir's difference and the common mode
+meas tran vref_asleep find vref at=200u
+meas tran vcm_asleep_v find vmid at=200u
+let hold_drift = (vref_asleep - wake_vref_v) * 1e3
+echo "vref_hold_drift_mv = $&hold_drift"
+
+* pull-ups at the end of the first power-down
 meas tran vg_pd_v find v(xana.vg) at=19u
 meas tran vc_pd_v find v(xana.vc) at=19u
 .endc

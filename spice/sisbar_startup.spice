@@ -9,7 +9,7 @@ XMN K ISU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ t
 
 * pull-up, 2.4 Meg: K stays high while ISU is below the sense threshold
 * In power-down XMcut opens the string at its VDD end, because ISU is then zero and the string
-* would draw 1.4 uA through XMhold.
+* would draw about 1.9 uA at tt through XMhold.
 XMcut RK_0 PDH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm on, under 0.2 % of the string
 XRK1 RK_0 RK_1 VSS sky130_fd_pr__res_high_po w=0.35 l=430
 XRK2 RK_1 RK_2 VSS sky130_fd_pr__res_high_po w=0.35 l=430

@@ -172,3 +172,19 @@ def test_channel_pairs_measure_each_pair_at_its_window_end():
     ends = [float(end) for end in re.findall(r"^\* \w+ to \w+: [0-9.]+ us to ([0-9.]+) us$", text, re.M)]
     measured = [float(value) for value in re.findall(r"^meas tran vref_tmp avg vref from=\S+ to=([0-9.]+)u$", text, re.M)]
     assert measured == [round(end, 2) for end in ends]
+
+
+# Every deck on the test-mode fixture holds PD off through pd_off.inc or drives PD itself.
+def test_every_deck_on_the_test_mode_fixture_drives_pd():
+    decks = sorted(path for pattern in ("benches/*.sp", "benches/model/*.sp") for path in ROOT.glob(pattern))
+    checked = []
+    for path in decks:
+        text = path.read_text()
+        if ".include benches/include/testmode_off.inc" not in text:
+            continue
+        checked.append(path.name)
+        held = ".include benches/include/pd_off.inc" in text
+        driven = re.search(r"^R\w+ \w+ PD 1k$", text, re.M)
+        assert held or driven, f"{path.relative_to(ROOT)} leaves PD floating"
+    print(f"{len(checked)} decks on the fixture: {checked}")
+    assert len(checked) > 10
