@@ -1,8 +1,8 @@
 SISBAR wake-up after a PD pulse
 
 * One pulse of width pd_width once the core has settled from the supply ramp. Too short a pulse
-* leaves the shifter where it was; a middle width can leave VC high while VG is near its running
-* level.
+* leaves the shifter where it was, and a middle width can leave VC high while VG is near its
+* running level.
 .param pd_width=1u t_pulse=70u
 
 * supplies through their source impedance

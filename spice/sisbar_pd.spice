@@ -8,7 +8,7 @@
 Xshift PD PDB on onb VDD VSS sisbar_shifter
 
 * drivers, so that no switch gate loads the shifter's latch
-* PDHB is low in power-down and drives the pull-ups; PDH is high in power-down.
+* PDHB falls and PDH rises in power-down.
 XMip1 PDHB on VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two small gates, tens of ns are plenty
 XMin1 PDHB on VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two small gates, tens of ns are plenty
 XMip2 PDH PDHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two small gates in the start-up
@@ -16,12 +16,13 @@ XMin2 PDH PDHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 
 * pull-ups on VG and VC
 * Both drains sit in the n-well tied to VDD, so their junctions land on VDD, and the gate overlap
-* lands on PDHB, which XMip1 holds at VDD while running. Neither adds to VG's VSS-side budget.
-XMpg VG PDHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts VG's 20 pF in about 1 us at ss_cold, leaks pA while off
-XMpc VC PDHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts VC's 5 pF in well under 1 us
+* lands on PDHB, which XMip1 holds at VDD while running. Of the 1.1 fF that XMpg puts on VG at
+* tt, none is on VSS, so it adds nothing to VG's VSS-side budget.
+XMpg VG PDHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts VG's 20 pF in about 1 us at ss_cold, leaks about 0.1 fA off at tt
+XMpc VC PDHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts VC's 5 pF in about 0.3 us at ss_cold
 
 * wire load estimate
-* PDHB and PDH only; VG's route to the switch runs over the VDD well with the mirror's.
+* VG's and VC's routes to the switches are left out, because they run over the VDD-tied n-well.
 Cw_pdhb PDHB VSS 5f
 Cw_pdh PDH VSS 10f
 .ends sisbar_pd

@@ -49,7 +49,7 @@ CONTROLLER_OUTPUTS = ([f"sel{k}" for k in range(7)] + [f"selb{k}" for k in range
                       + [f"trim{k}" for k in range(6)] + [f"trimb{k}" for k in range(6)])
 
 # PD and PDB held inactive by two fixed sources, through the controller's output impedance, until
-# the controller drives them; PDB follows the vddd net so that it ramps with the logic supply
+# the controller drives them. PDB's source sits on the vddd net, so it ramps with the logic supply.
 POWER_DOWN_HOLD = [
     "* power-down held off: PD low, PDB at VDDD",
     "Vpd pd_hold 0 0",

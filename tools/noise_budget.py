@@ -11,12 +11,13 @@ TOTAL = "onoise_total"
 
 # every block's share is printed, even at zero, so that a figure never goes missing
 BLOCKS = ("opamp", "mirror", "array_pnp", "array_res", "outstage", "bufp", "bufn",
-          "startup", "tmux", "trim", "bench")
+          "startup", "tmux", "trim", "pd", "bench")
 
 # The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and NaN at ss_cold
-# with no drain-source voltage, so the NMOS of the test mux and of the trim switches are
-# left out of the shares. Their listed noise stays in ngspice's total, so it is bounded.
-EXCLUDED_BLOCKS = ("tmux", "trim")
+# with no drain-source voltage, so the NMOS of the test mux, of the trim switches and of the
+# power-down leaf's shifter and drivers are left out of the shares. Their listed noise stays in
+# ngspice's total, so it is bounded.
+EXCLUDED_BLOCKS = ("tmux", "trim", "pd")
 EXCLUDED_MODEL = "nfet"
 EXCLUDED_LIMIT = 0.01
 
@@ -183,7 +184,8 @@ def main(argv=None):
     # name the largest blocks and devices
     listed = excluded_power(total, contributions, excluded)
     log(f"{args.band}: {math.sqrt(total) * 1e6:.2f} uV rms from {len(included)} devices; "
-        f"{len(excluded)} NMOS of the test mux and the trim left out of the shares, listing "
+        f"{len(excluded)} NMOS of the test mux, the trim and the power-down leaf left out of the "
+        f"shares, listing "
         f"{100.0 * listed / total:+.4f} % of the total together")
     for name in excluded:
         if block_of(name) == "trim" and abs(contributions[name]) > 1e-7 * total:

@@ -83,7 +83,9 @@ pd_width=10n,30n,100n,300n,1u,3u`, on the schematics with the array, op-amp and 
 The standby current 40 us after PD from the running state is still falling, as the outputs and
 the buffers' internal nodes discharge. Started in power-down, the leakage alone is 0.26 to 8.2 nA.
 With VDDD absent, PDH stays below 25 nV and Vref settles to the same value as with VDDD present
-at every corner. A 3 ns pulse does not flip the shifter at ss_cold, a 6 ns pulse flips it
+at every corner. With VDDD 100 us late (`signoff sim signoff/sisbar.toml startup --corner
+tt,ss_cold --samples 0 --at logic_delay=100e-6`), the startup rows are met with 1.0013 V and
+1.0002 V, so the shifter also stays running when VDDD arrives after the core has settled. A 3 ns pulse does not flip the shifter at ss_cold, a 6 ns pulse flips it
 halfway (PDH 1.5 V) and a 10 ns pulse flips it fully, so the sweep starts at 10 ns. A 100 ns
 pulse at ss_cold leaves VC at 2.39 V while VG is at 1.84 V, the middle-width case of RV3-7; the
 core still restarts, and every width gives at most 0.00032 % at 50 us.
@@ -102,5 +104,10 @@ holds the last value should say that the held value is approximate.
   minus 4.9 uA about a mean of 25 nA at tt, for the rest of the run. The mean was right, but any
   window shorter than the run would have been a gamble. The three decks use Gear integration,
   which gives 22 to 29 nA in the same window without ringing.
+- The noise bench's budget stopped with an error, because the power-down leaf's fully-on NMOS
+  (the second inverter's, with no drain-source voltage) lists a negative thermal noise power of
+  -5.6e-31 V^2, the kit's known fault. `tools/noise_budget.py` now leaves the leaf's NMOS out of
+  the shares, as it does those of the test mux and the trim, and still bounds their listed sum
+  in the total. The band at tt is 124.2 uV before and after the leaf.
 - The first wake-up time was measured over the whole run, and so found the error's last crossing
   at the second PD edge (130 us). The measurement now ends before that edge.
