@@ -7,7 +7,7 @@ XRS1 ISU RS_1 VSS sky130_fd_pr__res_high_po w=0.35 l=363
 XRS2 RS_1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=363
 XMN K ISU VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=4 as=4 pd=17 ps=17 $ takes K to a few mV once running, even at 3.6 V and 85 C
 
-* pull-up, 2.4 Meg: K stays high while ISU is below the sense threshold
+* pull-up, about 1.7 MOhm at tt: K stays high while ISU is below the sense threshold
 * In power-down XMcut opens the string at its VDD end, because ISU is then zero and the string
 * would draw about 1.9 uA at tt through XMhold.
 XMcut RK_0 PDH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm on, under 0.2 % of the string

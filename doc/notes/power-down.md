@@ -50,7 +50,7 @@ Every path from VDD to VSS that conducts while running was checked for power-dow
 VC's only return to VSS is XMX3, which turns off with VG, so the VC pull-up draws nothing
 (RV3-2). Any later return on VC must also turn off with VG or open in power-down.
 
-The start-up string measures about 1.7 MOhm at tt, not the 2.4 MOhm that its comment and the
+The start-up string measures about 1.7 MOhm at tt, not the 2.4 MOhm that its old comment and the
 architecture give. Without XMcut it draws 1.94 uA at tt and 1.65 uA at ss_cold through XMhold.
 The planted fault `tests/faults/startup_pullup_uncut.patch` removes XMcut, and the idd_pd row
 catches it at tt and at ss_cold, the two corners run with the patch applied.
