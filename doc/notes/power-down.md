@@ -92,9 +92,10 @@ core still restarts, and every width gives at most 0.00032 % at 50 us.
 
 ## Outputs in power-down
 
-The 200 pF reservoir does not hold the difference exactly. 50 us into the second power-down at
-tt, the difference has risen by 28.6 mV and the common mode has fallen from 1.65 to 1.46 V, so the
-buffers' output devices draw unequal currents from the two plates while their bias decays. The
+The 200 pF reservoir does not hold the difference exactly. 50 us into the second power-down, the
+difference has risen by 22.3 mV (ss_cold) to 35.2 mV (ff_hot), 28.6 mV at tt, and the common mode
+has fallen from 1.65 to 1.46 V at tt. The buffers' output devices draw unequal currents from the
+two plates while their bias decays, about 110 nA of difference at tt. The
 wake-up restarts the outputs in either case, so the rows are not affected, but a model that
 holds the last value should say that the held value is approximate.
 
