@@ -61,10 +61,7 @@ Vlogic vlogic 0 pwl(0 0 10u {vddd})
 Rlogic vlogic vddd 50
 """
 
-# PD and PDB from the tester stimulus's two fixed sources, power-down held off
-POWER_DOWN = "\n".join(gen_tester.POWER_DOWN_HOLD) + "\n"
-
-ANALOG = POWER_DOWN + """
+ANALOG = """
 XANA VDD VSS VREFP VREFN tpin sel0 sel1 sel2 sel3 sel4 sel5 sel6
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 trim0 trim1 trim2 trim3 trim4 trim5
 + trimb0 trimb1 trimb2 trimb3 trimb4 trimb5 pd pdb sisbar_analog
