@@ -276,6 +276,13 @@ def run_model(run_dir, params, points):
     (run_dir / "vvp.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"vvp exited {result.returncode}: {result.stdout.strip()[-300:]}")
+
+    # the testbench's power-down sequence must have run
+    summary = [line for line in result.stdout.splitlines()
+               if line.startswith("sisbar_vref_tb: power-down,")]
+    if not summary or not summary[-1].endswith(" 0 failures"):
+        raise BenchError("the model testbench gave no clean power-down result")
+    log(summary[-1].partition(": ")[2])
     table = read_wrdata(str(run_dir / "model.dat"))
     if table["vref"].size != len(points):
         raise BenchError(f"the model gave {table['vref'].size} points for {len(points)}")

@@ -1,5 +1,7 @@
 // SISBAR real-number reference model
 
+`timescale 1ns / 1ps
+
 module sisbar_vref #(
     // reference conditions of the parameters
     parameter real T_NOM     = 27.0,      // C
@@ -64,16 +66,25 @@ module sisbar_vref #(
     parameter real ROUT_P    = 0.0,       // Ohm
     parameter real ROUT_P_TC = 0.0,       // 1/C
     parameter real ROUT_N    = 0.0,
-    parameter real ROUT_N_TC = 0.0
+    parameter real ROUT_N_TC = 0.0,
+
+    // supply current, running and in power-down, and the wake-up delay
+    // IDD_PD is the 1 uA bound of the idd_pd row until the pd bench's figure replaces it, and
+    // T_WAKE the start-up row's 50 us until the pd bench's wake-up time does.
+    parameter real IDD_RUN   = 225.0e-6,  // A, idd row at tt
+    parameter real IDD_PD    = 1.0e-6,    // A
+    parameter real T_WAKE    = 50.0e-6    // s, from PD falling
 ) (
     input  real temp,                     // C
     input  real vdd,                      // V
     input  real iload,                    // A, drawn from VREFP into VREFN
     input  logic [5:0] trim,              // TRIM[k] = 1 leaves segment k in R3
+    input  logic pd,                      // PD from the controller
     output real vrefp,
     output real vrefn,
     output real vref,
-    output real vcm
+    output real vcm,
+    output real idd                       // A
 );
 
     localparam real BOLTZMANN = 1.380649e-23;
@@ -88,6 +99,16 @@ module sisbar_vref #(
     real i_ptat, i_ctat, i_core;
     real k_out, i_out, v_r2, v_rm;
     real shift_p, shift_n, rout_p, rout_n;
+    real vrefp_run, vrefn_run, vref_run, vcm_run;
+
+    // The common mode is not modelled in power-down or during wake-up, so VREFP, VREFN and VCM
+    // read NaN there. Any level derived from them then shows that it is undefined.
+    localparam real UNDEFINED = 0.0 / 0.0;  // NaN
+
+    logic awake = 1'b1;
+    real vref_held = UNDEFINED;
+    integer wake_request = 0;
+    integer wake_due = 0;
 
     always @* begin
         dt = temp - T_NOM;
@@ -129,10 +150,46 @@ module sisbar_vref #(
         shift_n = VOS_N + VOS_N_TC1 * dt + VOS_N_TC2 * dt * dt + VOS_N_VDD * dv;
         rout_p = ROUT_P * (1.0 + ROUT_P_TC * dt);
         rout_n = ROUT_N * (1.0 + ROUT_N_TC * dt);
-        vrefp = v_rm + 0.5 * v_r2 + shift_p - rout_p * iload;
-        vrefn = v_rm - 0.5 * v_r2 + shift_n + rout_n * iload;
-        vref = vrefp - vrefn;
-        vcm = 0.5 * (vrefp + vrefn);
+        vrefp_run = v_rm + 0.5 * v_r2 + shift_p - rout_p * iload;
+        vrefn_run = v_rm - 0.5 * v_r2 + shift_n + rout_n * iload;
+        vref_run = vrefp_run - vrefn_run;
+        vcm_run = 0.5 * (vrefp_run + vrefn_run);
+    end
+
+    // enter power-down, holding the last running difference
+    always @(posedge pd) begin
+        if (awake)
+            vref_held = vref_run;
+        awake = 1'b0;
+        wake_request = wake_request + 1;
+    end
+
+    // wake T_WAKE after PD falls
+    // Each fall schedules its own wake event, and only the latest one counts, so a PD pulse
+    // inside the delay restarts it.
+    always @(negedge pd) begin
+        wake_request = wake_request + 1;
+        wake_due <= #(T_WAKE * 1s) wake_request;
+    end
+
+    always @(wake_due)
+        if (wake_due == wake_request && !pd)
+            awake = 1'b1;
+
+    // outputs
+    always @* begin
+        if (awake) begin
+            vrefp = vrefp_run;
+            vrefn = vrefn_run;
+            vref = vref_run;
+            vcm = vcm_run;
+        end else begin
+            vrefp = UNDEFINED;
+            vrefn = UNDEFINED;
+            vref = vref_held;
+            vcm = UNDEFINED;
+        end
+        idd = pd ? IDD_PD : IDD_RUN;
     end
 
 endmodule

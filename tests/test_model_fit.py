@@ -151,6 +151,13 @@ def test_model_equations(tmp_path):
     assert by_code[0] > by_code[32] > by_code[63]
 
 
+def test_model_power_down_sequence(tmp_path):
+    model_bench.run_model(tmp_path, {"R_UNIT": 1600.0, "T_WAKE": 20e-6}, [(27.0, 3.3, 0.0, 32)])
+    log = (tmp_path / "vvp.log").read_text()
+    assert "wake-up after 20.0 us" in log
+    assert "power-down, 8 checks, 0 failures" in log
+
+
 def test_model_rejects_a_code_out_of_range(tmp_path):
     params = {"R_UNIT": 1600.0}
     with pytest.raises(model_bench.BenchError):
