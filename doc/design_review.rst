@@ -16,6 +16,10 @@ fix belongs to a later step says so. A review of the core-amplifier work added N
 that covers it and whether its figure comes from the model, the schematics with the array extracted
 (schematic below) or a routed layout.
 
+Revision 3 of the plan (power-down for standby, every leaf drawn, and the analog IP as one hard
+macro) was reviewed by one reviewer, who worked power-down, wake-up and mode changes through it by
+hand and added RV3-1 to RV3-7. The third table holds them.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 28 8 30 28
@@ -411,3 +415,98 @@ Revision 2
        benches do.
      - stab at every corner in the sign-off run (schematic): pm_core 64.3 deg at worst, and the run
        printed no note on a transient operating point.
+
+Revision 3
+----------
+
+Power-down (the architecture, revision 3, part 1) is built. The drawn leaves and the hard macro
+(parts 2 and 3) are not, so RV3-1 and the macro's LVS of RV3-4 are planned with the drawing of the
+macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built or planned
+     - Covered by
+   * - RV3-1
+     - The macro's one row, Vref at DC, cannot see wiring capacitance. A 200 um VG path on minimum
+       metal over the substrate adds about 16 fF to VSS, the whole 50 dB budget, and would cost
+       3-6 dB at 100 kHz unseen.
+     - serious
+     - Planned with the drawing of the macro: VG and VC run at the top level over n-well or a
+       shield tied to VDD, the start-up kick and the power-down switches sit against the mirror,
+       and the macro's configuration holds psrr at 100 kHz, the four phase margins and wake-up, and
+       prints VG's and VC's extracted capacitance to VSS against the budget. Built so far: the
+       drains of sisbar_pd's two switches sit in the n-well tied to VDD, and an AC run of the leaf
+       alone at tt gave 1.13 fF from VG, none of it to VSS (the design note on power-down).
+     - Planned with the drawing of the macro: psrr, stab and wake-up on the extracted macro.
+   * - RV3-2
+     - A VC pull-up in power-down would leave VC's return to VSS conducting if that return were a
+       resistor or were fed by a cascoded output, 2-7 uA against the 1 uA target.
+     - serious
+     - VC's only return to VSS is the mirror's NMOS XMX3, a copy of the diode XMX2 that XMX1, an
+       uncascoded VG output, feeds, so it turns off with VG. The start-up pull-up string, the one
+       resistor string fed from VDD, is opened by a PMOS (1/1) in series at its VDD end, and an
+       NMOS (1/1) holds the kick's gate low. The design note on power-down lists every static path
+       and its state in power-down. The planted fault fault_pd_pullup (``tests/faults/startup_pullup_uncut.patch``,
+       the series PMOS left out, about 1.9 uA at tt) must fail idd_pd.
+     - pd, idd_pd at every corner: (CI). pd_ramp, idd_pd_ramp at every corner: (CI).
+       fault_pd_pullup caught by idd_pd: (CI).
+   * - RV3-3
+     - PD asserted between frames during a tester's one-temperature trim: E1 and E2 read near 0 V,
+       dVbe near zero, and the code goes to a rail (up to 47 ppm/C and 18.6 mV).
+     - serious
+     - The controller holds PD low from the loading edge of a channel word that names a channel
+       until a word that names none loads, and from the unlock key's loading edge to the next
+       window's. A window without a TCK edge ends either hold at TLATCH falling (the datasheet's
+       section Power-down). The planted fault fault_logic_pd_unlock
+       (``tests/faults/ctrl_pd_unmasked_in_unlock.patch``, the unlock's hold without TLATCH, so PD
+       passes in the unlocked window up to its loading edge) must fail ctrl_bench.
+     - ctrl_tb (``make ctrl-tb``, the controller at 57a6136, RTL in Verilator) toggles PD_IN in
+       every protocol state, through each hold and at each TLATCH edge: 0 failures over 469,033
+       checks. fault_logic_pd_unlock caught by ctrl_bench: (CI). top with PD_IN toggled while E1
+       is observed through the controller in d_cosim, Vref and the core current unchanged: (CI).
+   * - RV3-4
+     - The port lists did not close: sisbar_startup had no K or PD port, and sisbar_mirror's VC
+       was missing from the table.
+     - minor
+     - PDH enters sisbar_startup, where it holds K low and opens the pull-up string. sisbar_pd has
+       the ports PD PDB PDH VG VC VDD VSS, and the block list gives every leaf's ports as built,
+       VC among sisbar_mirror's.
+     - Planned with the drawing of the macro: netgen LVS of the macro against the analog top.
+       Until then every bench simulates the analog top with these ports.
+   * - RV3-5
+     - A registered PD would never change in the field, because TCK and TLATCH run only on a
+       tester.
+     - minor
+     - PD is RST_N and PD_IN and neither hold, through gates only, and PDB is its complement. The
+       flow bounds the paths from PD_IN and RST_N to PD and PDB at 10 ns beyond their port delays.
+       ctrl_reset keeps PD_IN unknown while RST_N is low and toggles it at every latch.
+     - ctrl_tb as for RV3-3. ctrl_reset (``make ctrl-reset``, the controller at 57a6136, RTL in
+       Icarus): 0 unknown outputs over 70,963 samples. ctrl_flow (``bash flow/ctrl_flow.sh``,
+       routed layout): 0 violations, setup slack 7.211 ns (RST_N to PD at the slow corner), hold
+       slack 0.2885 ns, 1,716.65 um2. The design notes on the PD port delays and on the
+       testbench's PD_IN toggle race record the two failures met.
+   * - RV3-6
+     - The 200 pF holds only the outputs' difference. Their common mode drifts toward VSS in
+       power-down, so a wake-up restarts the outputs.
+     - minor
+     - The datasheet says so (section Outputs in power-down). The model gives NaN for the common
+       mode and the single outputs in power-down and through its wake-up delay, and holds only
+       Vref. The pd bench starts its wake-up from VREFP at 1.0 V and VREFN at 0 V, set by .ic.
+     - pd, wake_err and wake_vref at every corner: (CI). The model bench's power-down sequence
+       (``signoff sim signoff/sisbar.toml model --corner tt``, model at 37a3e90): 8 checks, no
+       failure, with err_mv 0.054 mV.
+   * - RV3-7
+     - A PD pulse shorter than the shifter's flip passes trivially, and a pulse of middle width
+       can leave VC high while VG is near its running value.
+     - minor
+     - The pd_pulse bench sweeps one PD pulse of 10 ns, 30 ns, 100 ns, 300 ns, 1 us and 3 us at
+       ss_cold and ff_hot, and the rows wake_err_pulse and wake_vref_pulse keep the worst width. At
+       ss_cold a 3 ns pulse does not flip the shifter, 6 ns flips it halfway and 10 ns fully (the
+       design note on power-down).
+     - wake_err_pulse and wake_vref_pulse at the worst width: (CI).

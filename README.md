@@ -8,7 +8,7 @@ R2 split at its midpoint. A common-mode loop holds that midpoint at 1.65 V, and 
 buffers drive the 200 pF reservoir across the outputs. A production tester can put either pnp
 emitter, VREFP, VREFN or the R2 midpoint on TPIN through a shifted-in word. Through the same port it
 trims the ratio R3/R1, and so the slope of Vref, with a six-bit code chosen from one reading of the
-pnp emitters at 27 C.
+pnp emitters at 27 C. Between frames the chip's logic can turn every current off through PD_IN.
 
 ## Block diagram
 
@@ -34,11 +34,14 @@ pnp emitters at 27 C.
        ^ TRIM[5:0], TRIMB[5:0]
   VA, VB -> sisbar_opamp -> VG, the mirror's gate line
 
+  sisbar_pd: one sisbar_shifter, PMOS switches that pull VG and VC to VDD,
+             PDH -> sisbar_startup (holds the kick off, opens the pull-up string)
   sisbar_tmux: E1 E2 VREFP VREFN RM -> TPIN, precharge PRL (VSS) and PRH (VREFN),
                one sisbar_shifter a select line
-  sisbar_ctrl (SystemVerilog, VDDD 1.8 V): TCK TDI TLATCH RST_N -> SEL[6:0] SELB[6:0] -> sisbar_tmux
-                                                                  TRIM[5:0] TRIMB[5:0] -> sisbar_trim
-                                                                  TDO
+  sisbar_ctrl (SystemVerilog, VDDD 1.8 V): TCK TDI TLATCH RST_N PD_IN -> SEL[6:0] SELB[6:0] -> sisbar_tmux
+                                                                        TRIM[5:0] TRIMB[5:0] -> sisbar_trim
+                                                                        PD PDB -> sisbar_pd
+                                                                        TDO
 ```
 
 ## Pins and test interface
@@ -46,6 +49,21 @@ pnp emitters at 27 C.
 The pins, the test protocol and its timing limits, the trim words and the electrical
 characteristics at every corner are in the SISBAR datasheet, in the doc folder. Its sections Test
 interface, Trim and Controller give the protocol that the controller's testbench checks.
+
+## Power-down
+
+PD_IN, from the chip's 1.8 V logic, passes through the controller without a clock as PD and PDB.
+In sisbar_pd a level shifter, which powers up in the running state whether VDDD is present, absent
+or late, drives two PMOS switches that pull VG and VC to VDD. Every current in SISBAR is a mirror
+copy taken from those lines, so all of them stop, and PDH opens the start-up circuit's pull-up
+string, the one resistor string fed from VDD. The controller holds PD off while RST_N is low, while
+a test channel is made and while the trim is unlocked, so a power-down cannot disturb a tester.
+VREFP and VREFN float in power-down, and their common mode sinks toward VSS, so every wake-up is a
+full restart: the start-up circuit kicks the core as at power-up. The trim code and the test
+multiplexer keep their state. The benches `pd`, `pd_ramp` and `pd_pulse` measure the standby
+current and the wake-up from a drifted common mode, with PD across the supply ramp and in pulses
+from 10 ns to 3 us. The datasheet's section Power-down gives the timing, the holds and the
+figures, and the design note on power-down lists every static path checked.
 
 ## Results
 
@@ -233,13 +251,16 @@ minutes, so the trim wiring fault is aimed at it.
 ## Real-number model
 
 `model/sisbar_vref.sv` models Vref and the common mode against temperature, VDD and load current,
-from the core's equations. The command bench `model` (`model/model_bench.py`) simulates the array,
-the core, the output stage and the buffers alone through the decks in `benches/model/`, fits every
-parameter of the model to those blocks (`model/fit.py`), then runs the model in Icarus and the
-whole circuit in ngspice from -40 to 85 C and prints the worst difference in Vref (err_mv), the same
-at 3.0 and 3.6 V, under the load step's average current and at trim code 40, one unit of R3 above
-reset (err_code_mv), and the worst difference in common mode. The datasheet's section Real-number
-model gives the equations and the figures of each corner.
+from the core's equations. In power-down it holds Vref's last value, gives NaN for the common mode
+and the single outputs and draws the standby current, and it wakes a stated delay after PD falls.
+The command bench `model` (`model/model_bench.py`) simulates the array, the core, the output stage
+and the buffers alone through the decks in `benches/model/`, fits every parameter of the model to
+those blocks (`model/fit.py`), then runs the model in Icarus and the whole circuit in ngspice from
+-40 to 85 C and prints the worst difference in Vref (err_mv), the same at 3.0 and 3.6 V, under the
+load step's average current and at trim code 40, one unit of R3 above reset (err_code_mv), and the
+worst difference in common mode. The comparison runs with PD low, and the model's testbench then
+checks its power-down sequence, which the bench requires to pass. The datasheet's section
+Real-number model gives the equations and the figures of each corner.
 
 ## Controller
 

@@ -18,9 +18,10 @@ side the nets are IA, IB, IOUT and ICM, and on the load's side VA, VB, RP and VC
 | sisbar_outstage | RP RM RN VCM ICMA VDD VSS | Rcm of about 540 kOhm, NMOS sink, CM amplifier with its own bias diode, Miller compensation from the sink gate to RN, RP-RN and RN capacitors |
 | sisbar_bufp | IN FB OUT IBP VDD VSS | NMOS-input OTA, its pair cascoded from the tail and its PMOS load a degenerated low-voltage cascode mirror, 20 pF MIM on OUT |
 | sisbar_bufn | IN FB OUT IBN VDD VSS | PMOS-input OTA with its tail from IBN and its n-well on the common source, 20 pF MIM on OUT |
-| sisbar_startup | VG ISU VDD VSS | ISU into about 1 MOhm sensed against a 2.4 MOhm pull-up, a kick of about 8 uA pulled from VG through a 250 kOhm source resistor |
+| sisbar_startup | VG ISU PDH VDD VSS | ISU into about 1 MOhm sensed against a pull-up string of about 1.7 MOhm at tt, a kick of about 8 uA pulled from VG through a 250 kOhm source resistor; in power-down PDH turns on an NMOS (1/1) that holds the kick's gate low and turns off a PMOS (1/1) in series at the VDD end of the pull-up string |
 | sisbar_tmux | E1 E2 VREFP VREFN RM TPIN SEL0-SEL6 SELB0-SELB6 VDD VSS | five transmission gates, RM behind 100 kOhm, PRL and PRH precharge switches, one sisbar_shifter each |
 | sisbar_trim | TA0-TA5 TB0-TB5 TRIM0-TRIM5 TRIMB0-TRIMB5 VDD VSS | twelve 160/0.5 NMOS switches, each across one trim segment with its drain on the segment's upper tap, six gate drivers, and one sisbar_shifter a bit shared by both branches; bit 5's shifter takes its inputs crossed so that every bit powers up at the reset code 32 |
+| sisbar_pd | PD PDB PDH VG VC VDD VSS | one sisbar_shifter from PD and PDB, powering up in the running state, two inverters (1/0.5) that give PDHB and PDH so that no switch loads the shifter's latch, and two PMOS switches (2/1) from PDHB that pull VG and VC to VDD, their drains in the n-well tied to VDD so that they add nothing to VG's capacitance to VSS |
 | sisbar_shifter | SEL SELB ON ONB VDD VSS | the level shifter from VDDD to VDD: an NMOS input pair, a cross-coupled PMOS load biased toward its power-up state, a weak pull-down on ON and gate capacitors that set its direction during a slow ramp |
 
 ## Ports that differ from the plan

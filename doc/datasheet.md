@@ -7,7 +7,8 @@ bandgap core sets a current whose mirror copy flows through a floating resistor 
 loop holds the midpoint of R2 at 1.65 V, and two unity-gain buffers drive the reservoir across the
 outputs. A production tester can put either pnp emitter, VREFP, VREFN or the R2 midpoint on the test
 pin TPIN. It needs no external bias. Through the same test port you can trim the ratio R3/R1, and so
-the slope of Vref, with a six-bit code chosen from one reading of the pnp emitters at 27 C.
+the slope of Vref, with a six-bit code chosen from one reading of the pnp emitters at 27 C. Between
+frames the chip's logic can turn every current off through PD_IN.
 
 ## Sources of the figures
 
@@ -42,7 +43,8 @@ ff_high_rc (ff, high R and C, 3.6 V, 85 C). The plots are drawn from the same ru
 | TCK | input | test clock, up to 10 MHz |
 | TDI | input | test data, shifted LSB first while TLATCH is low |
 | TLATCH | input | break on its rising edge, make on its falling edge |
-| RST_N | input | asynchronous reset, active low, which also returns the trim to code 32 |
+| RST_N | input | asynchronous reset, active low, which also returns the trim to code 32 and holds power-down off |
+| PD_IN | input | power-down request from the chip's 1.8 V logic, active high, asynchronous (section Power-down) |
 | TDO | output | last bit of the shift register |
 
 ## Operation
@@ -51,7 +53,8 @@ You connect a 200 pF reservoir across VREFP and VREFN and hold RST_N low until V
 Test mode is then off, every test switch is open, the trim sits at its reset code 32, and Vref is
 within 1 % of its final value 50 us after the start of a 10 us supply ramp. If VDDD is absent, every
 level shifter of the test multiplexer resolves off, the trim's level shifters resolve to code 32,
-and the reference starts in the same way. You then write the part's own trim code (section Trim).
+the power-down shifter resolves to running, and the reference starts in the same way. You then
+write the part's own trim code (section Trim). Keep PD_IN low while the reference is in use.
 The outputs are meant for the sampling capacitors of column ADCs, switched across them. The
 load-step figures below are for a discharged 0.5 pF switched across the outputs at each rising edge
 of a 500 kHz clock.
@@ -80,6 +83,10 @@ extracted, except the model row.
 | Load-step error 1.5 us after each edge | 0.5 pF at 500 kHz, 200 pF across the outputs | 0.028 mV | 0.135 mV | 0.401 mV | 1 mV |
 | Load-step error, 85 C | each corner's process, passives and supply | 0.131 mV | 0.263 mV | 0.426 mV | 1 mV |
 | Supply current | tt, 3.3 V, 27 C | | 225 uA | | 400 uA |
+| Supply current in power-down | from a transient, worst of a start in power-down and 40 us after PD from the running state | (CI) | (CI) | (CI) | 1 uA (project row idd_pd) |
+| Wake-up error 50 us after PD falls | outputs' common mode drifted to VSS, reservoir at 1 V | (CI) | (CI) | (CI) | 1 % (project row wake_err) |
+| Settled Vref after wake-up | same start | (CI) | (CI) | (CI) | 0.9625-1.0375 V (project row wake_vref) |
+| Wake-up time | PD falling to Vref within 1 % of its settled value | (CI) | (CI) | (CI) | |
 | Start-up error from 50 us on | 10 us supply ramp, VDDD present or absent | 0.000006 % | 0.00006 % | 0.0036 % | 1 % |
 | Settled Vref after the ramp | VDDD present or absent | 0.9984 V | 1.0013 V | 1.0013 V | 0.9625-1.0375 V |
 | Test pin error | 10 pF tester load, worst channel | 0.0011 mV | 0.0011 mV | 0.043 mV | 1 mV |
@@ -452,6 +459,75 @@ needs Vref at -40 and 85 C at the reset code and at a second code.
 
 ![Box TC of each mismatch sample at code 32 and at the one-temperature code (transistors, array, op-amp and mirror extracted)](plots/trim_tc_histogram.png)
 
+## Power-down
+
+An image sensor can turn SISBAR off between frames. While PD is asserted, the power-down block
+(sisbar_pd) pulls the mirror's gate line VG and its cascode line VC to VDD. Every current in SISBAR
+is a copy of the core current taken from these two lines, so the core, the output stage, the
+buffers and the start-up circuit all turn off. The one resistor string fed straight from VDD, the
+start-up circuit's pull-up, is opened by a series PMOS, and the start-up kick is held off so that
+it cannot pull against VG's switch. When PD falls, VG and VC are released and the start-up circuit
+restarts the core as it does at power-up.
+
+PD reaches the analog supply's domain through one level shifter of the kind the test multiplexer
+uses. It powers up in the running state whether VDDD is present, absent or late, so a part whose
+logic supply is not yet up still gives Vref, and PD cannot be asserted while VDDD is absent.
+
+### PD_IN and the controller
+
+The controller passes PD_IN through as PD and PDB without a clock, so the chip's sequencer can use
+it while TCK and TLATCH are idle. Test mode has priority, so that a power-down between frames
+cannot corrupt a reading on TPIN or a trim procedure. The controller holds PD low (running) in
+these cases, whatever PD_IN does:
+
+| Condition | PD held low from | PD follows PD_IN again from |
+|---|---|---|
+| Reset | RST_N falling | RST_N rising |
+| A channel is made | the loading edge of a channel word for E1, E2, VREFP, VREFN or RM | the loading edge of a channel word for code 0, 6 or 7, or TLATCH falling after a channel word's window with no TCK edge |
+| The trim is unlocked | the loading edge of the unlock key 0x5A | the loading edge of the next window, or TLATCH falling if that window has no TCK edge |
+
+A register word leaves a made channel made, so a channel's hold on PD lasts through a trim write.
+The holds act on PD_IN's level, not on its edges. If PD_IN is high when a hold ends, the part powers
+down at that moment, and if a channel is made while the part is powered down, it wakes up. In that
+case allow the wake-up time as well as the channel's settling window before you read TPIN.
+
+| Timing | Value |
+|---|---|
+| PD_IN to PD and PDB inside the controller | at most 10 ns beyond the port delays, a bound that the routed controller meets |
+| Shortest PD pulse that flips the power-down shifter fully | 10 ns at ss_cold, from the pd_pulse bench (the design note on power-down) |
+| PD falling to Vref within 1 % of its settled value | at most 50 us (row wake_err), and the wake-up time at each corner in section Electrical characteristics |
+
+The rows wake_err_pulse and wake_vref_pulse require a full wake-up after one PD pulse of any width
+from 10 ns to 3 us at ss_cold and ff_hot, including a pulse of middle width that leaves VC high
+while VG is already near its running value. Shorter pulses are not covered.
+
+### Outputs in power-down
+
+VREFP and VREFN float in power-down. The 200 pF reservoir keeps their difference only roughly,
+because the buffers' output devices draw unequal currents from the two plates while their bias
+decays, and the common mode sinks toward VSS as it discharges. Every wake-up is therefore a full
+restart of the outputs, and the pd bench starts its wake-up from VREFP at 1.0 V and VREFN at 0 V.
+Do not sample Vref while PD is asserted or before the wake-up time has passed.
+
+| Figure | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|
+| Change of VREFP - VREFN 50 us after PD (vref_hold_drift_mv) | (CI) | (CI) | (CI) | (CI) | (CI) |
+| Common mode 50 us after PD (vcm_asleep_v) | (CI) | (CI) | (CI) | (CI) | (CI) |
+
+The test multiplexer and its level shifters keep their state in power-down, and the controller,
+on VDDD, keeps the trim code, so you need not write the code again after a wake-up.
+
+### Power-down rows
+
+The standby current, the wake-up error and the settled Vref at every corner are in the section
+Electrical characteristics. Three more cases are held by project rows:
+
+| Row | Case | Worst | Limit |
+|---|---|---|---|
+| idd_pd_ramp | PD rising halfway up the 10 us supply ramp | (CI) | 1 uA |
+| wake_err_ramp, wake_vref_ramp | PD falling at 40 us after that ramp, and the ramp with VDDD absent | (CI), (CI) | 1 %, 0.9625-1.0375 V |
+| wake_err_pulse, wake_vref_pulse | one PD pulse of 10 ns, 30 ns, 100 ns, 300 ns, 1 us or 3 us at ss_cold and ff_hot, worst width | (CI), (CI) | 1 %, 0.9625-1.0375 V |
+
 ## Controller
 
 The controller (`rtl/sisbar_ctrl.sv`) runs on VDDD from the sky130hd cells. Its self-checking
@@ -461,29 +537,36 @@ TCK edge and with several, TLATCH raised on a falling TCK edge, reset in the mid
 random sequences, at the timing limits. For the trim it writes every code with bit 6 clear and set,
 tries the trim words that must not load (after a channel word, without the key, a second one after
 a load, after windows without a TCK edge), writes register words while each channel is made, and
-resets in the key's and in the trim word's window. It checks break before make, the precharge, TDO,
-SELB against SEL, TRIM against its model from power-up on, TRIMB against TRIM and that no two
-channels are ever on together. On the controller at main d4e7c1d (`make ctrl-tb`) it made 225,671
-checks with no failure. In Icarus (`make ctrl-reset`), with every other input unknown while RST_N is
-low, no output was unknown at any of 70,949 samples from the assertion of reset on.
+resets in the key's and in the trim word's window. For power-down it toggles PD_IN in every
+protocol state, through each channel's hold and the unlock's, in windows without a TCK edge, and
+1 ns before, in the same time step as and 1 ns after each TLATCH edge, and then at scattered times
+through the random sequences. It checks break before make, the precharge, TDO, SELB against SEL,
+TRIM against its model from power-up on, TRIMB against TRIM, PD against its model and PDB against
+PD, and that no two channels are ever on together. On the controller with power-down (`make
+ctrl-tb`, branch pd-ctrl at 57a6136) it made 469,033 checks with no failure. In Icarus (`make
+ctrl-reset`), with every other input unknown while RST_N is low and PD_IN toggled at each latch, no
+output was unknown at any of 70,963 samples from the assertion of reset on.
 
 | Figure | Value | Source |
 |---|---|---|
 | Routing and antenna violations | 0 | routed layout, OpenROAD flow on sky130hd |
-| Worst setup slack, slow and fast corners, 5 % derate | 38.521 ns | routed layout, TCK at 10 MHz |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.3094 ns | routed layout |
-| Standard-cell area | 1,610 um2 | routed layout |
+| Worst setup slack, slow and fast corners, 5 % derate | 7.211 ns | routed layout, TCK at 10 MHz |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.2885 ns | routed layout |
+| Standard-cell area | 1,717 um2 | routed layout |
 | Die | 80 x 80 um | floorplan of the flow |
 
-The figures are from `bash flow/ctrl_flow.sh` on the controller at main d4e7c1d. Both corners are
-timed on the flow's one RC extraction (the sky130hd platform has a single set of extraction rules),
-with their own Liberty loaded one at a time. The hold margin is least at the fast corner.
+The figures are from `bash flow/ctrl_flow.sh` on the controller with power-down (branch pd-ctrl at
+57a6136). Both corners are timed on the flow's one RC extraction (the sky130hd platform has a
+single set of extraction rules), with their own Liberty loaded one at a time. PD_IN and RST_N reach
+PD through gates only, and each path is bounded at 10 ns beyond its port delays. The worst setup
+slack is on the path from RST_N to PD at the slow corner, and the hold margin is least at the fast
+corner.
 
 ## Real-number model
 
-The model (`model/sisbar_vref.sv`) gives VREFP, VREFN, Vref and the common mode against
-temperature, VDD, the current drawn from VREFP into VREFN and the trim code. It follows the core's
-equations:
+The model (`model/sisbar_vref.sv`) gives VREFP, VREFN, Vref, the common mode and the supply current
+against temperature, VDD, the current drawn from VREFP into VREFN, the trim code and PD. While it
+runs, it follows the core's equations:
 
 - Unit resistor: Ru(T) = R_UNIT (1 + R_TC1 dT + R_TC2 dT^2), with dT = T - 27 C. R1 is 13 units and
   R2 203 units. R3 is 120 units plus the weights of the segments that the code leaves in, plus
@@ -530,6 +613,39 @@ VG0 = 1.104 V, VBE_NOM = 0.7048 V, ETA = 4.97, N_DVBE = 1.013, Vos = 0.14 uV, k 
 of 1454 and 1440 Ohm for the VREFP and VREFN buffers. Each run folder keeps the whole set in
 `model_params.txt`.
 
+### Power-down in the model
+
+The model takes PD as the controller drives it, after the controller's holds:
+
+- PD rising: Vref holds the value it had just before, VREFP, VREFN and the common mode read NaN,
+  and the supply current is IDD_PD.
+- PD falling: the supply current returns to IDD_RUN at once, and Vref, VREFP, VREFN and the common
+  mode stay as in power-down for T_WAKE. After that the running equations above apply again. A new
+  PD pulse within T_WAKE starts the delay again from its own falling edge.
+- Running: the supply current is IDD_RUN, a constant.
+
+The common mode is not modelled in power-down or during the wake-up, because in the circuit it
+sinks toward VSS and the wake-up restarts it (section Outputs in power-down). NaN makes any level
+that a testbench derives from VREFP, VREFN or the common mode in that time undefined, where a
+number would look valid. The held Vref is a simplification too: the circuit's reservoir drifts by
+the figures given there, so use the held value only as a marker, never as a reference.
+
+| Parameter | Value | Source |
+|---|---|---|
+| IDD_RUN | 225 uA | the idd row at tt; not fitted, and constant over temperature and supply |
+| IDD_PD | 1 uA | the limit of the row idd_pd, until the pd bench's figure replaces it |
+| T_WAKE | 50 us | the start-up row's time, until the pd bench's wake-up time replaces it |
+
+The model bench's comparison with the transistors runs with PD low. Its testbench then runs a
+power-down sequence at the last comparison point and compares the model at each step with a copy
+that never powers down, and the bench fails unless all 8 checks pass. The steps are just before PD
+rises, just after it, after a change of temperature and supply in power-down, halfway through
+T_WAKE, after a second PD pulse within T_WAKE, 1 ns before the delay ends, 1 ns after it, and back
+at the last point. At tt (`signoff sim signoff/sisbar.toml model --corner tt --samples 0`, model
+against the schematics with the array, the op-amp and the mirror extracted, model at 37a3e90) the
+bench gave err_mv = 0.054 mV, err_3v0_mv = 0.067 mV, err_3v6_mv = 0.051 mV, err_load_mv =
+0.050 mV and err_code_mv = 0.066 mV, and the power-down sequence passed its 8 checks.
+
 ## Mismatch budget by block
 
 The budget comes from the recorded run `make mismatch-budget-recorded`: the op bench with 200
@@ -575,7 +691,7 @@ sit inside the 50 mV half-window of func_cm, and the second uses most of it. The
 | sisbar_array, bipolar core and resistor array | 31,632 um2, 197.6 x 160.1 um as drawn | layout, sisbar_array.area_um2 of `signoff run signoff/array.toml` |
 | sisbar_opamp, core op-amp | 31,363 um2, 191.9 x 163.4 um as drawn | layout, sisbar_opamp.area_um2 of `signoff run signoff/opamp.toml` |
 | sisbar_mirror, PMOS mirror bank | 27,582 um2, 472.3 x 58.4 um as drawn | layout, sisbar_mirror.area_um2 of `signoff run signoff/mirror.toml` |
-| sisbar_ctrl, controller | 1,610 um2 of cells, in an 80 x 80 um die | routed layout, OpenROAD flow |
+| sisbar_ctrl, controller | 1,717 um2 of cells, in an 80 x 80 um die | routed layout, OpenROAD flow |
 | sisbar_outstage | 13,214 um2 | estimate, sum of device areas |
 | sisbar_bufp | 28,456 um2 | estimate, sum of device areas |
 | sisbar_bufn | 19,369 um2 | estimate, sum of device areas |
