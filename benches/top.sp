@@ -27,7 +27,7 @@ Vcore_sense core_sense VSS 0
 .include spice/sisbar_analog.spice
 
 .control
-save VREFP VREFN VDD tpin xana.va xana.e2 xana.rm
+save VREFP VREFN VDD tpin xana.va xana.e2 xana.rm pd
 save v.xana.via#branch vcore_sense#branch
 save xana.xtrim.gate0 xana.xtrim.gate1 xana.xtrim.gate2 xana.xtrim.gate3 xana.xtrim.gate4 xana.xtrim.gate5
 tran 20n 352.5u
@@ -94,6 +94,20 @@ foreach k 1 2 3 4 5 6 7 8
   end
   echo "tmode_recovery_us_{$name} = $&recovery"
 end
+
+* PD_IN high while E1 is observed from TPIN at VSS, from the schedule in benches/include/tester.inc
+* The controller masks PD while a channel is made, so PD stays low, and Vref and the core current
+* over the pulse's last microsecond equal their values at the end of E1's window.
+meas tran vref_pd_after avg vref from=294.95u to=295.95u
+meas tran icore_pd_after avg ia from=294.95u to=295.95u
+meas tran vref_pd avg vref from=291.95u to=292.95u
+meas tran icore_pd avg ia from=291.95u to=292.95u
+meas tran pd_high max v(pd) from=288.95u to=292.95u
+let pd_vref_move = abs(vref_pd - vref_pd_after) * 1e3
+let pd_icore_move = abs(icore_pd - icore_pd_after) / icore_pd_after * 100
+echo "pd_mask_vref_mv = $&pd_vref_move"
+echo "pd_mask_icore_pct = $&pd_icore_move"
+echo "pd_mask_pd_max_v = $&pd_high"
 
 * trim writes while E1 and E2 are observed, from the schedule in benches/include/tester.inc
 * Each moves the code from the reset code to one unit of R3 more, settles, and returns. The

@@ -27,7 +27,7 @@ def microseconds(word):
 
 def test_every_channel_window_is_measured_at_its_end():
     channel_ends = [end for note, start, end in schedule()
-                    if not note.startswith(("none", "tester", "trim"))]
+                    if not note.startswith(("none", "tester", "trim", "PD_IN"))]
     ends = [microseconds(word) for word in top_list("ends")]
     print(f"schedule ends {channel_ends}, bench ends {ends}")
     assert ends == channel_ends
@@ -35,7 +35,7 @@ def test_every_channel_window_is_measured_at_its_end():
 
 def test_each_measurement_window_lies_inside_its_channel_window():
     windows = [(start, end) for note, start, end in schedule()
-               if not note.startswith(("none", "tester", "trim"))]
+               if not note.startswith(("none", "tester", "trim", "PD_IN"))]
     starts = [microseconds(word) for word in top_list("starts")]
     assert len(starts) == len(windows)
     for (window_start, window_end), start in zip(windows, starts):
@@ -44,7 +44,7 @@ def test_each_measurement_window_lies_inside_its_channel_window():
 
 def test_each_peak_window_opens_at_the_break_of_its_channel():
     windows = [(start, end) for note, start, end in schedule()
-               if not note.startswith(("none", "tester", "trim"))]
+               if not note.startswith(("none", "tester", "trim", "PD_IN"))]
     makes = [microseconds(word) for word in top_list("makes")]
     breaks = [microseconds(word) for word in top_list("breaks")]
     print(f"schedule makes {[start for start, end in windows]}, bench makes {makes}")
@@ -188,3 +188,19 @@ def test_every_deck_on_the_test_mode_fixture_drives_pd():
         assert held or driven, f"{path.relative_to(ROOT)} leaves PD floating"
     print(f"{len(checked)} decks on the fixture: {checked}")
     assert len(checked) > 10
+
+
+def test_the_pd_mask_is_measured_inside_its_pulse_and_its_channel():
+    pulses = [(note, start, end) for note, start, end in schedule() if note.startswith("PD_IN")]
+    assert len(pulses) == 1, "the schedule should hold one PD_IN pulse"
+    note, start, end = pulses[0]
+    channel = re.match(r"PD_IN high while (.+) is observed$", note).group(1)
+    windows = [(s, e) for n, s, e in schedule() if n == channel]
+    assert len(windows) == 1
+    text = (ROOT / "benches/top.sp").read_text()
+    during = re.search(r"^meas tran vref_pd avg vref from=([0-9.]+)u to=([0-9.]+)u$", text, re.M)
+    before = re.search(r"^meas tran vref_pd_after avg vref from=([0-9.]+)u to=([0-9.]+)u$", text, re.M)
+    assert during and before, "top.sp does not measure the PD mask"
+    print(f"pulse {start}-{end} us in {windows[0]}, measured {during.groups()} against {before.groups()}")
+    assert start < float(during.group(1)) < float(during.group(2)) <= end
+    assert end < float(before.group(1)) < float(before.group(2)) <= windows[0][1]
