@@ -195,7 +195,7 @@ fail with it.
 | Fault | Slip | Caught by |
 |---|---|---|
 | fault_circuit, fault_circuit_error | the start-up kick's drain typed as VC instead of VG (`tests/faults/startup_kick_open.patch`) | startup_vref, startup |
-| fault_circuit_model | R2b one unit long in the array generator (`tests/faults/r2b_one_unit_long.patch`) | model_vref |
+| fault_circuit_model | R2b one unit long in the array generator (`tests/faults/r2b_one_unit_long.patch`) | model_vref_typ (model_vref at tt) |
 | fault_trim_wiring | TRIM4 and TRIM5 swapped where the analog top wires the trim (`tests/faults/trim_bits_swapped.patch`) | trim_decode (also tc_trimmed, 30.0 ppm/C at tt in a copy) |
 | fault_logic | the precharge flops cleared by RST_N alone (`tests/faults/ctrl_precharge_clear_reset_only.patch`) | ctrl_bench |
 | fault_logic_unlock | a channel word leaves the trim unlock set (`tests/faults/ctrl_channel_word_keeps_unlock.patch`) | ctrl_bench |
