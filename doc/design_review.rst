@@ -454,8 +454,9 @@ macro.
        NMOS (1/1) holds the kick's gate low. The design note on power-down lists every static path
        and its state in power-down. The planted fault fault_pd_pullup (``tests/faults/startup_pullup_uncut.patch``,
        the series PMOS left out, about 1.9 uA at tt) must fail idd_pd.
-     - pd, idd_pd at every corner: (CI). pd_ramp, idd_pd_ramp at every corner: (CI).
-       fault_pd_pullup caught by idd_pd: (CI).
+     - pd, idd_pd at every corner: 0.022-0.036 uA. pd_ramp, idd_pd_ramp at every corner:
+       0.0003-0.011 uA. fault_pd_pullup (the pull-up's series PMOS left out) caught by idd_pd in
+       the same run.
    * - RV3-3
      - PD asserted between frames during a tester's one-temperature trim: E1 and E2 read near 0 V,
        dVbe near zero, and the code goes to a rail (up to 47 ppm/C and 18.6 mV).
@@ -468,8 +469,10 @@ macro.
        passes in the unlocked window up to its loading edge) must fail ctrl_bench.
      - ctrl_tb (``make ctrl-tb``, the controller at 57a6136, RTL in Verilator) toggles PD_IN in
        every protocol state, through each hold and at each TLATCH edge: 0 failures over 469,033
-       checks. fault_logic_pd_unlock caught by ctrl_bench: (CI). top with PD_IN toggled while E1
-       is observed through the controller in d_cosim, Vref and the core current unchanged: (CI).
+       checks. fault_logic_pd_unlock caught by ctrl_bench in the sign-off run. top with PD_IN
+       raised for 4 us while E1 is observed through the controller in d_cosim: PD pin at most
+       0.09 mV (pd_mask_pin), Vref within 0.21 mV of its value at the window's end (pd_mask, at
+       ff_high_rc), core current within 0.0002 %.
    * - RV3-4
      - The port lists did not close: sisbar_startup had no K or PD port, and sisbar_mirror's VC
        was missing from the table.
@@ -498,7 +501,8 @@ macro.
      - The datasheet says so (section Outputs in power-down). The model gives NaN for the common
        mode and the single outputs in power-down and through its wake-up delay, and holds only
        Vref. The pd bench starts its wake-up from VREFP at 1.0 V and VREFN at 0 V, set by .ic.
-     - pd, wake_err and wake_vref at every corner: (CI). The model bench's power-down sequence
+     - pd, wake_err and wake_vref at every corner: at most 0.0020 % and 0.9984-1.0013 V, from a
+       common mode set to 0.5 V by .ic. The model bench's power-down sequence
        (``signoff sim signoff/sisbar.toml model --corner tt``, model at 37a3e90): 8 checks, no
        failure, with err_mv 0.054 mV.
    * - RV3-7
@@ -509,4 +513,5 @@ macro.
        ss_cold and ff_hot, and the rows wake_err_pulse and wake_vref_pulse keep the worst width. At
        ss_cold a 3 ns pulse does not flip the shifter, 6 ns flips it halfway and 10 ns fully (the
        design note on power-down).
-     - wake_err_pulse and wake_vref_pulse at the worst width: (CI).
+     - wake_err_pulse and wake_vref_pulse over widths of 10 ns to 3 us at ss_cold and ff_hot:
+       at most 0.00032 % and 0.9984 V at worst.

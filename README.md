@@ -89,18 +89,18 @@ noise_band_gate (at most 150 uV), psrr_100k_crossing_gate (at least 40 dB) and
 tc_trimmed_mismatch_gate (at most 50 ppm/C) hold the figures reached with margin, and func_cm holds
 the common mode's window at every corner. Each goal keeps a line in `signoff/pending`
 (goal-noise_band, goal-psrr_100k_crossing, goal-vcm_sigma and goal-tc_trimmed_mismatch) with its
-best figure and the reason it is not met. In this run vcm_sigma is met (8.2 mV), but on the
-schematics the same 30 seeds gave 11.5 mV, and 30 samples estimate a sigma only to about 13 %, so
+best figure and the reason it is not met. In this run vcm_sigma is met (7.9 mV), but on the
+schematics the same 30 seeds gave 11.4 mV, and 30 samples estimate a sigma only to about 13 %, so
 its line stays. A key without a colon is the project's own, so these lines leave the verdict alone.
 Every locked row is met, and each planted fault of every configuration is caught in the same run.
 On 8 cores the trim issue's `.ci/run` took 19 minutes; the drawing issue's took 28 minutes while
 other simulations shared the machine.
 
 The one-temperature trim keeps every corner within 20 ppm/C, but over the 10 mismatch samples it
-gives 18.2 to 30.8 ppm/C, about what the samples show untrimmed (17.6 to 31.7 ppm/C). The slope
+gives 16.7 to 36.4 ppm/C, no better than the samples untrimmed (17.0 to 27.5 ppm/C). The slope
 errors that mismatch leaves come from the mirror units and from Q1's XTI, which E1 and E2 at one
 temperature do not show. The datasheet's section Trim gives every sample, and the two-temperature
-procedure that the trim bench compares gives 15.7 to 18.1 ppm/C.
+procedure that the trim bench compares gives 14.3 to 18.3 ppm/C.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
@@ -108,43 +108,54 @@ procedure that the trim bench compares gives 15.7 to 18.1 ppm/C.
 | func | top.vref_v | at least 0.9625, at most 1.0375 V | 0.99839 V | ff_hot | transistors, array, op-amp and mirror extracted | met |
 | func_cm | top.vcm_v | at least 1.6, at most 1.7 V | 1.6407 V | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
 | vref_27c | op.vref_v | at least 0.97, at most 1.03 V | 1.0022 V | ss_cold temp=27 | transistors, array, op-amp and mirror extracted | met |
-| vref_sigma | op.vref_v | at most 0.012 V | 0.0057867 V | tt, sigma of 30 samples | transistors, array, op-amp and mirror extracted | met |
-| tc_box | tempco.tc_ppm | at most 60 ppm/C | 17.971 ppm/C | ss_cold | transistors, array, op-amp and mirror extracted | met |
+| vref_sigma | op.vref_v | at most 0.012 V | 0.0059305 V | tt, sigma of 30 samples | transistors, array, op-amp and mirror extracted | met |
+| tc_box | tempco.tc_ppm | at most 60 ppm/C | 17.972 ppm/C | ss_cold | transistors, array, op-amp and mirror extracted | met |
 | psrr_dc | psrr.psrr_dc_db | at least 60 dB | 80.863 dB | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
-| load_settle | loadstep.err_mv | at most 1 mV | 0.40466 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
-| tpin_err | top.tpin_err_mv | at most 1 mV | 0.042727 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
-| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.08 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
-| idd | idd.idd_ua | at most 400 uA | 224.88 uA | tt | transistors, array, op-amp and mirror extracted | met |
-| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 17.671 ppm/C | tt | transistors, array, op-amp and mirror extracted | met (stretch) |
+| load_settle | loadstep.err_mv | at most 1 mV | 0.40361 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| tpin_err | top.tpin_err_mv | at most 1 mV | 0.042672 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| tmode_shift | top.tmode_shift_mv | at most 0.5 mV | 0.0801 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| idd | idd.idd_ua | at most 400 uA | 224.86 uA | tt | transistors, array, op-amp and mirror extracted | met |
+| tc_box_typ | tempco.tc_ppm | at most 30 ppm/C | 17.672 ppm/C | tt | transistors, array, op-amp and mirror extracted | met (stretch) |
 | psrr_100k | psrr.psrr_100k_db | at least 45 dB | 45.744 dB | ff_hot | transistors, array, op-amp and mirror extracted | met (stretch) |
-| pm_core | stab.pm_core_deg | at least 50 deg | 63.409 deg | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
+| pm_core | stab.pm_core_deg | at least 50 deg | 63.41 deg | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
 | pm_bufp | stab.pm_bufp_deg | at least 50 deg | 62.187 deg | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
 | pm_bufn | stab.pm_bufn_deg | at least 50 deg | 80.488 deg | ff_hot | transistors, array, op-amp and mirror extracted | met |
 | pm_cm | stab.pm_cm_deg | at least 50 deg | 64.308 deg | ff_hot | transistors, array, op-amp and mirror extracted | met |
-| startup | startup.err_pct | at most 1 % | 0.003631 % | ss_cold | transistors, array, op-amp and mirror extracted | met |
-| model_vref | model.err_mv | at most 2 mV | 0.065083 mV | ss_cold | model against transistors, array, op-amp and mirror extracted | met |
+| startup | startup.err_pct | at most 1 % | 0.0021932 % | ss_low_rc | transistors, array, op-amp and mirror extracted | met |
+| model_vref | model.err_mv | at most 2 mV | 0.072733 mV | ss_cold | model against transistors, array, op-amp and mirror extracted | met |
 | ctrl_bench | ctrl_tb.failures | at most 0 failures | 0 failures | one run, no analog corner | RTL in Verilator | met |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | 0 outputs | one run, no analog corner | RTL in Icarus | met |
 | ctrl_violations | ctrl_flow.violations | at most 0 violations | 0 violations | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
-| ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 38.521 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
-| ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.3094 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
-| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.42613 mV | ss_cold temp=85 | transistors, array, op-amp and mirror extracted | met |
+| ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 7.2112 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
+| ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.2885 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
+| load_settle_hot | loadstep.err_mv | at most 1 mV | 0.42625 mV | ss_cold temp=85 | transistors, array, op-amp and mirror extracted | met |
 | startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 0.99839 V | ff_hot | transistors, array, op-amp and mirror extracted | met |
 | psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 67.089 dB | ss_low_rc temp=85 vdd=3.0 | transistors, array, op-amp and mirror extracted | met |
 | psrr_100k_crossing | psrr.psrr_100k_db | at least 45 dB | 43.21 dB | ff_hot temp=85 vdd=3.0 | transistors, array, op-amp and mirror extracted | missed (stretch) |
 | psrr_100k_crossing_gate | psrr.psrr_100k_db | at least 40 dB | 43.21 dB | ff_hot temp=85 vdd=3.0 | transistors, array, op-amp and mirror extracted | met |
 | psrr_10k | psrr.psrr_10k_db | at least 60 dB | 64.831 dB | ss_cold | transistors, array, op-amp and mirror extracted | met |
-| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.08 mV | ff_high_rc temp=85 vdd=3.6 | transistors, array, op-amp and mirror extracted | met |
+| tmode_shift_hot_high | top.tmode_shift_mv | at most 0.5 mV | 0.0801 mV | ff_high_rc temp=85 vdd=3.6 | transistors, array, op-amp and mirror extracted | met |
 | noise_band | noise.vrms_band_uv | at most 60 uV | 135.95 uV | ff_high_rc | transistors, array, op-amp and mirror extracted | missed (stretch) |
 | noise_band_gate | noise.vrms_band_uv | at most 150 uV | 135.95 uV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
-| vcm_sigma | op.vcm_v | at most 0.01 V | 0.0082474 V | tt, sigma of 30 samples | transistors, array, op-amp and mirror extracted | met (stretch) |
+| vcm_sigma | op.vcm_v | at most 0.01 V | 0.0078953 V | tt, sigma of 30 samples | transistors, array, op-amp and mirror extracted | met (stretch) |
 | trim_reset_code | startup.trim_code_vddd0 | at least 32, at most 32 code | 32 code | tt | transistors, array, op-amp and mirror extracted | met |
 | tc_trimmed | trim.tc_trimmed_ppm | at most 20 ppm/C | 19.362 ppm/C | ff_hot | transistors, array, op-amp and mirror extracted | met |
-| tc_trimmed_mismatch | trim.tc_trimmed_ppm | at most 20 ppm/C in each of 10 samples | 30.751 ppm/C | tt sample 8 | transistors, array, op-amp and mirror extracted | missed (stretch) |
+| tc_trimmed_mismatch | trim.tc_trimmed_ppm | at most 20 ppm/C in each of 10 samples | 36.439 ppm/C | tt sample 9 | transistors, array, op-amp and mirror extracted | missed (stretch) |
 | vref_trimmed | trim.vref_trimmed_v | at least 0.97, at most 1.03 V | 1.0022 V | ss_cold | transistors, array, op-amp and mirror extracted | met |
-| vref_trimmed_mismatch | trim.vref_trimmed_v | at least 0.97, at most 1.03 V in each of 10 samples | 0.98652 V | tt sample 6 | transistors, array, op-amp and mirror extracted | met |
+| vref_trimmed_mismatch | trim.vref_trimmed_v | at least 0.97, at most 1.03 V in each of 10 samples | 1.0242 V | tt sample 9 | transistors, array, op-amp and mirror extracted | met |
 | trim_decode | trim_decode.code_errors | at most 0 codes | 0 codes | tt | transistors, array, op-amp and mirror extracted | met |
-| tc_trimmed_mismatch_gate | trim.tc_trimmed_ppm | at most 50 ppm/C in each of 10 samples | 30.751 ppm/C | tt sample 8 | transistors, array, op-amp and mirror extracted | met |
+| tc_trimmed_mismatch_gate | trim.tc_trimmed_ppm | at most 50 ppm/C in each of 10 samples | 36.439 ppm/C | tt sample 9 | transistors, array, op-amp and mirror extracted | met |
+| model_vref_typ | model.err_mv | at most 2 mV | 0.058073 mV | tt | model against transistors, array, op-amp and mirror extracted | met |
+| pd_mask | top.pd_mask_vref_mv | at most 0.5 mV | 0.2097 mV | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| pd_mask_pin | top.pd_mask_pd_max_v | at most 0.18 V | 8.67e-05 V | ff_hot | transistors, array, op-amp and mirror extracted | met |
+| idd_pd | pd.idd_pd_ua | at most 1 uA | 0.03569 uA | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| idd_pd_ramp | pd_ramp.idd_pd_ua | at most 1 uA | 0.011429 uA | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| wake_err | pd.wake_err_pct | at most 1 % | 0.0020018 % | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| wake_vref | pd.wake_vref_v | at least 0.9625, at most 1.0375 V | 0.99837 V | ff_hot | transistors, array, op-amp and mirror extracted | met |
+| wake_err_ramp | pd_ramp.wake_err_pct | at most 1 % | 0.00024022 % | ff_high_rc | transistors, array, op-amp and mirror extracted | met |
+| wake_vref_ramp | pd_ramp.wake_vref_v | at least 0.9625, at most 1.0375 V | 0.99837 V | ff_hot | transistors, array, op-amp and mirror extracted | met |
+| wake_err_pulse | pd_pulse.wake_err_pct | at most 1 % | 0.00032052 % | ff_hot pd_width=10n | transistors, array, op-amp and mirror extracted | met |
+| wake_vref_pulse | pd_pulse.wake_vref_v | at least 0.9625, at most 1.0375 V | 0.99837 V | ff_hot pd_width=10n | transistors, array, op-amp and mirror extracted | met |
 
 The core amplifier is a single-stage folded cascode whose output, the mirror gate line VG, carries
 its dominant pole as a capacitor to VDD. VG therefore follows supply ripple, the mirror's VSG stays
@@ -174,8 +185,8 @@ its schematic, the array's too. The op-amp's and the mirror's schematics carry n
 | psrr_100k | at least 45 dB (stretch) | 44.52 dB at ff_high_rc | 45.74 dB at ff_hot |
 | psrr_10k | at least 60 dB | 72.12 dB at ss_low_rc | 64.83 dB at ss_cold |
 | noise_band | at most 60 uV (stretch), 150 uV gated by noise_band_gate | 135.51 uV at ff_high_rc | 135.95 uV at ff_high_rc |
-| vref_sigma | at most 0.012 V | 6.56 mV, tt, 30 samples | 5.79 mV, tt, 30 samples |
-| vcm_sigma | at most 0.010 V (stretch) | 11.40 mV, tt, 30 samples | 8.25 mV, tt, 30 samples |
+| vref_sigma | at most 0.012 V | 6.56 mV, tt, 30 samples | 5.93 mV, tt, 30 samples |
+| vcm_sigma | at most 0.010 V (stretch) | 11.40 mV, tt, 30 samples | 7.90 mV, tt, 30 samples |
 
 The rejection at 10 kHz fell to 58.9 dB at ff_high_rc when the mirror was first extracted, because
 its drawn cascodes carry less drain junction to the VDD well than the schematic's did. Two 40 fF
@@ -199,10 +210,14 @@ fail with it.
 | fault_trim_wiring | TRIM4 and TRIM5 swapped where the analog top wires the trim (`tests/faults/trim_bits_swapped.patch`) | trim_decode (also tc_trimmed, 30.0 ppm/C at tt in a copy) |
 | fault_logic | the precharge flops cleared by RST_N alone (`tests/faults/ctrl_precharge_clear_reset_only.patch`) | ctrl_bench |
 | fault_logic_unlock | a channel word leaves the trim unlock set (`tests/faults/ctrl_channel_word_keeps_unlock.patch`) | ctrl_bench |
+| fault_pd_pullup | the start-up pull-up's series PMOS left out, so its string conducts in power-down (`tests/faults/startup_pullup_uncut.patch`) | idd_pd |
+| fault_logic_pd_unlock | PD passes through in the unlock window before its loading edge (`tests/faults/ctrl_pd_unmasked_in_unlock.patch`) | ctrl_bench |
 | in `signoff/array.toml` | the four corner Q2 emitters left unconnected (`tests/faults/array_q2_corner_open.patch`) | LVS of the drawn array |
+| in `signoff/opamp.toml` | the gate of one finger of the PMOS cascode XM9 left off VC (`tests/faults/opamp_cascode_gate_open.patch`) | LVS of the drawn op-amp |
+| in `signoff/mirror.toml` | the IOUT cascode XMO2 gate left off the VC line (`tests/faults/mirror_cascode_gate_open.patch`) | LVS of the drawn mirror |
 
-That makes six planted slips in seven fault entries: three in circuits, two in the logic and one in
-the layout.
+That makes ten planted slips in eleven fault entries: four in circuits, three in the logic and three
+in the layouts.
 
 ## Trim
 

@@ -61,8 +61,11 @@ of a 500 kHz clock.
 
 ## Electrical characteristics
 
-Min and max are over every corner, and typ is tt. Every row is from the schematic with the array
-extracted, except the model row.
+Min and max are over every corner, and typ is tt. The power-down rows come from the sign-off run
+with the array, the op-amp and the mirror extracted (the power-down issue's). The other rows come
+from the sign-off run of the trim issue, with the array extracted and the op-amp and mirror as
+schematics, except the model row. The README's results table and the section Schematic and
+extracted layout below give the rows of the latest run.
 
 | Parameter | Condition | Min | Typ | Max | Limit |
 |---|---|---|---|---|---|
@@ -83,10 +86,10 @@ extracted, except the model row.
 | Load-step error 1.5 us after each edge | 0.5 pF at 500 kHz, 200 pF across the outputs | 0.028 mV | 0.135 mV | 0.401 mV | 1 mV |
 | Load-step error, 85 C | each corner's process, passives and supply | 0.131 mV | 0.263 mV | 0.426 mV | 1 mV |
 | Supply current | tt, 3.3 V, 27 C | | 225 uA | | 400 uA |
-| Supply current in power-down | from a transient, worst of a start in power-down and 40 us after PD from the running state | (CI) | (CI) | (CI) | 1 uA (project row idd_pd) |
-| Wake-up error 50 us after PD falls | outputs' common mode drifted to VSS, reservoir at 1 V | (CI) | (CI) | (CI) | 1 % (project row wake_err) |
-| Settled Vref after wake-up | same start | (CI) | (CI) | (CI) | 0.9625-1.0375 V (project row wake_vref) |
-| Wake-up time | PD falling to Vref within 1 % of its settled value | (CI) | (CI) | (CI) | |
+| Supply current in power-down | from a transient, worst of a start in power-down and 40 us after PD from the running state | 0.022 uA | 0.025 uA | 0.036 uA | 1 uA (project row idd_pd) |
+| Wake-up error 50 us after PD falls | outputs' common mode drifted to VSS, reservoir at 1 V | 0 % | 0 % | 0.0020 % | 1 % (project row wake_err) |
+| Settled Vref after wake-up | same start | 0.9984 V | 1.0013 V | 1.0013 V | 0.9625-1.0375 V (project row wake_vref) |
+| Wake-up time | PD falling to Vref within 1 % of its settled value | 18.4 us | 27.1 us | 38.0 us | |
 | Start-up error from 50 us on | 10 us supply ramp, VDDD present or absent | 0.000006 % | 0.00006 % | 0.0036 % | 1 % |
 | Settled Vref after the ramp | VDDD present or absent | 0.9984 V | 1.0013 V | 1.0013 V | 0.9625-1.0375 V |
 | Test pin error | 10 pF tester load, worst channel | 0.0011 mV | 0.0011 mV | 0.043 mV | 1 mV |
@@ -147,7 +150,7 @@ gates nothing, and where a figure has been reached, a gating row holds it with m
 | noise_band | at most 60 uV rms, 10 Hz to 100 kHz | at most 150 uV rms (noise_band_gate) | 136.0 uV rms at ff_high_rc, 110.4-136.0 uV over the corners | Q1's flicker noise appears on VA like an op-amp offset and reaches Vref with a gain near 9.6. Splitting Q1 into N units scales its power only as N^-0.3, and without the pnp the rest of the circuit still gives about 82 uV at tt. Three output-stage filters either missed or cost tmode_shift and pm_cm their margin. |
 | psrr_100k_crossing | at least 45 dB at 100 kHz at the 20 crossing points | at least 40 dB (psrr_100k_crossing_gate) | 43.3 dB at ff_hot, 3.0 V, 85 C | IOUT's cascode headroom at 3.0 V and 85 C (above). Of 16 recorded attempts, the one that met the row (8.2 pF across R2) left tmode_shift with 16 % of its margin and was not kept. |
 | vcm_sigma | common-mode sigma at most 10 mV, 30 samples at tt | none (func_cm holds the common mode's window) | 11.5 mV | The core op-amp's offset and the mirror ratios ICM/IA and IA/IB give the largest shares, and no attempt at them has been made yet (section Mismatch budget by block). |
-| tc_trimmed_mismatch | trimmed box TC at most 20 ppm/C in each of 10 samples at tt | at most 50 ppm/C (tc_trimmed_mismatch_gate) | 30.8 ppm/C in sample 8, 18.2-30.8 ppm/C over the samples | The one-temperature readings cannot see the mirror units' drift with gm/I or Q1's XTI, and in one sample no code reaches 20 ppm/C (section Trim). |
+| tc_trimmed_mismatch | trimmed box TC at most 20 ppm/C in each of 10 samples at tt | at most 50 ppm/C (tc_trimmed_mismatch_gate) | 36.4 ppm/C at worst, 16.7-36.4 ppm/C over the samples | The one-temperature readings cannot see the mirror units' drift with gm/I or Q1's XTI, and in one sample no code reaches 20 ppm/C (section Trim). |
 
 The noise and rejection figures reached come from the sign-off run whose table is in the README,
 the common-mode sigma from the op bench's 30 fixed-seed samples at tt, and the trimmed TC from the
@@ -169,8 +172,8 @@ lands on VDD.
 | psrr_100k | 100 kHz, 200 pF across the outputs, worst corner | 44.5 dB at ff_high_rc | 45.7 dB at ff_hot | at least 45 dB (stretch) |
 | psrr_10k | 10 kHz, worst corner | 72.1 dB at ss_low_rc | 64.8 dB at ss_cold | at least 60 dB |
 | noise_band | 10 Hz to 100 kHz, .noise estimate, worst corner | 135.5 uV rms at ff_high_rc | 136.0 uV rms at ff_high_rc | 60 uV rms (goal), 150 uV rms gated |
-| vref_sigma | tt, 27 C, 30 fixed-seed samples | 6.56 mV | 5.79 mV | 12 mV |
-| vcm_sigma | tt, 27 C, 30 fixed-seed samples | 11.4 mV | 8.2 mV | 10 mV (goal) |
+| vref_sigma | tt, 27 C, 30 fixed-seed samples | 6.56 mV | 5.93 mV | 12 mV |
+| vcm_sigma | tt, 27 C, 30 fixed-seed samples | 11.4 mV | 7.9 mV | 10 mV (goal) |
 
 The two 40 fF MIM capacitors from IA and IB to VDD feed supply ripple into the core's branches,
 which turns the core loop back by the error that its finite gain leaves from 1 to 10 kHz. They
@@ -410,7 +413,7 @@ use it).
 The bench `trim` runs the procedure on the transistors through the tester and the controller's RTL
 in d_cosim, with TPIN into its 10 pF, and then sweeps Vref from -40 to 85 C at the reset code, at the
 chosen code and at the two-temperature code. The figures below come from the sign-off run of the
-drawing issue's last commit, with the array, the op-amp and the mirror extracted.
+power-down issue's last commit, with the array, the op-amp and the mirror extracted.
 
 | Corner | Code | Box TC at code 32 | Box TC trimmed | Vref trimmed, 27 C | Two-temperature code | Box TC at that code |
 |---|---|---|---|---|---|---|
@@ -428,21 +431,21 @@ trim attempts gives that run: 16.6 to 42.1 ppm/C trimmed, 7 of 10 samples above 
 
 | Sample | E1 - E2 | Code | Box TC at code 32 | Box TC trimmed | Vref trimmed, 27 C | Two-temperature code | Box TC at that code |
 |---|---|---|---|---|---|---|---|
-| 1 | 54.42 mV | 35 | 23.91 ppm/C | 21.32 ppm/C | 0.9990 V | 41 | 17.28 ppm/C |
-| 2 | 54.12 mV | 41 | 18.36 ppm/C | 25.22 ppm/C | 0.9949 V | 31 | 17.56 ppm/C |
-| 3 | 54.45 mV | 35 | 20.65 ppm/C | 18.21 ppm/C | 0.9970 V | 38 | 16.37 ppm/C |
-| 4 | 54.48 mV | 34 | 20.23 ppm/C | 18.59 ppm/C | 1.0029 V | 38 | 15.72 ppm/C |
-| 5 | 54.71 mV | 29 | 22.11 ppm/C | 25.00 ppm/C | 1.0043 V | 39 | 16.90 ppm/C |
-| 6 | 54.35 mV | 37 | 18.03 ppm/C | 21.21 ppm/C | 0.9865 V | 32 | 18.03 ppm/C |
-| 7 | 54.56 mV | 32 | 19.57 ppm/C | 19.57 ppm/C | 1.0063 V | 37 | 16.30 ppm/C |
-| 8 | 54.55 mV | 33 | 31.74 ppm/C | 30.75 ppm/C | 0.9980 V | 48 | 18.07 ppm/C |
-| 9 | 54.35 mV | 37 | 17.64 ppm/C | 19.80 ppm/C | 0.9948 V | 33 | 16.90 ppm/C |
-| 10 | 54.61 mV | 31 | 22.62 ppm/C | 23.77 ppm/C | 1.0105 V | 40 | 16.22 ppm/C |
+| 1 | 54.93 mV | 24 | 17.03 ppm/C | 24.29 ppm/C | 1.0183 V | 35 | 15.26 ppm/C |
+| 2 | 54.61 mV | 31 | 17.35 ppm/C | 16.70 ppm/C | 1.0045 V | 31 | 16.70 ppm/C |
+| 3 | 54.26 mV | 39 | 27.25 ppm/C | 21.03 ppm/C | 0.9931 V | 44 | 16.98 ppm/C |
+| 4 | 54.80 mV | 27 | 27.50 ppm/C | 32.23 ppm/C | 1.0086 V | 44 | 17.53 ppm/C |
+| 5 | 54.52 mV | 33 | 17.65 ppm/C | 18.39 ppm/C | 1.0018 V | 30 | 16.38 ppm/C |
+| 6 | 54.41 mV | 35 | 20.65 ppm/C | 18.32 ppm/C | 0.9922 V | 35 | 18.32 ppm/C |
+| 7 | 54.60 mV | 31 | 19.17 ppm/C | 19.95 ppm/C | 1.0091 V | 36 | 16.88 ppm/C |
+| 8 | 54.55 mV | 32 | 21.61 ppm/C | 21.61 ppm/C | 1.0038 V | 40 | 16.11 ppm/C |
+| 9 | 54.99 mV | 23 | 26.58 ppm/C | 36.44 ppm/C | 1.0242 V | 47 | 14.28 ppm/C |
+| 10 | 54.71 mV | 29 | 22.47 ppm/C | 24.81 ppm/C | 1.0085 V | 41 | 15.72 ppm/C |
 | Limit | | | | 20 ppm/C in every sample (tc_trimmed_mismatch) | 0.970-1.030 V in every sample (vref_trimmed_mismatch) | | |
 
-Vref at the trimmed code stayed between 0.9865 and 1.0105 V, so vref_trimmed_mismatch is met. The
-trimmed box TC ran from 18.2 to 30.8 ppm/C and was above 20 ppm/C in 6 of the 10 samples, against
-17.6 to 31.7 ppm/C untrimmed. The two-temperature code gave 15.7 to 18.1 ppm/C in every sample.
+Vref at the trimmed code stayed between 0.9922 and 1.0242 V, so vref_trimmed_mismatch is met. The
+trimmed box TC ran from 16.7 to 36.4 ppm/C and was above 20 ppm/C in 6 of the 10 samples, against
+17.0 to 27.5 ppm/C untrimmed. The two-temperature code gave 14.3 to 18.3 ppm/C in every sample.
 
 The slope errors that mismatch leaves come mostly from the mirror units, whose ratio errors drift
 with gm/I over temperature, and from Q1, whose XTI varies with the same draw as its saturation
@@ -511,8 +514,8 @@ Do not sample Vref while PD is asserted or before the wake-up time has passed.
 
 | Figure | tt | ss_cold | ff_hot | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|
-| Change of VREFP - VREFN 50 us after PD (vref_hold_drift_mv) | (CI) | (CI) | (CI) | (CI) | (CI) |
-| Common mode 50 us after PD (vcm_asleep_v) | (CI) | (CI) | (CI) | (CI) | (CI) |
+| Change of VREFP - VREFN 50 us after PD (vref_hold_drift_mv) | 28.6 mV | 22.3 mV | 35.2 mV | 25.5 mV | 30.9 mV |
+| Common mode 50 us after PD (vcm_asleep_v) | 1.462 V | 1.517 V | 1.386 V | 1.460 V | 1.465 V |
 
 The test multiplexer and its level shifters keep their state in power-down, and the controller,
 on VDDD, keeps the trim code, so you need not write the code again after a wake-up.
@@ -524,9 +527,9 @@ Electrical characteristics. Three more cases are held by project rows:
 
 | Row | Case | Worst | Limit |
 |---|---|---|---|
-| idd_pd_ramp | PD rising halfway up the 10 us supply ramp | (CI) | 1 uA |
-| wake_err_ramp, wake_vref_ramp | PD falling at 40 us after that ramp, and the ramp with VDDD absent | (CI), (CI) | 1 %, 0.9625-1.0375 V |
-| wake_err_pulse, wake_vref_pulse | one PD pulse of 10 ns, 30 ns, 100 ns, 300 ns, 1 us or 3 us at ss_cold and ff_hot, worst width | (CI), (CI) | 1 %, 0.9625-1.0375 V |
+| idd_pd_ramp | PD rising halfway up the 10 us supply ramp | 0.011 uA (ff_high_rc) | 1 uA |
+| wake_err_ramp, wake_vref_ramp | PD falling at 40 us after that ramp, and the ramp with VDDD absent | 0.00024 % (ff_high_rc), 0.9984 V (ff_hot) | 1 %, 0.9625-1.0375 V |
+| wake_err_pulse, wake_vref_pulse | one PD pulse of 10 ns, 30 ns, 100 ns, 300 ns, 1 us or 3 us at ss_cold and ff_hot, worst width | 0.00032 % (ff_hot, every width), 0.9984 V (ff_hot) | 1 %, 0.9625-1.0375 V |
 
 ## Controller
 
