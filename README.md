@@ -93,8 +93,8 @@ best figure and the reason it is not met. In this run vcm_sigma is met (7.9 mV),
 schematics the same 30 seeds gave 11.4 mV, and 30 samples estimate a sigma only to about 13 %, so
 its line stays. A key without a colon is the project's own, so these lines leave the verdict alone.
 Every locked row is met, and each planted fault of every configuration is caught in the same run.
-On 8 cores the trim issue's `.ci/run` took 19 minutes; the drawing issue's took 28 minutes while
-other simulations shared the machine.
+On 8 cores the whole of `.ci/run` took 17 minutes for the last commit of the circuit and its
+configurations, of which the sign-off run of `signoff/sisbar.toml` took 16 (46 rows, 8 faults).
 
 The one-temperature trim keeps every corner within 20 ppm/C, but over the 10 mismatch samples it
 gives 16.7 to 36.4 ppm/C, no better than the samples untrimmed (17.0 to 27.5 ppm/C). The slope
