@@ -206,8 +206,8 @@ def track_y(net):
     return TRACK_TOP - TRACKS.index(net if net in TRACKS else "X") * TRACK_PITCH
 
 
-class Router:
-    """m1 stubs from the device strips to m2 tracks in the channel between the rows."""
+class Channel:
+    """m1 stubs from the device strips to each net's own m2 track in the channel between the rows."""
 
     def __init__(self, drawing):
         self.drawing = drawing
@@ -245,21 +245,21 @@ class Router:
             self.drawing.box("m2", low - 0.16, y - 0.15, high + 0.16, y + 0.15)
 
 
-def draw_matched(drawing, router):
+def draw_matched(drawing, channel):
     """Matched units in row 1, gates up, drains down to the channel; dummies wholly on VDD."""
     gates = []
     for slot, (unit, drain, _) in enumerate(MATCHED):
         strips, bars, _ = drawing.place("unit", slot * PITCH + PITCH / 2, 0.0)
-        router.stub(strips[0], "VDD", False)
-        router.stub(strips[2], "VDD", False)
-        router.stub(strips[1], drain, False)
+        channel.stub(strips[0], "VDD", False)
+        channel.stub(strips[2], "VDD", False)
+        channel.stub(strips[1], drain, False)
         if unit == "dummy":
             left = min(bar.left for bar in bars)
             drawing.box("m1", strips[0].left, strips[0].top - 0.1, left + 0.2, bars[0].top)
         elif unit == "C":
             # take the replica's gate, which is YC, down across its own channel to the YC track
             x = slot * PITCH + PITCH / 2 + 10.0
-            router.stub(db.DBox(x - 0.15, track_y("YC"), x + 0.15, bars[0].top), "YC", True)
+            channel.stub(db.DBox(x - 0.15, track_y("YC"), x + 0.15, bars[0].top), "YC", True)
         else:
             gates.append(bars)
     return gates
@@ -271,7 +271,7 @@ def place_row2(drawing, name, x):
     return drawing.place(name, x, ROW2_TOP + bottom, flip=True)
 
 
-def draw_row2(drawing, router):
+def draw_row2(drawing, channel):
     """Cascodes under their units, bias outputs beside them; returns gate bars by net."""
     gates = {"VG": [], "VC": []}
     lowest = 0.0
@@ -279,16 +279,16 @@ def draw_row2(drawing, router):
         if unit == "dummy":
             continue
         strips, bars, bbox = place_row2(drawing, "cascode", slot * PITCH + 10.5)
-        router.stub(strips[0], drain, True)
-        router.stub(strips[2], drain, True)
-        router.stub(strips[1], output, True)
+        channel.stub(strips[0], drain, True)
+        channel.stub(strips[2], drain, True)
+        channel.stub(strips[1], output, True)
         gates["VC"].append(bars)
         lowest = min(lowest, bbox.bottom)
     for name, x, gate, source, drain in BIAS:
         strips, bars, bbox = place_row2(drawing, name, x)
         nets = [drain if k % 2 else source for k in range(len(strips))]
         for strip, net in zip(strips, nets):
-            router.stub(strip, net, True)
+            channel.stub(strip, net, True)
         gates[gate].append(bars)
         lowest = min(lowest, bbox.bottom)
     return gates, lowest
@@ -388,11 +388,11 @@ def main():
     generate(folder)
     drawing = Drawing()
     drawing.load(folder)
-    router = Router(drawing)
+    channel = Channel(drawing)
 
     # draw the two rows
-    top_gates = draw_matched(drawing, router)
-    row2_gates, lowest = draw_row2(drawing, router)
+    top_gates = draw_matched(drawing, channel)
+    row2_gates, lowest = draw_row2(drawing, channel)
     print(f"matched row of {len(MATCHED)} units at a {PITCH} um pitch, second row down to y {lowest:.2f}")
 
     # Tap the well above and below the second row, because its middle is more than 15 um from
@@ -438,7 +438,7 @@ def main():
     drawing.via2(yc_head.x, yc_head.y)
     drawing.box("m3", yc_head.x - 0.2, yc_head.y - 0.2, yc_head.x + 0.2, track_y("YC") + 0.2)
     drawing.via2(yc_head.x, track_y("YC"))
-    router.reach["YC"].append(yc_head.x)
+    channel.reach["YC"].append(yc_head.x)
     drawing.box("m1", vc_head.x - 0.15, vc_head.y, vc_head.x + 0.15, vc_y)
     drawing.via1(vc_head.x, vc_y)
 
@@ -460,7 +460,7 @@ def main():
     drawing.tap_ring(*ring, "nsdm")
     for x in (ring[0] + RING_WIDTH / 2, ring[2] - RING_WIDTH / 2):
         drawing.via1(x, track_y("VDD"))
-    router.reach["VDD"].append(ring[0] + RING_WIDTH / 2)
+    channel.reach["VDD"].append(ring[0] + RING_WIDTH / 2)
     well = (ring[0] - 1.0, ring[1] - 1.0, ring[2] + 1.0, ring[3] + 1.0)
     drawing.box("nwell", *well)
     drawing.box("hvi", *well)
@@ -479,9 +479,9 @@ def main():
     drawing.box("m4", buses[1], drain.y - 0.2, drain.x + 0.2, drain.y + 0.2)
 
     # draw the tracks, then label the ports on metal
-    router.reach["XSINK"].append(xsink_x)
-    router.check()
-    router.draw(port_x)
+    channel.reach["XSINK"].append(xsink_x)
+    channel.check()
+    channel.draw(port_x)
     for net in TRACKS:
         if net != "X" and net != "XSINK":
             drawing.label("m2", net, port_x, track_y(net))

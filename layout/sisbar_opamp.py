@@ -215,7 +215,7 @@ class Drawing:
         self.via1(x, y)
         self.tracks.setdefault(net, {}).setdefault(snap(y), []).append(x)
 
-    def route(self):
+    def draw_tracks(self):
         """Run each track to its net's column and drop a via2 there."""
         for net, rows in self.tracks.items():
             column = self.columns[net]
@@ -438,8 +438,8 @@ def main():
         drawing.box("mcon", RING_WIDTH / 2 - 0.085, y - 0.085, RING_WIDTH / 2 + 0.085, y + 0.085)
         drawing.track(net, RING_WIDTH / 2, y)
 
-    # route the tracks, then run the channel's columns down to the port labels
-    drawing.route()
+    # draw the tracks, then run the channel's columns down to the port labels
+    drawing.draw_tracks()
     label_y = 0.8
     for net in CHANNEL:
         x = drawing.columns[net]

@@ -30,6 +30,13 @@ def png_size(path):
     return struct.unpack(">II", header[16:24])
 
 
+def assert_small_png(path):
+    width, height = png_size(path)
+    print(f"{path.name}: {width} x {height} px, {path.stat().st_size} bytes")
+    assert (width, height) == (500, 320)
+    assert path.stat().st_size < 60 * 1024
+
+
 # model against transistors
 
 def test_model_table_reads_and_gives_largest_error(tmp_path):
@@ -67,10 +74,7 @@ def test_model_plot_draws_a_small_png(tmp_path):
     status = plot_datasheet.main(["--runs", str(runs), "--out", str(tmp_path), "--only", "model"])
     path = tmp_path / "vref_vs_temperature_model.png"
     assert status == 0
-    width, height = png_size(path)
-    print(f"{path.name}: {width} x {height} px, {path.stat().st_size} bytes")
-    assert (width, height) == (500, 320)
-    assert path.stat().st_size < 60 * 1024
+    assert_small_png(path)
 
 
 def test_main_fails_when_a_plot_cannot_be_drawn(tmp_path):
@@ -179,10 +183,7 @@ def test_noise_plot_draws_a_small_png(tmp_path):
     status = plot_datasheet.main(["--runs", str(runs), "--out", str(tmp_path), "--only", "noise"])
     path = tmp_path / "noise_density.png"
     assert status == 0
-    width, height = png_size(path)
-    print(f"{path.name}: {width} x {height} px, {path.stat().st_size} bytes")
-    assert (width, height) == (500, 320)
-    assert path.stat().st_size < 60 * 1024
+    assert_small_png(path)
 
 
 # trim samples
@@ -267,7 +268,4 @@ def test_trim_plot_draws_a_small_png(tmp_path):
     status = plot_datasheet.main(["--runs", str(runs), "--out", str(tmp_path), "--only", "trim"])
     path = tmp_path / "trim_tc_histogram.png"
     assert status == 0
-    width, height = png_size(path)
-    print(f"{path.name}: {width} x {height} px, {path.stat().st_size} bytes")
-    assert (width, height) == (500, 320)
-    assert path.stat().st_size < 60 * 1024
+    assert_small_png(path)
