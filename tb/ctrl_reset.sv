@@ -37,6 +37,37 @@ module ctrl_reset;
         .TDO    (TDO)
     );
 
+    // Second controller, reset with every input known and TLATCH idle
+    // Its inputs hold their levels from time 0, so the reset brings no edge
+    // on TLATCH and no input passes through an unknown value.
+    logic       IDLE_TCK    = 1'b0;
+    logic       IDLE_TDI    = 1'b0;
+    logic       IDLE_TLATCH = 1'b0;
+    logic       IDLE_RST_N  = 1'b1;
+    logic       IDLE_PD_IN  = 1'b0;
+    wire  [6:0] IDLE_SEL;
+    wire  [6:0] IDLE_SELB;
+    wire  [5:0] IDLE_TRIM;
+    wire  [5:0] IDLE_TRIMB;
+    wire        IDLE_PD;
+    wire        IDLE_PDB;
+    wire        IDLE_TDO;
+
+    sisbar_ctrl idle_dut (
+        .TCK    (IDLE_TCK),
+        .TDI    (IDLE_TDI),
+        .TLATCH (IDLE_TLATCH),
+        .RST_N  (IDLE_RST_N),
+        .PD_IN  (IDLE_PD_IN),
+        .SEL    (IDLE_SEL),
+        .SELB   (IDLE_SELB),
+        .TRIM   (IDLE_TRIM),
+        .TRIMB  (IDLE_TRIMB),
+        .PD     (IDLE_PD),
+        .PDB    (IDLE_PDB),
+        .TDO    (IDLE_TDO)
+    );
+
     bit                 armed = 1'b0;
     logic [OUTPUTS-1:0] seen_unknown = '0;
     int                 samples = 0;
@@ -159,7 +190,46 @@ module ctrl_reset;
         #100ns;
     endtask
 
+    logic [OUTPUTS-1:0] idle_seen_unknown = '0;
+    int                 idle_samples = 0;
+    bit                 idle_done = 1'b0;
+
+    // Record every output bit of the second controller that is not 0 or 1
+    task automatic sample_idle(input string cause);
+        logic [OUTPUTS-1:0] outputs;
+        outputs = {IDLE_PDB, IDLE_PD, IDLE_TRIMB, IDLE_TRIM, IDLE_TDO, IDLE_SELB, IDLE_SEL};
+        idle_samples++;
+        for (int i = 0; i < OUTPUTS; i++)
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !idle_seen_unknown[i]) begin
+                idle_seen_unknown[i] = 1'b1;
+                $display("unknown output %s of the idle-TLATCH controller at %0t %s", output_name(i),
+                         $realtime, cause);
+            end
+    endtask
+
+    // Pulse RST_N for 20 ns with TLATCH low
+    // The grid runs from the assertion to 20 ns after the release.
+    initial begin
+        #5ns;
+        IDLE_RST_N = 1'b0;
+        fork
+            begin
+                #20ns;
+                IDLE_RST_N = 1'b1;
+            end
+            begin
+                #(SETTLE);
+                repeat (81) begin
+                    sample_idle("on the grid");
+                    #(GRID);
+                end
+            end
+        join
+        idle_done = 1'b1;
+    end
+
     int unknown_outputs;
+    int idle_unknown_outputs;
     int seed = 3;
 
     initial begin
@@ -201,8 +271,13 @@ module ctrl_reset;
         program_word(8'd3);
         $display("third reset released in a trim word's window by %0t, %0d samples", $realtime, samples);
 
-        unknown_outputs = $countones(seen_unknown);
-        $display("ctrl_reset: %0d samples from %0s", samples, "the assertion of reset on");
+        wait (idle_done);
+        idle_unknown_outputs = $countones(idle_seen_unknown);
+        $display("reset with TLATCH idle: %0d samples, %0d unknown outputs", idle_samples,
+                 idle_unknown_outputs);
+
+        unknown_outputs = $countones(seen_unknown) + idle_unknown_outputs;
+        $display("ctrl_reset: %0d samples from %0s", samples + idle_samples, "the assertion of reset on");
         $display("unknown_outputs = %0d", unknown_outputs);
         if (unknown_outputs != 0)
             $fatal(1, "ctrl_reset: %0d outputs were unknown after reset", unknown_outputs);
