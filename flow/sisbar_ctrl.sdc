@@ -4,9 +4,9 @@ current_design sisbar_ctrl
 source /opt/signoff/sdc.tcl
 
 # Clocks
-# TLATCH clocks the request, channel request and unlock flops and, through window_n, clears the
-# precharge flops. Its period is a stand-in for the tester's window of at least 1 us high and a
-# whole 8-bit shift low.
+# TLATCH clocks the request, channel request and unlock flops on its rising edge and the precharge
+# end flops on its falling edge. Its period is a stand-in for the tester's window of at least 1 us
+# high and a whole 8-bit shift low.
 create_clock -name TCK -period 100 [get_ports TCK]
 create_clock -name TLATCH -period 2000 -waveform {0 1000} [get_ports TLATCH]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -52,7 +52,7 @@ set_max_delay 120 -from [get_ports RST_N] -to [get_ports {PD PDB}]
 # Crossings between TLATCH and TCK
 # The tester gives the first TCK edge at least 200 ns after TLATCH rises and moves TLATCH only
 # between TCK pulses, so every path from TLATCH into the TCK domain (request, the enables and the
-# window_n clear) is bounded at 200 ns and has no hold check.
+# precharge end flops) is bounded at 200 ns and has no hold check.
 set_max_delay 200 -ignore_clock_latency -from [get_clocks TLATCH] -to [get_clocks TCK]
 set_false_path -hold -from [get_clocks TLATCH] -to [get_clocks TCK]
 # The channel request flop takes the word's type from the shift register, whose last shift edge

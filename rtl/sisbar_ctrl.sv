@@ -36,10 +36,11 @@ module sisbar_ctrl (
     logic       unlocked;
     logic       precharge_high;
     logic       precharge_low;
+    logic [1:0] precharge_start;
+    logic [1:0] precharge_end;
     logic [2:0] code;
     logic [4:0] channel;
     logic [5:0] trim_change;
-    logic       window_n;
     logic       channel_named;
     logic       channel_held;
     logic       unlock_held;
@@ -137,22 +138,28 @@ module sisbar_ctrl (
     assign TRIMB = ~TRIM;
 
     // Precharge only inside the window of a channel word
-    // Both flops are held cleared while TLATCH is low, which opens the precharge
-    // switch at TLATCH falling without waiting for TCK.
-    assign window_n = RST_N & TLATCH;
-
-    always_ff @(posedge TCK or negedge window_n) begin
-        if (!window_n) begin
-            precharge_high <= 1'b0;
-            precharge_low  <= 1'b0;
-        end else if (!loaded && !register_word) begin
-            precharge_high <= (shift_word[2:0] == CODE_E1);
-            precharge_low  <= (shift_word[2:0] == CODE_E2);
-        end
+    // Each precharge is the difference of a start flop, set apart from its end flop on the
+    // loading edge, and an end flop that follows it at TLATCH falling, so the precharge stops
+    // without waiting for TCK. RST_N is the only clear of all four, which leaves them defined
+    // after any reset, whatever level TLATCH holds.
+    always_ff @(posedge TCK or negedge RST_N) begin
+        if (!RST_N)
+            precharge_start <= '0;
+        else if (TLATCH && !loaded && !register_word)
+            precharge_start <= precharge_end ^ {shift_word[2:0] == CODE_E1, shift_word[2:0] == CODE_E2};
     end
 
+    always_ff @(negedge TLATCH or negedge RST_N) begin
+        if (!RST_N)
+            precharge_end <= '0;
+        else
+            precharge_end <= precharge_start;
+    end
+
+    assign {precharge_high, precharge_low} = precharge_start ^ precharge_end;
+
     // Decode the channel, held off while a channel word's window is open
-    // The make also waits for both precharge flops to clear, to keep a channel
+    // The make also waits for both precharges to end, to keep a channel
     // and its precharge from overlapping at TLATCH falling.
     always_comb begin
         channel = '0;

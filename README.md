@@ -208,7 +208,7 @@ fail with it.
 | fault_circuit, fault_circuit_error | the start-up kick's drain typed as VC instead of VG (`tests/faults/startup_kick_open.patch`) | startup_vref, startup |
 | fault_circuit_model | R2b one unit long in the array generator (`tests/faults/r2b_one_unit_long.patch`) | model_vref_typ (model_vref at tt) |
 | fault_trim_wiring | TRIM4 and TRIM5 swapped where the analog top wires the trim (`tests/faults/trim_bits_swapped.patch`) | trim_decode (also tc_trimmed, 30.0 ppm/C at tt in a copy) |
-| fault_logic | the precharge flops cleared by RST_N alone (`tests/faults/ctrl_precharge_clear_reset_only.patch`) | ctrl_bench |
+| fault_logic | the precharge's end flops clocked on TLATCH rising (`tests/faults/ctrl_precharge_end_on_rising.patch`) | ctrl_bench |
 | fault_logic_unlock | a channel word leaves the trim unlock set (`tests/faults/ctrl_channel_word_keeps_unlock.patch`) | ctrl_bench |
 | fault_pd_pullup | the start-up pull-up's series PMOS left out, so its string conducts in power-down (`tests/faults/startup_pullup_uncut.patch`) | idd_pd |
 | fault_logic_pd_unlock | PD passes through in the unlock window before its loading edge (`tests/faults/ctrl_pd_unmasked_in_unlock.patch`) | ctrl_bench |
