@@ -489,11 +489,11 @@ macro.
      - PD is RST_N and PD_IN and neither hold, through gates only, and PDB is its complement. The
        flow bounds the paths from PD_IN and RST_N to PD and PDB at 10 ns beyond their port delays.
        ctrl_reset keeps PD_IN unknown while RST_N is low and toggles it at every latch.
-     - ctrl_tb as for RV3-3. ctrl_reset (``make ctrl-reset``, the controller at 57a6136, RTL in
-       Icarus): 0 unknown outputs over 70,963 samples. ctrl_flow (``bash flow/ctrl_flow.sh``,
-       routed layout): 0 violations, setup slack 7.211 ns (RST_N to PD at the slow corner), hold
-       slack 0.2885 ns, 1,716.65 um2. The design notes on the PD port delays and on the
-       testbench's PD_IN toggle race record the two failures met.
+     - ctrl_tb as for RV3-3. ctrl_reset (``make ctrl-reset``, the controller at 35ef60e, RTL in
+       Icarus): 0 unknown outputs over 71,043 samples. ctrl_flow (``bash flow/ctrl_flow.sh``,
+       routed layout, same commit): 0 violations, setup slack 6.849 ns (RST_N to PD at the slow
+       corner), hold slack 0.3053 ns, 1,757.94 um2. The design notes on the PD port delays and on
+       the testbench's PD_IN toggle race record the two failures met.
    * - RV3-6
      - The 200 pF holds only the outputs' difference. Their common mode drifts toward VSS in
        power-down, so a wake-up restarts the outputs.
@@ -515,3 +515,9 @@ macro.
        design note on power-down).
      - wake_err_pulse and wake_vref_pulse over widths of 10 ns to 3 us at ss_cold and ff_hot:
        at most 0.00032 % and 0.9984 V at worst.
+   * - C1
+     - A reset with TLATCH already low left SEL[6:5] and SELB[6:5] unknown in Icarus.
+     - minor
+     - RST_N alone clears the precharge's start and end flops, and TLATCH falling ends the
+       precharge.
+     - ctrl_reset's case with TLATCH low: 0 unknown outputs.

@@ -235,7 +235,7 @@ module ctrl_reset;
     initial begin
         $timeformat(-9, 3, " ns", 0);
         void'($urandom(seed));
-        $display("ctrl_reset: sisbar_ctrl in Icarus, reset with unknown inputs");
+        $display("ctrl_reset: sisbar_ctrl in Icarus, reset with unknown inputs and with TLATCH low");
 
         // Power-up: every input unknown until reset is asserted
         #10ns;

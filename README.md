@@ -126,8 +126,8 @@ procedure that the trim bench compares gives 14.3 to 18.3 ppm/C.
 | ctrl_bench | ctrl_tb.failures | at most 0 failures | 0 failures | one run, no analog corner | RTL in Verilator | met |
 | ctrl_reset | ctrl_reset.unknown_outputs | at most 0 outputs | 0 outputs | one run, no analog corner | RTL in Icarus | met |
 | ctrl_violations | ctrl_flow.violations | at most 0 violations | 0 violations | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
-| ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 7.2112 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
-| ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.2885 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
+| ctrl_setup | ctrl_flow.setup_slack_ns | at least 0 ns | 6.8495 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
+| ctrl_hold | ctrl_flow.hold_slack_ns | at least 0 ns | 0.3053 ns | slow and fast Liberty, 5 % derate | routed controller, OpenROAD | met |
 | load_settle_hot | loadstep.err_mv | at most 1 mV | 0.42625 mV | ss_cold temp=85 | transistors, array, op-amp and mirror extracted | met |
 | startup_vref | startup.vref_settled_v | at least 0.9625, at most 1.0375 V | 0.99839 V | ff_hot | transistors, array, op-amp and mirror extracted | met |
 | psrr_dc_crossing | psrr.psrr_dc_db | at least 60 dB | 67.089 dB | ss_low_rc temp=85 vdd=3.0 | transistors, array, op-amp and mirror extracted | met |
@@ -309,7 +309,7 @@ failed is listed in `signoff/pending`.
 | `python3 tools/plot_datasheet.py --runs RUN/spec --only trim` | draws `trim_tc_histogram.png`, the box TC of each trim sample before and after the trim, from the spec folder of a run of the trim bench with samples |
 | `make area` | prints the device area of each block that is not drawn, summed from its schematic, and their total; wiring, spacing, wells and guard rings are left out |
 | `make ctrl-tb` | builds the controller's self-checking testbench in Verilator under `build/ctrl` and runs it; it prints the failed checks as `failures` |
-| `make ctrl-reset` | runs the controller's reset test in Icarus, with every input unknown while RST_N is low; it prints `unknown_outputs` and fails on any unknown output |
+| `make ctrl-reset` | runs the controller's reset test in Icarus, once with every input unknown while RST_N is low and once with every input known and TLATCH low; it prints `unknown_outputs` and fails on any unknown output |
 | `make layout` | draws sisbar_array, sisbar_opamp and sisbar_mirror into `build/layout/` and prints the positions of the array's trim taps |
 | `make layout-plot` | writes the pictures `doc/plots/sisbar_array_layout.png`, `sisbar_opamp_layout.png` and `sisbar_mirror_layout.png` of the drawn blocks |
 | `signoff run signoff/array.toml` | DRC, LVS, extraction and the resistor-ratio row of the drawn array alone; `signoff/opamp.toml` and `signoff/mirror.toml` do the same for the op-amp and the mirror, each with its own row |

@@ -545,25 +545,32 @@ protocol state, through each channel's hold and the unlock's, in windows without
 1 ns before, in the same time step as and 1 ns after each TLATCH edge, and then at scattered times
 through the random sequences. It checks break before make, the precharge, TDO, SELB against SEL,
 TRIM against its model from power-up on, TRIMB against TRIM, PD against its model and PDB against
-PD, and that no two channels are ever on together. On the controller with power-down (`make
-ctrl-tb`, branch pd-ctrl at 57a6136) it made 469,033 checks with no failure. In Icarus (`make
-ctrl-reset`), with every other input unknown while RST_N is low and PD_IN toggled at each latch, no
-output was unknown at any of 70,963 samples from the assertion of reset on.
+PD, and that no two channels are ever on together.
+
+The reset test (`make ctrl-reset`) runs two controllers in Icarus and samples every output on a
+0.5 ns grid and at each output change, from the assertion of RST_N on. The first holds TCK, TDI,
+TLATCH and PD_IN unknown while RST_N is low, steps them through 0, 1, X and Z, and resets three
+times between channel and trim words. The second has every input known from time 0, with TLATCH
+low, and RST_N is pulsed low for 20 ns, as in a chip-level simulation that resets with the tester
+idle. An output that is not 0 or 1 in any sample fails the test.
 
 | Figure | Value | Source |
 |---|---|---|
+| Failed checks of the self-checking testbench | 0 of 469,033 | RTL in Verilator |
+| Unknown outputs after reset with unknown inputs | 0 in 70,962 samples | RTL in Icarus |
+| Unknown outputs after reset with TLATCH low | 0 in 81 samples | RTL in Icarus |
 | Routing and antenna violations | 0 | routed layout, OpenROAD flow on sky130hd |
-| Worst setup slack, slow and fast corners, 5 % derate | 7.211 ns | routed layout, TCK at 10 MHz |
-| Worst hold slack, slow and fast corners, 5 % derate | 0.2885 ns | routed layout |
-| Standard-cell area | 1,717 um2 | routed layout |
+| Worst setup slack, slow and fast corners, 5 % derate | 6.849 ns | routed layout, TCK at 10 MHz |
+| Worst hold slack, slow and fast corners, 5 % derate | 0.3053 ns | routed layout |
+| Standard-cell area | 1,758 um2 | routed layout |
 | Die | 80 x 80 um | floorplan of the flow |
 
-The figures are from `bash flow/ctrl_flow.sh` on the controller with power-down (branch pd-ctrl at
-57a6136). Both corners are timed on the flow's one RC extraction (the sky130hd platform has a
-single set of extraction rules), with their own Liberty loaded one at a time. PD_IN and RST_N reach
-PD through gates only, and each path is bounded at 10 ns beyond its port delays. The worst setup
-slack is on the path from RST_N to PD at the slow corner, and the hold margin is least at the fast
-corner.
+The figures are from `signoff sim signoff/sisbar.toml ctrl_tb ctrl_reset ctrl_flow` on the
+controller at 35ef60e. Both corners are timed on the flow's one RC extraction (the sky130hd platform
+has a single set of extraction rules), with their own Liberty loaded one at a time. PD_IN and RST_N
+reach PD through gates only, and each path is bounded at 10 ns beyond its port delays. The worst
+setup slack is on the path from RST_N to PD at the slow corner, and the hold margin is least at the
+fast corner.
 
 ## Real-number model
 
@@ -694,7 +701,7 @@ sit inside the 50 mV half-window of func_cm, and the second uses most of it. The
 | sisbar_array, bipolar core and resistor array | 31,632 um2, 197.6 x 160.1 um as drawn | layout, sisbar_array.area_um2 of `signoff run signoff/array.toml` |
 | sisbar_opamp, core op-amp | 31,363 um2, 191.9 x 163.4 um as drawn | layout, sisbar_opamp.area_um2 of `signoff run signoff/opamp.toml` |
 | sisbar_mirror, PMOS mirror bank | 27,582 um2, 472.3 x 58.4 um as drawn | layout, sisbar_mirror.area_um2 of `signoff run signoff/mirror.toml` |
-| sisbar_ctrl, controller | 1,717 um2 of cells, in an 80 x 80 um die | routed layout, OpenROAD flow |
+| sisbar_ctrl, controller | 1,758 um2 of cells, in an 80 x 80 um die | routed layout, OpenROAD flow |
 | sisbar_outstage | 13,214 um2 | estimate, sum of device areas |
 | sisbar_bufp | 28,456 um2 | estimate, sum of device areas |
 | sisbar_bufn | 19,369 um2 | estimate, sum of device areas |
