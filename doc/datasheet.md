@@ -92,9 +92,9 @@ extracted layout below give the rows of the latest run.
 | Wake-up time | PD falling to Vref within 1 % of its settled value | 18.4 us | 27.1 us | 38.0 us | |
 | Start-up error from 50 us on | 10 us supply ramp, VDDD present or absent | 0.000006 % | 0.00006 % | 0.0036 % | 1 % |
 | Settled Vref after the ramp | VDDD present or absent | 0.9984 V | 1.0013 V | 1.0013 V | 0.9625-1.0375 V |
-| Test pin error | 10 pF tester load, worst channel | 0.0011 mV | 0.0011 mV | 0.043 mV | 1 mV |
-| Vref shift in test mode, settled | worst channel | 0.007 mV | 0.030 mV | 0.076 mV | 0.5 mV |
-| Vref shift in test mode, settled | 3.6 V and 85 C, each corner's process and passives | 0.010 mV | 0.040 mV | 0.076 mV | 0.5 mV |
+| Test pin error | 10 pF tester load, worst channel, made in the top bench's order (E1, E2, VREFP, VREFN, RM, then E1 from VSS, VREFP, E2) with TPIN starting from the previous channel's level | 0.0011 mV | 0.0011 mV | 0.043 mV | 1 mV |
+| Vref shift in test mode, settled | worst channel, same order and start | 0.007 mV | 0.030 mV | 0.076 mV | 0.5 mV |
+| Vref shift in test mode, settled | 3.6 V and 85 C, each corner's process and passives, same order and start | 0.010 mV | 0.040 mV | 0.076 mV | 0.5 mV |
 | Phase margin, core op-amp loop | worst of test mode off, E1 and E2 observed | 64.3 deg | 69.2 deg | 72.5 deg | 50 deg |
 | Phase margin, VREFP buffer | worst of differential and common mode | 62.2 deg | 64.3 deg | 66.2 deg | 50 deg |
 | Phase margin, VREFN buffer | worst of differential and common mode | 80.5 deg | 81.5 deg | 82.5 deg | 50 deg |
@@ -254,6 +254,9 @@ leaves every channel off. TDO is the last bit of the shift register.
 | 3 | VREFP | 10 us |
 | 4 | VREFN | 10 us |
 | 5 | RM, midpoint of R2, behind about 100 kOhm | 40 us |
+
+A channel made with TPIN far from its level, for example RM first after power-up with TPIN at VSS,
+is still settling at the end of its window, so allow it longer before you read TPIN.
 
 | Timing | Limit |
 |---|---|
