@@ -40,18 +40,12 @@ module ctrl_reset;
     // Second controller, reset with every input known and TLATCH idle
     // Its inputs hold their levels from time 0, so the reset brings no edge
     // on TLATCH and no input passes through an unknown value.
-    logic       IDLE_TCK    = 1'b0;
-    logic       IDLE_TDI    = 1'b0;
-    logic       IDLE_TLATCH = 1'b0;
-    logic       IDLE_RST_N  = 1'b1;
-    logic       IDLE_PD_IN  = 1'b0;
-    wire  [6:0] IDLE_SEL;
-    wire  [6:0] IDLE_SELB;
-    wire  [5:0] IDLE_TRIM;
-    wire  [5:0] IDLE_TRIMB;
-    wire        IDLE_PD;
-    wire        IDLE_PDB;
-    wire        IDLE_TDO;
+    logic               IDLE_TCK    = 1'b0;
+    logic               IDLE_TDI    = 1'b0;
+    logic               IDLE_TLATCH = 1'b0;
+    logic               IDLE_RST_N  = 1'b1;
+    logic               IDLE_PD_IN  = 1'b0;
+    wire  [OUTPUTS-1:0] idle_outputs;
 
     sisbar_ctrl idle_dut (
         .TCK    (IDLE_TCK),
@@ -59,30 +53,34 @@ module ctrl_reset;
         .TLATCH (IDLE_TLATCH),
         .RST_N  (IDLE_RST_N),
         .PD_IN  (IDLE_PD_IN),
-        .SEL    (IDLE_SEL),
-        .SELB   (IDLE_SELB),
-        .TRIM   (IDLE_TRIM),
-        .TRIMB  (IDLE_TRIMB),
-        .PD     (IDLE_PD),
-        .PDB    (IDLE_PDB),
-        .TDO    (IDLE_TDO)
+        .SEL    (idle_outputs[6:0]),
+        .SELB   (idle_outputs[13:7]),
+        .TDO    (idle_outputs[14]),
+        .TRIM   (idle_outputs[20:15]),
+        .TRIMB  (idle_outputs[26:21]),
+        .PD     (idle_outputs[27]),
+        .PDB    (idle_outputs[28])
     );
 
     bit                 armed = 1'b0;
     logic [OUTPUTS-1:0] seen_unknown = '0;
     int                 samples = 0;
 
-    // Record every output bit that is not 0 or 1
-    task automatic sample(input string cause);
-        logic [OUTPUTS-1:0] outputs;
-        outputs = {PDB, PD, TRIMB, TRIM, TDO, SELB, SEL};
-        samples++;
+    // Record every output bit that is not 0 or 1, naming it the first time
+    task automatic mark_unknown(input logic [OUTPUTS-1:0] outputs, inout logic [OUTPUTS-1:0] seen,
+                                input string where);
         for (int i = 0; i < OUTPUTS; i++)
-            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen_unknown[i]) begin
-                seen_unknown[i] = 1'b1;
-                $display("unknown output %s at %0t on %s (TCK %b, TDI %b, TLATCH %b, RST_N %b, PD_IN %b)",
-                         output_name(i), $realtime, cause, TCK, TDI, TLATCH, RST_N, PD_IN);
+            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !seen[i]) begin
+                seen[i] = 1'b1;
+                $display("unknown output %s %s", output_name(i), where);
             end
+    endtask
+
+    task automatic sample(input string cause);
+        samples++;
+        mark_unknown({PDB, PD, TRIMB, TRIM, TDO, SELB, SEL}, seen_unknown,
+                     $sformatf("at %0t on %s (TCK %b, TDI %b, TLATCH %b, RST_N %b, PD_IN %b)",
+                               $realtime, cause, TCK, TDI, TLATCH, RST_N, PD_IN));
     endtask
 
     function automatic string output_name(input int index);
@@ -194,17 +192,10 @@ module ctrl_reset;
     int                 idle_samples = 0;
     bit                 idle_done = 1'b0;
 
-    // Record every output bit of the second controller that is not 0 or 1
     task automatic sample_idle(input string cause);
-        logic [OUTPUTS-1:0] outputs;
-        outputs = {IDLE_PDB, IDLE_PD, IDLE_TRIMB, IDLE_TRIM, IDLE_TDO, IDLE_SELB, IDLE_SEL};
         idle_samples++;
-        for (int i = 0; i < OUTPUTS; i++)
-            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1 && !idle_seen_unknown[i]) begin
-                idle_seen_unknown[i] = 1'b1;
-                $display("unknown output %s of the idle-TLATCH controller at %0t %s", output_name(i),
-                         $realtime, cause);
-            end
+        mark_unknown(idle_outputs, idle_seen_unknown,
+                     $sformatf("of the idle-TLATCH controller at %0t %s", $realtime, cause));
     endtask
 
     // Pulse RST_N for 20 ns with TLATCH low

@@ -550,12 +550,13 @@ through the random sequences. It checks break before make, the precharge, TDO, S
 TRIM against its model from power-up on, TRIMB against TRIM, PD against its model and PDB against
 PD, and that no two channels are ever on together.
 
-The reset test (`make ctrl-reset`) runs two controllers in Icarus and samples every output on a
-0.5 ns grid and at each output change, from the assertion of RST_N on. The first holds TCK, TDI,
+The reset test (`make ctrl-reset`) runs two controllers in Icarus. The first holds TCK, TDI,
 TLATCH and PD_IN unknown while RST_N is low, steps them through 0, 1, X and Z, and resets three
-times between channel and trim words. The second has every input known from time 0, with TLATCH
-low, and RST_N is pulsed low for 20 ns, as in a chip-level simulation that resets with the tester
-idle. An output that is not 0 or 1 in any sample fails the test.
+times between channel and trim words. Its outputs are sampled on a 0.5 ns grid and at each output
+change from the first assertion of RST_N to the end. The second has every input known from time 0,
+with TLATCH low, and RST_N is pulsed low for 20 ns, as in a chip-level simulation that resets with
+the tester idle. Its outputs are sampled on the same grid from the assertion to 20 ns after the
+release. An output that is not 0 or 1 in any sample fails the test.
 
 | Figure | Value | Source |
 |---|---|---|
